@@ -1,0 +1,172 @@
+source [file join [file dirname [info script]] lib.tcl]
+
+set build [expr {[info exists env(PIPIT_BUILD)] ? $env(PIPIT_BUILD) : "build"}]
+set width 9.66
+
+# ROWS
+set n_bottom 0.235
+set n_top 0.595
+set p_bottom 2.05
+set p_top 2.47
+set n_cont 0.42
+set p_cont 2.26
+set poly_low 0.105
+set poly_high 2.60
+
+# poly contact rows and met1 tracks
+set row_low 0.87
+set row_mid 1.30
+set row_high 1.73
+set jog 1.30
+set track_n 0.495
+set track_p 2.225
+
+# COLUMNS
+set clkn_node 0.35
+set clk_gate 0.69
+set clock_supply 0.93
+set clkn_gate 1.17
+set clkp_node 1.51
+
+set d_left 2.07
+set tga 2.41
+set node_a 2.75
+set fba_clock 3.09
+set fba_data 3.54
+set supply_a 3.75
+set inv_a 3.96
+set node_an 4.30
+set mux_a 4.64
+set node_m 4.98
+set mux_b 5.32
+set node_bn 5.66
+set inv_b 6.00
+set supply_b 6.21
+set fbb_data 6.42
+set fbb_clock 6.93
+set node_b 7.27
+set tgb 7.61
+set d_right 7.95
+
+set m_riser 8.29
+set out_supply 8.83
+set out_gate 9.04
+set q_node 9.38
+
+pipit::begin pipit_dedff_1 $width {CLK 1 D 2 VGND 3 VNB 4 VPB 5 VPWR 6 Q 7}
+
+# DIFFUSION
+set clock_gates [list $clk_gate $clkn_gate]
+pipit::strip n [expr {$clkn_node - 0.145}] [expr {$clkp_node + 0.145}] $n_bottom $n_top $clock_gates
+pipit::strip p [expr {$clkn_node - 0.145}] [expr {$clkp_node + 0.145}] $p_bottom $p_top $clock_gates
+
+set chain_gates [list $tga $fba_clock $fba_data $inv_a $mux_a $mux_b $inv_b $fbb_data $fbb_clock $tgb]
+pipit::strip n [expr {$d_left - 0.145}] [expr {$d_right + 0.145}] $n_bottom $n_top $chain_gates
+pipit::strip p [expr {$d_left - 0.145}] [expr {$d_right + 0.145}] $p_bottom $p_top $chain_gates
+
+pipit::strip n [expr {$out_supply - 0.145}] [expr {$q_node + 0.145}] 0.235 0.885 [list $out_gate]
+pipit::strip p [expr {$out_supply - 0.145}] [expr {$q_node + 0.145}] 1.495 2.465 [list $out_gate]
+
+# SUPPLY CONTACTS
+foreach x [list $clock_supply $supply_a $supply_b] {
+    pipit::dcont n $x $n_cont
+    pipit::li_v $x 0 $n_cont
+    pipit::dcont p $x $p_cont
+    pipit::li_v $x $p_cont 2.72
+}
+pipit::dcont n $out_supply $n_cont
+pipit::li_v $out_supply 0 $n_cont
+foreach y {1.96 2.30} { pipit::dcont p $out_supply $y }
+pipit::li_v $out_supply 1.96 2.72
+
+# NODES JOINED ACROSS THE ROW
+proc through {x} {
+    global n_cont p_cont
+    pipit::dcont n $x $n_cont
+    pipit::dcont p $x $p_cont
+    pipit::li_v $x [expr {$n_cont - 0.165}] [expr {$p_cont + 0.165}]
+}
+foreach x [list $clkn_node $clkp_node $d_left $node_a $node_an $node_m $node_bn $node_b $d_right] {
+    through $x
+}
+foreach y {0.42 0.76} { pipit::dcont n $q_node $y }
+foreach y {1.62 1.96 2.30} { pipit::dcont p $q_node $y }
+pipit::li_v $q_node 0.255 2.465
+
+# GATES ON ONE POLY LINE
+foreach x [list $clk_gate $clkn_gate $fba_data $inv_a $inv_b $fbb_data] {
+    pipit::poly_v $x $poly_low $poly_high
+}
+pipit::poly_v $out_gate 0.105 2.595
+
+pipit::pcont $clk_gate $row_mid
+pipit::pcont $clkn_gate $row_mid
+pipit::li_v $clkn_gate [expr {$row_low - 0.085}] $row_mid
+pipit::pcont $fba_data $row_high
+pipit::pcont $inv_a 1.19
+pipit::li_v $inv_a 1.19 [expr {$row_mid + 0.085}]
+pipit::pcont $inv_b 1.41
+pipit::li_v $inv_b [expr {$row_mid - 0.085}] 1.41
+pipit::pcont $fbb_data $row_low tall wide
+pipit::pcont $out_gate 1.16 wide
+
+# SPLIT GATES
+# The nfet of the left column and the pfet of the right one share a clock, so one
+# poly line steps across between them; the other two gates end in their own contacts.
+proc split_pair {n_gate_x p_gate_x} {
+    global poly_low poly_high row_low row_high jog
+    pipit::poly_v $n_gate_x $poly_low [expr {$jog + 0.075}]
+    pipit::poly_h $jog [expr {min($n_gate_x, $p_gate_x) - 0.075}] [expr {max($n_gate_x, $p_gate_x) + 0.075}]
+    pipit::poly_v $p_gate_x [expr {$jog - 0.075}] $poly_high
+    pipit::pcont $n_gate_x $row_low wide
+
+    pipit::poly_v $n_gate_x [expr {$row_high - 0.135}] $poly_high
+    pipit::pcont $n_gate_x $row_high wide
+    pipit::poly_v $p_gate_x $poly_low [expr {$row_low + 0.135}]
+    pipit::pcont $p_gate_x $row_low wide
+    pipit::li_v $p_gate_x [expr {$row_low - 0.165}] [expr {$row_high + 0.085}]
+}
+split_pair $tga $fba_clock
+split_pair $mux_b $mux_a
+split_pair $fbb_clock $tgb
+
+# LI ROUTES
+pipit::li_h $row_high $fba_data $node_an
+pipit::li_h $row_low $node_bn $fbb_data
+pipit::li_v $m_riser [expr {$track_n - 0.085}] 1.245
+pipit::li_h 1.16 $m_riser $out_gate
+
+# MET1 TRACKS AND VIAS
+pipit::m1_h $row_low $clkn_node $fbb_clock
+foreach x [list $clkn_node $clkn_gate $tga $mux_b $fbb_clock] { pipit::mcon $x $row_low }
+
+pipit::m1_h $row_high $clkp_node $tgb
+foreach x [list $clkp_node $tga $fba_clock $mux_a $mux_b $fbb_clock $tgb] { pipit::mcon $x $row_high }
+
+pipit::m1_h $row_mid $node_a $inv_a
+pipit::mcon $node_a $row_mid
+pipit::mcon $inv_a $row_mid
+pipit::m1_h $row_mid $inv_b $node_b
+pipit::mcon $inv_b $row_mid
+pipit::mcon $node_b $row_mid
+
+pipit::m1_h $track_n $node_m $m_riser
+pipit::mcon $node_m $track_n
+pipit::mcon $m_riser $track_n
+
+pipit::m1_h $track_p $d_left $d_right
+pipit::mcon $d_left $track_p
+pipit::mcon $d_right $track_p
+
+# PINS
+pipit::pin CLK 1 input 0.605 0.755 0.775 1.895
+pipit::pin D 2 input 1.985 0.255 2.155 2.425
+pipit::pin Q 7 output 9.295 0.255 9.515 2.465
+
+
+# NITRIDE CUT OVER THE LATCH CHANNEL
+pipit::npc [expr {$d_left + 0.155}] 0.685 [expr {$d_right - 0.155}] 1.915
+
+set errors [pipit::drc_report]
+pipit::finish $build
+quit -noprompt
