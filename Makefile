@@ -56,7 +56,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: signoff-central $(if $(RELEASE_CELLS),signoff-release) unit pending
+# The release set is built only after the central verdict, one step at a time.
+test:
+	$(MAKE) signoff-central
+	$(if $(RELEASE_CELLS),$(MAKE) signoff-release)
+	$(MAKE) unit
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf build

@@ -20,10 +20,12 @@ namespace eval pipit {
 
 proc pipit::on_grid {value} {
     variable grid
-    if {![string is double -strict $value]} {
+    # Decimal only: expr would read 010 as octal and 0x10 as hex.
+    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "not a number: '$value'"
     }
-    set steps [expr {$value / $grid}]
+    scan $value %f number
+    set steps [expr {$number / $grid}]
     if {abs($steps - round($steps)) > 1e-6} {
         error "$value um is off the [format %g $grid] um grid"
     }
@@ -75,7 +77,9 @@ proc pipit::pin_points {x1 y1 x2 y2} {
     variable track_y0
     variable track_y
     foreach value [list $x1 $y1 $x2 $y2] { on_grid $value }
-    if {$x2 <= $x1 || $y2 <= $y1} {
+    if {$x2 < $x1} { lassign [list $x2 $x1] x1 x2 }
+    if {$y2 < $y1} { lassign [list $y2 $y1] y1 y2 }
+    if {$x2 == $x1 || $y2 == $y1} {
         error "pin box $x1 $y1 $x2 $y2 is empty"
     }
     set half 0.085
@@ -191,10 +195,15 @@ proc pipit::pin {name index class x1 y1 x2 y2} {
     port $name $index $class signal $x1 $y1 $x2 $y2 locali
 }
 
+# Microns to Magic's lambda of 0.01 um, which the cell properties take.
 proc pipit::lambda {args} {
     set out {}
     foreach value $args {
-        lappend out [expr {round([on_grid $value] * 100)}]
+        set hundredths [expr {[on_grid $value] * 100}]
+        if {abs($hundredths - round($hundredths)) > 1e-6} {
+            error "$value um is not a whole number of 0.01 um lambda"
+        }
+        lappend out [expr {round($hundredths)}]
     }
     return [join $out]
 }

@@ -165,7 +165,7 @@ pipit::pin Q 7 output 9.295 0.255 9.515 2.465
 
 
 # NITRIDE CUT OVER THE LATCH CHANNEL
-pipit::npc [expr {$d_left + 0.155}] 0.685 [expr {$d_right - 0.155}] 1.915
+pipit::npc [expr {$d_left + 0.16}] 0.69 [expr {$d_right - 0.16}] 1.91
 
 set errors [pipit::drc_report]
 pipit::finish $build

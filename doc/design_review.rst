@@ -1,0 +1,220 @@
+Design review
+=============
+
+pipit-flops adds multi-bit and dual-edge flip-flops to sky130_fd_sc_hd, so
+that a register bank draws less energy from the clock tree. The plan is
+*pipit-flops architecture*, and *Design review of the architecture* looked at
+it before any design work. That review worked concrete cases through the plan
+for ordinary operation, for limits and errors, and for the budgets. It ran
+small ngspice, Yosys and OpenSTA cases where that settled a point and found
+nine distinct faults, R1 to R9. Every fix is now part of the architecture.
+
+At this issue the tree contains:
+
+- the Magic template procs (``layout/lib.tcl``)
+- pipit_dedff_1, with its schematic (``cells/pipit_dedff_1.spice``), layout
+  (``layout/pipit_dedff_1.tcl``), LEF and Verilog model
+- ``signoff/pipit.toml``, named ``pipit-$set`` with ``set = "central"``
+- a Makefile whose ``build/gds/CELL.gds`` target stops before extraction
+- ``.ci/run``, which calls ``make test``
+- the planted fault ``tests/faults/dedff_dropped_inversion.patch``.
+
+The characteriser and Liberty, the routed block pipe64, the energy, leakage
+and topology studies and the other eight cells are not built. Rows on
+``signoff/pending`` carry what the central run cannot judge yet: the liberty,
+arcs and spec checks (no Liberty and no benches) and the routed check (no
+block). There is no release cell yet, so the release run does not start.
+
+Findings R1 to R9
+-----------------
+
+Every figure in this table is the review's own measurement or estimate, not a
+run of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Four dfxtp_1 bits sharing one clock driver cost 0.72 to 0.76 of
+       dfxtp_1 per bit in the review's measurement, and only with a driver
+       that doubles CLK to Q.
+     - high
+     - The multi-bit bit has at most four clocked gates (an unclocked stacked
+       keeper or a single-phase static flop). A schematic study chooses it
+       before any layout.
+     - ``release:study:topology``, then the locked mbdff4_clock_energy rows on
+       the extracted pipit_mbdff4_1
+   * - R2
+     - The review counted about 11,300 search transients for nine cells, about
+       79 minutes on 2 cores against 20 planned.
+     - high
+     - Every bit runs in one transient. Secant searches of at most 6 steps to
+       2 ps start from the neighbouring point. Leakage states are batched per
+       deck, processes are few, and every family prints its count and time.
+       The budget is redone from a measured 2-core run.
+     - ``release:char:characteriser`` (its first run under
+       ``taskset -c 0,1``), then the family times printed by every CI run
+   * - R3
+     - A release cell in the shared Liberty makes the central run fail
+       tt_025C_1v80/listed, so CI never reaches the release run.
+     - high
+     - The configuration is named ``pipit-$set``, each set reads its own
+       Liberty under ``build/lib/$set/``, and a row for an item of one set
+       only is keyed to that set.
+     - ``signoff/pipit.toml`` carries the name and ``set = "central"`` today.
+       A central run with a release cell characterised comes with
+       ``release:char:characteriser``.
+   * - R4
+     - With clocked_on_also signoff reads no function, so no constraint of a
+       dual-edge cell is simulated and a missing recovery_falling passes.
+     - high
+     - A statetable model with arcs on both edges, and our own test that every
+       dual-edge arc has its other-edge twin.
+     - ``release:test:edge_twins``, and the Liberty part under
+       ``release:char:characteriser`` (report.json of the first dual-edge run
+       must list simulated constraint items)
+   * - R5
+     - The review's Yosys 0.69 took an ff group with clocked_on_also and an
+       area of 18.77 um2 as a direct match for $_DFF_P_ and mapped a plain
+       register onto it.
+     - high where dedff is smaller than dfxtp_1
+     - The statetable model, which Yosys does not map.
+     - ``release:test:dfflibmap`` and ``release:fault:mapped_register``
+   * - R6
+     - A 20 fF load driven by an ideal ramp takes 0 fJ over whole cycles, and
+       only the rising-half window gives 64.8 fJ, so the anchor rewards the
+       half-cycle fault.
+     - medium
+     - A capacitor charged from a DC supply through one ideal switch and
+       emptied through another takes 64.8 fJ per whole cycle and 0 fJ after
+       the load term. The cross-check tolerance is 3%, with a rising-half and
+       a falling-half fault.
+     - ``release:study:energy`` (anchor within 1% of 64.8 fJ),
+       ``release:fault:energy_half_cycle_rising`` and
+       ``release:fault:energy_half_cycle_falling``
+   * - R7
+     - Swapping the D0 and D1 labels of mbdff2 either leaves the clean GDS in
+       place or stops make at extraction, and signoff counts neither as a
+       catch.
+     - medium
+     - ``build/gds/CELL.gds`` is a target that stops before extraction, and a
+       layout fault builds only that.
+     - Dropped inversion today, with
+       ``tests/faults/dedff_dropped_inversion.patch`` built by
+       ``make build/gds/pipit_dedff_1.gds``, which signoff's logic check must
+       catch. Swapped bits under ``release:fault:swapped_bits``.
+   * - R8
+     - With the template's pfet_01v8_hvt the reference inverter's i_high falls
+       336 times below the lesson's 423 pA, and its load-subtracted 6.56 fJ is
+       printed beside 71.4 fJ.
+     - low
+     - The rerun uses pfet_01v8 and prints energy before the load term is
+       subtracted, with the subtracted figure on a line of its own.
+     - ``release:study:energy``, which must come within 1% of the lesson
+       (the review measured 71.36 fJ, 246.2 fA and 422.8 pA)
+   * - R9
+     - ``make test`` characterised all nine cells before the central signoff,
+       which puts the central verdict at about 79 minutes, past the 60-minute
+       CI limit.
+     - medium
+     - CI builds, routes and signs off the central set, and only then builds
+       the release cells.
+     - ``make test`` runs ``set=central`` today and the release run does not
+       start. The timestamp check comes with the first ``release:cell`` row.
+
+The energy method follows *Dynamic, Short-Circuit and Leakage Power*, section
+Switching Energy, which is the lesson R6 and R8 refer to.
+
+Second review
+-------------
+
+A second review of the plan raised five cases by reading the plan and its
+specification. Nothing was simulated for any of them in this issue. Every case
+is not built yet, because the bench, characteriser or study it concerns does
+not exist. The rule below is therefore the description that part must follow
+when it is built, and each case stays on ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 20 34 14
+
+   * - Case
+     - Failing case
+     - Where it bites
+     - Rule
+     - Pending row
+   * - 1
+     - The clock energy ratio names no data value, so a bench that holds ones
+       can pass while a bank that holds zeros misses 0.75.
+     - Energy study (clock energy per bit) and the locked
+       mbdff4_clock_energy rows
+     - The clock energy bench runs with every D held at 0 and with every D
+       held at 1 at each clock edge and reports both ratios. The locked figure
+       takes the worse one, and the 3% cross-check runs at that data value.
+     - ``release:study:clock_energy_data_value``
+   * - 2
+     - The 0.55 schematic bar passes dfxtp_1's own plain netlist (17, 3.2 and
+       6.6 fJ over 48.8 fJ), whose extracted ratio is 1.00.
+     - Choice of the multi-bit bit (Circuits, Multi-bit flip-flops)
+     - Wiring is estimated on every switching node by a rule calibrated so
+       that dfxtp_1's plain netlist reaches its extracted clock energy. That
+       rule is applied to every candidate, and a candidate needs a ratio below
+       0.75 with margin.
+     - ``release:study:wiring_rule``
+   * - 3
+     - Internal power on each Q still contains the whole cell's clock energy,
+       so a power tool counts it once for CLK and again for every Q that
+       switches.
+     - Characterisation, internal power of the multi-bit cells
+     - Quiet-cycle energy goes to CLK only. Each Q's energy comes from a run in
+       which that bit alone switches, less the quiet cycle. The summed Liberty
+       energies are compared with one simulated cycle in which every bit
+       switches.
+     - ``release:char:internal_power_split``
+   * - 4
+     - The reset cells have no RESET_B to Q arc and no minimum RESET_B pulse,
+       so a short reset pulse and a late reset path go untimed.
+     - Measurement table and dual-edge Liberty model, for pipit_dedffrb_1,
+       pipit_mbdffrb2_1 and pipit_mbdffrb4_1
+     - RESET_B to Q delay and slew and the minimum RESET_B low pulse are
+       measured at both clock levels and written to Liberty. The build fails if
+       a reset cell lacks any of them.
+     - ``release:char:reset_arcs``
+   * - 5
+     - Only mbdff4_1, mbdff2_1 and dedff_1 are compared with the kit, so one
+       of the other six could ship with no benefit.
+     - Energy study items and the cell list
+     - Every cell reports extracted area, CLK to Q and clock energy against the
+       kit cells of the same function and drive, and keeps a pending row until
+       at least one of the three shows a margin.
+     - ``release:study:kit_comparison``
+
+None of the five cases is judged wrong. Note that the kit has no dual-edge
+flip-flop, so case 5 compares a dual-edge cell with the kit's rising-edge
+flip-flop of the same drive at twice the clock rate, as the energy study
+already does for pipit_dedff_1. Case 2 also bears on R1. The review's figure of
+0.22 for a four-gate keeper bit was taken without junction areas and with
+1 fF of clock wire per bit, so it carries no weight under the calibrated rule.
+
+Smaller findings
+----------------
+
+A failed ``.meas`` inside an ngspice control block takes the else branch of
+``if`` while ngspice still exits 0. Every search step therefore echoes its
+result, and the Tcl reader fails on a missing or failed step. Its
+garbled-output test comes with ``release:char:characteriser``.
+
+The kit ships no sky130_fd_sc_hd Liberty at 125 C, so the next release will
+characterise the block's kit cells there with our own characteriser, in
+``build/`` only. That belongs to the next release and has no row in this one.
+
+The review also found the gmin fault easy to catch, because the default gmin
+adds about 24 pA at tt to states that leak 6 to 11 pA. That fault and the
+leakage comparison wait on ``release:fault:no_gmin`` and
+``release:study:leakage``.

@@ -1,0 +1,44 @@
+# pipit-flops
+
+pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-flops drawn on the kit's own template. The cells abut the kit's cells in either flip, share its unithd site, rails and tap cells, and aim to cut the clock energy of register banks. Every view is rebuilt from source, and `signoff` judges the result.
+
+## Cells
+
+| cell | function | width | area | against dfxtp_1 |
+|---|---|---|---|---|
+| pipit_dedff_1 | D flip-flop, both clock edges, drive 1 | 9.66 um (21 sites) | 26.275 um2 | 1.31 times |
+
+The area is signoff's figure `pipit_dedff_1.area_um2` from `signoff run signoff/pipit.toml -D set=central`. The kit's LEF gives sky130_fd_sc_hd__dfxtp_1 as 7.36 by 2.72 um (20.02 um2). The target for this cell is 1.25 times dfxtp_1 (25.025 um2), which is not met yet and stands in signoff/pending.
+
+pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multiplexer on their outputs. Latch A is transparent while CLK is low and latch B while CLK is high, and the multiplexer passes the latch that is holding, so Q takes D at both clock edges. Every storage node is static, so the clock may stop high or low.
+
+| pin | direction | |
+|---|---|---|
+| CLK | input | clock, both edges |
+| D | input | data |
+| Q | output | |
+| VPWR, VGND | supply | met1 rails |
+| VPB, VNB | body | nwell and substrate |
+
+## Building
+
+`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full, then the release set once a release cell exists, then the unit tests, and prints signoff/pending. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`.
+
+| path | contents |
+|---|---|
+| layout/lib.tcl | Magic Tcl procs for the template: rails, wells, implant bands, devices, contacts, wires and pins |
+| layout/CELL.tcl | the cell's layout script |
+| cells/CELL.spice | the schematic, written as source |
+| lef/CELL.lef | the abstract written by Magic's `lef write`, committed and compared with the rebuilt one |
+| verilog/CELL.v | the functional model |
+| signoff/ | the signoff configuration, its locked limits and the pending list |
+| tests/ | tcltest unit tests (`make unit`) and planted faults |
+| doc/ | design notes |
+
+`make build/gds/CELL.gds` stops before extraction, so a planted layout fault reaches the checks instead of stopping the build.
+
+## Tools
+
+The project needs `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending, and no release is cut while that list holds a row.
+
+The build also uses Magic 8.3, Netgen, KLayout, ngspice 45, Icarus Verilog, Yosys, Tcl 8.6 with tcltest, GNU make and patch, and the sky130A PDK under `$PDK_ROOT`. The Debian packages make, tcl8.6 and patch are installed by `.ci/run`. Every other tool is used where the machine has it, and every package named here was served.
