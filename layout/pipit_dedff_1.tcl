@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set build [expr {[info exists env(PIPIT_BUILD)] ? $env(PIPIT_BUILD) : "build"}]
-set width 9.66
+set width 9.20
 
 # ROWS
 set n_bottom 0.235
@@ -48,10 +48,10 @@ set node_b 7.27
 set tgb 7.61
 set d_right 7.95
 
-set m_riser 8.29
-set out_supply 8.83
-set out_gate 9.04
-set q_node 9.38
+set out_supply 8.51
+set out_gate 8.72
+set out_pad 8.59
+set q_node 8.93
 
 pipit::begin pipit_dedff_1 $width {CLK 1 D 2 VGND 3 VNB 4 VPB 5 VPWR 6 Q 7}
 
@@ -64,8 +64,8 @@ set chain_gates [list $tga $fba_clock $fba_data $inv_a $mux_a $mux_b $inv_b $fbb
 pipit::strip n [expr {$d_left - 0.145}] [expr {$d_right + 0.145}] $n_bottom $n_top $chain_gates
 pipit::strip p [expr {$d_left - 0.145}] [expr {$d_right + 0.145}] $p_bottom $p_top $chain_gates
 
-pipit::strip n [expr {$out_supply - 0.145}] [expr {$q_node + 0.145}] 0.235 0.885 [list $out_gate]
-pipit::strip p [expr {$out_supply - 0.145}] [expr {$q_node + 0.145}] 1.495 2.465 [list $out_gate]
+pipit::strip n [expr {$out_supply - 0.145}] [expr {$q_node + 0.125}] 0.235 0.885 [list $out_gate]
+pipit::strip p [expr {$out_supply - 0.145}] [expr {$q_node + 0.125}] 1.495 2.465 [list $out_gate]
 
 # SUPPLY CONTACTS
 foreach x [list $clock_supply $supply_a $supply_b] {
@@ -86,12 +86,14 @@ proc through {x} {
     pipit::dcont p $x $p_cont
     pipit::li_v $x [expr {$n_cont - 0.165}] [expr {$p_cont + 0.165}]
 }
-foreach x [list $clkn_node $clkp_node $d_left $node_a $node_an $node_m $node_bn $node_b $d_right] {
+foreach x [list $clkn_node $clkp_node $d_left $node_a $node_an $node_m $node_bn $node_b] {
     through $x
 }
-foreach y {0.42 0.76} { pipit::dcont n $q_node $y }
-foreach y {1.62 1.96 2.30} { pipit::dcont p $q_node $y }
-pipit::li_v $q_node 0.255 2.465
+pipit::dcont n $d_right $n_cont
+pipit::dcont p $d_right $p_cont
+pipit::dcont n $q_node 0.56
+foreach y {1.70 2.10} { pipit::dcont p $q_node $y }
+pipit::li_v $q_node 0.395 2.265
 
 # GATES ON ONE POLY LINE
 foreach x [list $clk_gate $clkn_gate $fba_data $inv_a $inv_b $fbb_data] {
@@ -106,9 +108,11 @@ pipit::pcont $fba_data $row_high
 pipit::pcont $inv_a 1.19
 pipit::li_v $inv_a 1.19 [expr {$row_mid + 0.085}]
 pipit::pcont $inv_b 1.41
-pipit::li_v $inv_b [expr {$row_mid - 0.085}] 1.41
 pipit::pcont $fbb_data $row_low tall wide
-pipit::pcont $out_gate 1.16 wide
+# The output contact sits off its gate, towards the supply, to leave room for the Q stripe.
+pipit::poly_h 1.16 $out_pad $out_gate
+pipit::pcont $out_pad 1.16 wide
+pipit::li_v $out_pad 1.16 [expr {$row_mid + 0.085}]
 
 # SPLIT GATES
 # The nfet of the left column and the pfet of the right one share a clock, so one
@@ -133,8 +137,9 @@ split_pair $fbb_clock $tgb
 # LI ROUTES
 pipit::li_h $row_high $fba_data $node_an
 pipit::li_h $row_low $node_bn $fbb_data
-pipit::li_v $m_riser [expr {$track_n - 0.085}] 1.245
-pipit::li_h 1.16 $m_riser $out_gate
+pipit::li_h $row_mid $inv_b $node_b
+# A solid block where the row meets the pad; an L of two 0.17 um arms trips li.1 in Magic.
+pipit::rect locali [expr {$inv_b - 0.085}] [expr {$row_mid - 0.085}] [expr {$inv_b + 0.255}] 1.575
 
 # MET1 TRACKS AND VIAS
 pipit::m1_h $row_low $clkn_node $fbb_clock
@@ -146,13 +151,13 @@ foreach x [list $clkp_node $tga $fba_clock $mux_a $mux_b $fbb_clock $tgb] { pipi
 pipit::m1_h $row_mid $node_a $inv_a
 pipit::mcon $node_a $row_mid
 pipit::mcon $inv_a $row_mid
-pipit::m1_h $row_mid $inv_b $node_b
-pipit::mcon $inv_b $row_mid
-pipit::mcon $node_b $row_mid
+pipit::m1_h $row_mid $node_m $out_pad
+pipit::mcon $node_m $row_mid
+pipit::mcon $out_pad $row_mid
 
-pipit::m1_h $track_n $node_m $m_riser
-pipit::mcon $node_m $track_n
-pipit::mcon $m_riser $track_n
+pipit::m1_h $track_n $d_left $d_right
+pipit::mcon $d_left $track_n
+pipit::mcon $d_right $track_n
 
 pipit::m1_h $track_p $d_left $d_right
 pipit::mcon $d_left $track_p
@@ -161,12 +166,11 @@ pipit::mcon $d_right $track_p
 # PINS
 pipit::pin CLK 1 input 0.605 0.755 0.775 1.895
 pipit::pin D 2 input 1.985 0.255 2.155 2.425
-pipit::pin Q 7 output 9.295 0.255 9.515 2.465
-
+pipit::pin Q 7 output 8.845 0.395 9.055 2.265
 
 # NITRIDE CUT OVER THE LATCH CHANNEL
 pipit::npc [expr {$d_left + 0.16}] 0.69 [expr {$d_right - 0.16}] 1.91
 
-set errors [pipit::drc_report]
+pipit::drc_report
 pipit::finish $build
 quit -noprompt

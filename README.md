@@ -6,9 +6,9 @@ pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-f
 
 | cell | function | width | area | against dfxtp_1 |
 |---|---|---|---|---|
-| pipit_dedff_1 | D flip-flop, both clock edges, drive 1 | 9.66 um (21 sites) | 26.275 um2 | 1.31 times |
+| pipit_dedff_1 | D flip-flop, both clock edges, drive 1 | 9.20 um (20 sites) | 25.024 um2 | 1.25 times |
 
-The area is signoff's figure `pipit_dedff_1.area_um2` from `signoff run signoff/pipit.toml -D set=central`. The kit's LEF gives sky130_fd_sc_hd__dfxtp_1 as 7.36 by 2.72 um (20.02 um2). The target for this cell is 1.25 times dfxtp_1 (25.025 um2), which is not met yet and stands in signoff/pending.
+The area is signoff's figure `pipit_dedff_1.area_um2` from `signoff run signoff/pipit.toml -D set=central`. The kit's LEF gives sky130_fd_sc_hd__dfxtp_1 as 7.36 by 2.72 um (20.02 um2). The cell's area bound is 1.25 times dfxtp_1 (25.025 um2), a [[goal]] in signoff/pipit.toml, and it is met with 0.001 um2 to spare, so the cell cannot grow by a site.
 
 pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multiplexer on their outputs. Latch A is transparent while CLK is low and latch B while CLK is high, and the multiplexer passes the latch that is holding, so Q takes D at both clock edges. Every storage node is static, so the clock may stop high or low.
 
