@@ -283,5 +283,5 @@ proc pipit::finish {build} {
     magic::save $cell
     cd $here
     magic::gds write [file join $build gds $cell.gds]
-    magic::lef write [file join $build lef $cell.lef] -hide
+    magic::lef write [file join $build lef $cell.lef]
 }

@@ -165,7 +165,7 @@ pipit::mcon $d_right $track_p
 
 # PINS
 pipit::pin CLK 1 input 0.605 0.755 0.775 1.895
-pipit::pin D 2 input 1.985 0.255 2.155 2.425
+pipit::pin D 2 input 1.985 0.755 2.155 1.895
 pipit::pin Q 7 output 8.845 0.395 9.055 2.265
 
 # NITRIDE CUT OVER THE LATCH CHANNEL
