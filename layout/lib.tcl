@@ -1,6 +1,3 @@
-# Layout procs for pipit cells on the sky130_fd_sc_hd template, in microns.
-# The checks at the top run in plain tclsh, so tests can call them without Magic.
-
 namespace eval pipit {
     variable site 0.46
     variable height 2.72
