@@ -131,8 +131,10 @@ proc pipit::m1_h {y x1 x2} {
     rect metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
 }
 
-proc pipit::m1_v {x y1 y2} {
-    rect metal1 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
+# A met1 track from the first via to the last, with an mcon at each x.
+proc pipit::track {y xs} {
+    m1_h $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    foreach x $xs { mcon $x $y }
 }
 
 # Diffusion strip with its gates; gates is a list of centre x values.

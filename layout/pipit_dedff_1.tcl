@@ -142,26 +142,12 @@ pipit::li_h $row_mid $inv_b $node_b
 pipit::rect locali [expr {$inv_b - 0.085}] [expr {$row_mid - 0.085}] [expr {$inv_b + 0.255}] 1.575
 
 # MET1 TRACKS AND VIAS
-pipit::m1_h $row_low $clkn_node $fbb_clock
-foreach x [list $clkn_node $clkn_gate $tga $mux_b $fbb_clock] { pipit::mcon $x $row_low }
-
-pipit::m1_h $row_high $clkp_node $tgb
-foreach x [list $clkp_node $tga $fba_clock $mux_a $mux_b $fbb_clock $tgb] { pipit::mcon $x $row_high }
-
-pipit::m1_h $row_mid $node_a $inv_a
-pipit::mcon $node_a $row_mid
-pipit::mcon $inv_a $row_mid
-pipit::m1_h $row_mid $node_m $out_pad
-pipit::mcon $node_m $row_mid
-pipit::mcon $out_pad $row_mid
-
-pipit::m1_h $track_n $d_left $d_right
-pipit::mcon $d_left $track_n
-pipit::mcon $d_right $track_n
-
-pipit::m1_h $track_p $d_left $d_right
-pipit::mcon $d_left $track_p
-pipit::mcon $d_right $track_p
+pipit::track $row_low [list $clkn_node $clkn_gate $tga $mux_b $fbb_clock]
+pipit::track $row_high [list $clkp_node $tga $fba_clock $mux_a $mux_b $fbb_clock $tgb]
+pipit::track $row_mid [list $node_a $inv_a]
+pipit::track $row_mid [list $node_m $out_pad]
+pipit::track $track_n [list $d_left $d_right]
+pipit::track $track_p [list $d_left $d_right]
 
 # PINS
 pipit::pin CLK 1 input 0.605 0.755 0.775 1.895
