@@ -10,7 +10,13 @@ CONFIG := signoff/pipit.toml
 central_views := $(foreach cell,$(CENTRAL_CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/extracted/$(cell).spice)
 release_views := $(foreach cell,$(RELEASE_CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/extracted/$(cell).spice)
 
+KIT_DFXTP := build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+STUDY := tclsh char/study.tcl
+STUDY_CODE := char/spice.tcl char/energy.tcl char/clock_energy.tcl char/study.tcl
+ENERGY_PARTS := reference anchor crosscheck clock_tt clock_ss
+
 .PHONY: all central release signoff-central signoff-release unit pending test lef clean
+.PHONY: baseline energy energy-parts anchor crosscheck
 .DELETE_ON_ERROR:
 
 all: central $(if $(RELEASE_CELLS),release)
@@ -34,12 +40,18 @@ build/lef/%.lef: build/gds/%.gds
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract $(CONFIG) $*
 
+# The kit's dfxtp_1, extracted from its own layout as ours are.
+baseline: $(KIT_DFXTP)
+
+$(KIT_DFXTP):
+	signoff extract $(CONFIG) sky130_fd_sc_hd__dfxtp_1
+
 # Committed abstracts, refreshed from the layouts.
 lef: $(central_views) $(release_views)
 	cp $(foreach cell,$(CENTRAL_CELLS) $(RELEASE_CELLS),build/lef/$(cell).lef) lef/
 
 # SIGN-OFF
-signoff-central: central
+signoff-central: central $(KIT_DFXTP)
 	@mkdir -p build/log
 	signoff run $(CONFIG) -D set=central | tee build/log/signoff-central.txt
 	@tail -n 1 build/log/signoff-central.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
@@ -48,6 +60,45 @@ signoff-release: release
 	@mkdir -p build/log
 	signoff run $(CONFIG) -D set=release | tee build/log/signoff-release.txt
 	@tail -n 1 build/log/signoff-release.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# ENERGY STUDY
+# Each part is one tclsh run with its own ngspice folders; two run at once.
+anchor: $(STUDY_CODE) char/anchor.tcl tests/cases/anchor_cells.spice
+	$(STUDY) anchor build/energy/anchor
+
+crosscheck: $(STUDY_CODE) char/crosscheck.tcl char/crosscheck.sp $(KIT_DFXTP) $(central_views)
+	$(STUDY) crosscheck build/energy/crosscheck
+
+build/energy/reference.txt: $(STUDY_CODE) char/reference.tcl
+build/energy/anchor.txt: $(STUDY_CODE) char/anchor.tcl tests/cases/anchor_cells.spice
+build/energy/crosscheck.txt: $(STUDY_CODE) char/crosscheck.tcl char/crosscheck.sp $(KIT_DFXTP) $(central_views)
+build/energy/clock_tt.txt build/energy/clock_ss.txt: $(STUDY_CODE) $(KIT_DFXTP) $(central_views)
+
+build/energy/reference.txt build/energy/anchor.txt build/energy/crosscheck.txt:
+	@mkdir -p build/energy
+	$(STUDY) $(basename $(@F)) build/energy/$(basename $(@F)) > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+build/energy/clock_tt.txt:
+	@mkdir -p build/energy
+	$(STUDY) clock tt_025C_1v80 build/energy/clock_tt > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+build/energy/clock_ss.txt:
+	@mkdir -p build/energy
+	$(STUDY) clock ss_100C_1v60 build/energy/clock_ss > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+energy-parts: $(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt)
+
+# Every part runs again, so the printed wall time and process count are this run's.
+energy: $(KIT_DFXTP) $(central_views)
+	@rm -rf build/energy
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j2 energy-parts; \
+	cat $(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt); \
+	awk '/_ngspice_processes = / { sum += $$3 } END { print "energy_ngspice_processes = " sum }' build/energy/*.txt; \
+	echo "energy_wall_s = $$(( $$(date +%s) - start ))"
 
 unit:
 	tclsh tests/run.tcl
@@ -60,6 +111,7 @@ pending:
 test:
 	$(MAKE) signoff-central
 	$(if $(RELEASE_CELLS),$(MAKE) signoff-release)
+	$(MAKE) --no-print-directory energy
 	$(MAKE) unit
 	$(MAKE) --no-print-directory pending
 

@@ -1,0 +1,146 @@
+source [file join [file dirname [info script]] energy.tcl]
+
+namespace eval pipit::energy {
+    variable edges {50e-12 1e-9 2e-9}
+    # tag, cell, clock frequency; dfxtp_1 at 200 MHz is the dual-edge cell's baseline
+    variable runs {
+        dfxtp1        sky130_fd_sc_hd__dfxtp_1 100e6
+        dfxtp1_200mhz sky130_fd_sc_hd__dfxtp_1 200e6
+        dedff         pipit_dedff_1            100e6
+    }
+    variable clk_to_q_tags {dfxtp1 dedff}
+    # dual-edge tag, its baseline tag
+    variable ratios {dedff dfxtp1_200mhz}
+}
+
+# DUTS
+proc pipit::energy::study_duts {vdd netlists {edges_wanted ""} {tags_wanted ""} {with_clk_to_q 1}} {
+    variable runs
+    variable edges
+    variable clk_to_q_tags
+    if {$edges_wanted eq ""} {
+        set edges_wanted $edges
+    }
+    set text ""
+    foreach path $netlists {
+        set handle [open $path r]
+        append text [::read $handle] \n
+        close $handle
+    }
+    set duts {}
+    foreach {tag cell frequency} $runs {
+        if {$tags_wanted ne "" && $tag ni $tags_wanted} continue
+        set spec [cell $cell]
+        set ports [ports $text $cell]
+        foreach edge $edges_wanted {
+            set label [edge_label $edge]
+            set clock [clock [expr {1.0 / $frequency}] $edge $edge]
+            foreach data {0 1} {
+                set dut [energy_dut ${tag}_e${label}_d$data $cell $ports $vdd $clock $data $spec]
+                dict set dut tag $tag
+                dict set dut edge $label
+                dict set dut cell $cell
+                lappend duts $dut
+            }
+            if {$with_clk_to_q && $tag in $clk_to_q_tags} {
+                set dut [clk_to_q_dut ${tag}_q$label $cell $ports $vdd $clock $spec]
+                dict set dut tag $tag
+                dict set dut edge $label
+                dict set dut cell $cell
+                lappend duts $dut
+            }
+        }
+    }
+    return $duts
+}
+
+# FIGURES
+# Returns figure lines, name = value, in fJ, fF and ps.
+proc pipit::energy::study_figures {duts values vdd} {
+    variable ratios
+    set lines {}
+    set energy [dict create]
+    foreach dut $duts {
+        switch -- [dict get $dut kind] {
+            energy {
+                set tag [dict get $dut tag]
+                set label [dict get $dut edge]
+                set data [dict get $dut data]
+                set leak [leak_current $dut $values $vdd]
+                set figures [energy_figures $dut $values $vdd $leak]
+                if {![dict get $figures steady]} {
+                    error [format "%s: an output moved %.3f V in the energy window" [dict get $dut name] [dict get $figures output_move]]
+                }
+                dict set energy $tag $label $data $figures
+            }
+            clk_to_q {
+                set figures [clk_to_q_figures $dut $values $vdd]
+                set tag [dict get $dut tag]
+                set label [dict get $dut edge]
+                lappend lines [::pipit::spice::figure ${tag}_clk_to_q_${label}_ps [expr {[dict get $figures worst] * 1e12}]]
+                lappend lines [::pipit::spice::figure ${tag}_clk_to_q_rise_${label}_ps [expr {[dict get $figures rise] * 1e12}]]
+                lappend lines [::pipit::spice::figure ${tag}_clk_to_q_fall_${label}_ps [expr {[dict get $figures fall] * 1e12}]]
+            }
+        }
+    }
+
+    dict for {tag by_edge} $energy {
+        set capacitances {}
+        dict for {label by_data} $by_edge {
+            set totals {}
+            set slew 0
+            foreach data {0 1} {
+                set figures [dict get $by_data $data]
+                lappend totals $data [dict get $figures bit_total]
+                lappend lines [::pipit::spice::figure ${tag}_e_${label}_d${data}_fJ [expr {[dict get $figures bit_total] * 1e15}]]
+                lappend lines [::pipit::spice::figure ${tag}_int_${label}_d${data}_fJ [expr {[dict get $figures bit_internal] * 1e15}]]
+                lappend lines [::pipit::spice::figure ${tag}_pin_${label}_d${data}_fJ [expr {[dict get $figures bit_pin] * 1e15}]]
+                set slew [expr {max($slew, [dict get $figures clock_slew])}]
+                if {$label eq "50ps"} {
+                    lappend capacitances $data [dict get $figures pin_capacitance]
+                }
+            }
+            lappend lines [::pipit::spice::figure ${tag}_e_${label}_fJ [expr {[lindex [worse $totals] 1] * 1e15}]]
+            lappend lines [::pipit::spice::figure ${tag}_clock_slew_${label}_ps [expr {$slew * 1e12}]]
+        }
+        if {[llength $capacitances]} {
+            lappend lines [::pipit::spice::figure ${tag}_clk_fF [expr {[lindex [worse $capacitances] 1] * 1e15}]]
+        }
+    }
+
+    foreach {tag base} $ratios {
+        if {![dict exists $energy $tag] || ![dict exists $energy $base]} continue
+        dict for {label by_data} [dict get $energy $tag] {
+            set pairs {}
+            foreach data {0 1} {
+                set ours [dict get $by_data $data bit_total]
+                set theirs [dict get $energy $base $label $data bit_total]
+                set ratio [expr {$ours / $theirs}]
+                lappend pairs $data $ratio
+                lappend lines [::pipit::spice::figure ${tag}_ratio_${label}_d$data $ratio]
+            }
+            lappend lines [::pipit::spice::figure ${tag}_ratio_$label [lindex [worse $pairs] 1]]
+        }
+    }
+    return $lines
+}
+
+# RUN
+# One ngspice process for each clock edge: mixing edge rates in one
+# transient costs more time steps than a second model load.
+proc pipit::energy::study {folder header netlists vdd {edges_wanted ""} {tags_wanted ""} {with_clk_to_q 1}} {
+    variable edges
+    if {$edges_wanted eq ""} {
+        set edges_wanted $edges
+    }
+    set all_duts {}
+    set values [dict create]
+    foreach edge $edges_wanted {
+        set duts [study_duts $vdd $netlists [list $edge] $tags_wanted $with_clk_to_q]
+        set deck [deck "clock energy, [edge_label $edge] clock edges" $header $netlists $duts $vdd]
+        set output [::pipit::spice::run [file join $folder [edge_label $edge]] $deck]
+        set values [dict merge $values [::pipit::spice::parse $output [names $duts]]]
+        lappend all_duts {*}$duts
+    }
+    return [study_figures $all_duts $values $vdd]
+}

@@ -1,0 +1,91 @@
+source [file join [file dirname [info script]] clock_energy.tcl]
+
+namespace eval pipit::crosscheck {
+    variable tolerance 0.03
+    variable deck [file join [file dirname [file normalize [info script]]] crosscheck.sp]
+    variable names {
+        dfxtp1_d0_fJ dfxtp1_d1_fJ dedff_d0_fJ dedff_d1_fJ
+        dfxtp1_rise dfxtp1_fall
+        dedff_rise_at_rise dedff_fall_at_fall dedff_rise_at_fall dedff_fall_at_rise
+        slew_27_rise slew_27_fall slew_193_rise slew_193_fall
+    }
+}
+
+# Pairs of figures, the clock energy code's against the independent deck's,
+# at tt with 50 ps clock edges. Per-cycle energies: the dual-edge cell's
+# per-bit figure is doubled.
+proc pipit::crosscheck::pairs {study independent} {
+    set pairs {}
+    foreach data {0 1} {
+        lappend pairs dfxtp1_int_d$data \
+            [dict get $study dfxtp1_int_50ps_d${data}_fJ] [dict get $independent dfxtp1_d${data}_fJ]
+        lappend pairs dedff_int_d$data \
+            [expr {2 * [dict get $study dedff_int_50ps_d${data}_fJ]}] [dict get $independent dedff_d${data}_fJ]
+    }
+    set ps 1e12
+    lappend pairs dfxtp1_clk_to_q_rise [dict get $study dfxtp1_clk_to_q_rise_50ps_ps] \
+        [expr {[dict get $independent dfxtp1_rise] * $ps}]
+    lappend pairs dfxtp1_clk_to_q_fall [dict get $study dfxtp1_clk_to_q_fall_50ps_ps] \
+        [expr {[dict get $independent dfxtp1_fall] * $ps}]
+    lappend pairs dedff_clk_to_q_rise [dict get $study dedff_clk_to_q_rise_50ps_ps] \
+        [expr {max([dict get $independent dedff_rise_at_rise], [dict get $independent dedff_rise_at_fall]) * $ps}]
+    lappend pairs dedff_clk_to_q_fall [dict get $study dedff_clk_to_q_fall_50ps_ps] \
+        [expr {max([dict get $independent dedff_fall_at_fall], [dict get $independent dedff_fall_at_rise]) * $ps}]
+    set slew 0
+    foreach name {slew_27_rise slew_27_fall slew_193_rise slew_193_fall} {
+        set slew [expr {max($slew, [dict get $independent $name])}]
+    }
+    lappend pairs dfxtp1_clock_slew [dict get $study dfxtp1_clock_slew_50ps_ps] [expr {$slew * $ps}]
+    return $pairs
+}
+
+# Returns the figure lines and the failures.
+proc pipit::crosscheck::compare {pairs} {
+    variable tolerance
+    set lines {}
+    set failures {}
+    foreach {name ours theirs} $pairs {
+        if {![string is double -strict $ours] || ![string is double -strict $theirs] || $theirs == 0} {
+            lappend failures "$name: cannot compare '$ours' with '$theirs'"
+            continue
+        }
+        set difference [expr {($ours - $theirs) / abs($theirs) * 100}]
+        lappend lines [::pipit::spice::figure crosscheck_${name}_pct $difference]
+        if {abs($difference) > $tolerance * 100} {
+            lappend failures [format "%s: %.4g against %.4g from the average-current deck, %+.2f%%" \
+                $name $ours $theirs $difference]
+        }
+    }
+    return [list $lines $failures]
+}
+
+proc pipit::crosscheck::run {folder header netlists} {
+    variable deck
+    variable names
+    set study_lines [::pipit::energy::study [file join $folder study] $header $netlists 1.8 {50e-12} {dfxtp1 dedff}]
+    set study [dict create]
+    foreach line $study_lines {
+        regexp {^(\S+) = (\S+)$} $line -> name value
+        dict set study $name $value
+    }
+
+    set independent_folder [file join $folder independent]
+    file mkdir $independent_folder
+    set handle [open [file join $independent_folder header.spice] w]
+    puts $handle $header
+    close $handle
+    set handle [open [file join $independent_folder cells.spice] w]
+    foreach path $netlists {
+        set source [open $path r]
+        puts $handle [::read $source]
+        close $source
+    }
+    close $handle
+    set source [open $deck r]
+    set text [::read $source]
+    close $source
+    set output [::pipit::spice::run $independent_folder $text]
+    set independent [::pipit::spice::parse $output $names]
+
+    return [compare [pairs $study $independent]]
+}

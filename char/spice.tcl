@@ -1,0 +1,123 @@
+namespace eval pipit::spice {
+    variable processes 0
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# MODEL HEADER
+# The same sections that signoff's own header includes, through the combined library.
+proc pipit::spice::header {process vdd temp} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "no model library at $library"
+    }
+    if {$process ni {tt ss ff sf fs}} {
+        error "unknown process corner '$process'"
+    }
+    foreach value [list $vdd $temp] {
+        if {![string is double -strict $value]} {
+            error "not a number: '$value'"
+        }
+    }
+    return [join [list \
+        "* $process ${vdd} V ${temp} C" \
+        ".lib $library $process" \
+        ".temp $temp" \
+        ".param vdd=$vdd"] \n]
+}
+
+# CORNERS
+# The corners of the locked limits, by name.
+proc pipit::spice::corner {name} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9])v([0-9]+)$} $name -> process minus temp volts hundredths]} {
+        error "corner name '$name' is not of the form tt_025C_1v80"
+    }
+    set temp [scan $temp %d]
+    if {$minus eq "n"} {
+        set temp [expr {-$temp}]
+    }
+    return [dict create name $name process $process vdd "$volts.$hundredths" temp $temp]
+}
+
+# RUN
+# One ngspice process per deck, on one thread, in its own folder.
+proc pipit::spice::run {folder deck} {
+    variable processes
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+
+    incr processes
+    set here [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b deck.sp > ngspice.txt 2>@1} message]
+    cd $here
+
+    set output ""
+    set log [file join $folder ngspice.txt]
+    if {[file isfile $log]} {
+        set handle [open $log r]
+        set output [::read $handle]
+        close $handle
+    }
+    if {$code} {
+        error "ngspice failed in $folder: [string trim $message]"
+    }
+    return $output
+}
+
+# READER
+# Figures are echoed as '@ name = value'. ngspice exits 0 after a failed
+# measure and echoes an empty value, so every expected name must be present
+# and numeric, and any error line fails the run.
+proc pipit::spice::parse {output names} {
+    variable number
+    if {[string trim $output] eq ""} {
+        error "no ngspice output"
+    }
+    set values [dict create]
+    set problems {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error\M} $line] || [regexp -nocase {simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+            lappend problems "ngspice: [string trim $line]"
+            continue
+        }
+        if {![string match "@ *" $line]} continue
+        if {![regexp "^@ (\[A-Za-z_\]\[A-Za-z0-9_\]*) = ($number)\\s*\$" $line -> name value]} {
+            lappend problems "garbled line: $line"
+            continue
+        }
+        if {[dict exists $values $name]} {
+            lappend problems "figure printed twice: $name"
+            continue
+        }
+        dict set values $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            lappend problems "missing figure: $name"
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return $values
+}
+
+# OUTPUT
+proc pipit::spice::figure {name value {format %.4g}} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "bad figure name '$name'"
+    }
+    if {![string is double -strict $value]} {
+        error "figure $name is not a number: '$value'"
+    }
+    return "$name = [format $format $value]"
+}

@@ -1,0 +1,354 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char clock_energy.tcl]
+source [file join $root char anchor.tcl]
+source [file join $root char crosscheck.tcl]
+
+proc case {name} {
+    set handle [open [file join $::root tests cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc near {value want {share 1e-9}} {
+    expr {abs($value - $want) <= $share * abs($want)}
+}
+
+# Energy device on a cell with no internal clock nets, for hand calculations.
+proc bare_dut {clock {spec {}}} {
+    set spec [dict merge {captures 1 bits 1 clock_nets {} state {}} $spec]
+    pipit::energy::energy_dut cell bare {CLK D VGND VNB VPB VPWR Q} 1.8 $clock 0 $spec
+}
+
+# CLOCK
+test energy-clock-edges-just-at-period {a rise plus fall time equal to the period is refused} -body {
+    pipit::energy::clock 5e-9 2e-9 3e-9
+} -returnCodes error -match glob -result {rise plus fall time*is not below the period*}
+
+test energy-clock-edges-past-period {a rise plus fall time over the period is refused} -body {
+    pipit::energy::clock 5e-9 3e-9 3e-9
+} -returnCodes error -match glob -result {rise plus fall time*}
+
+test energy-clock-edges-just-below-period {a rise plus fall time 1 ps under the period is taken} -body {
+    near [dict get [pipit::energy::clock 5e-9 2e-9 2.999e-9] high] 0.5e-12 1e-6
+} -result 1
+
+test energy-clock-half-period {the clock is high for half the period between its midpoints} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    set rise [pipit::energy::capture_time $clock 2 0]
+    set fall [pipit::energy::capture_time $clock 2 1]
+    near [expr {$fall - $rise}] 5e-9
+} -result 1
+
+test energy-clock-garbled {a clock time that is not a number is refused} -body {
+    pipit::energy::clock 10n 50p 50p
+} -returnCodes error -match glob -result {clock times must be positive numbers*}
+
+test energy-clock-zero-edge {a zero edge time is refused} -body {
+    pipit::energy::clock 10e-9 0 50e-12
+} -returnCodes error -match glob -result {clock times must be positive numbers*}
+
+test energy-pulse {the source ramps 0 to 100% over the edge times} -body {
+    pipit::energy::pulse [pipit::energy::clock 10e-9 1e-9 1e-9] 1.8
+} -result {PULSE(0 1.8 1e-09 1e-09 1e-09 4e-09 1e-08)}
+
+# WINDOW
+test energy-window-whole {three whole cycles are counted as three} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    lassign [pipit::energy::window $clock 1 3] from to
+    pipit::energy::cycles_in $clock $from $to
+} -result 3
+
+test energy-window-just-past {a window just past three whole cycles is refused} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    lassign [pipit::energy::window $clock 1 3] from to
+    pipit::energy::cycles_in $clock $from [expr {$to + 1e-12}]
+} -returnCodes error -match glob -result {*not a whole number}
+
+test energy-window-just-short {a window just short of three whole cycles is refused} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    lassign [pipit::energy::window $clock 1 3] from to
+    pipit::energy::cycles_in $clock $from [expr {$to - 1e-12}]
+} -returnCodes error -match glob -result {*not a whole number}
+
+test energy-window-half-cycle {half a cycle is refused} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    pipit::energy::cycles_in $clock 0 5e-9
+} -returnCodes error -match glob -result {*0.5 cycles, not a whole number}
+
+test energy-window-fraction {a window of 2.5 cycles cannot be asked for} -body {
+    pipit::energy::window [pipit::energy::clock 10e-9 50e-12 50e-12] 1 2.5
+} -returnCodes error -result {a window is a whole number of cycles, not '2.5'}
+
+test energy-window-starts-in-low-phase {the window starts in the middle of a low phase} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    lassign [pipit::energy::window $clock 1 3] from to
+    list [near $from [expr {11e-9 - 4.95e-9 / 2}]] [near $to [expr {$from + 30e-9}]]
+} -result {1 1}
+
+test energy-edge-label {edge times print in ps or ns} -body {
+    lmap edge {50e-12 1e-9 2e-9 1.5e-9} {pipit::energy::edge_label $edge}
+} -result {50ps 1ns 2ns 1500ps}
+
+test energy-edge-label-fraction {an edge that is not a whole ps is refused} -body {
+    pipit::energy::edge_label 2.5e-12
+} -returnCodes error -match glob -result {*not a whole number of picoseconds}
+
+# PORTS
+test energy-ports {ports come from the subcircuit line} -body {
+    pipit::energy::ports [case anchor_cells.spice] pipit_anchor_switch
+} -result {CLK VGND VPWR X}
+
+test energy-ports-missing {a cell that is not in the netlist fails} -body {
+    pipit::energy::ports [case anchor_cells.spice] pipit_dedff_9
+} -returnCodes error -result {no .subckt pipit_dedff_9 in the netlist}
+
+test energy-instance-no-clock {a cell without CLK is refused} -body {
+    pipit::energy::instance cell bare {D VGND VPWR Q} 1.8 5e-15
+} -returnCodes error -result {bare has no CLK pin}
+
+test energy-instance-wells {VPB shares the VPWR source and VNB is ground} -body {
+    lindex [dict get [pipit::energy::instance cell bare {CLK D VGND VNB VPB VPWR Q} 1.8 5e-15] lines] end
+} -result {xcell cell_clk cell_d 0 0 cell_vdd cell_vdd cell_q bare}
+
+test energy-unknown-cell {a cell with no entry fails} -body {
+    pipit::energy::cell sky130_fd_sc_hd__dfrtp_1
+} -returnCodes error -result {no clock energy entry for cell 'sky130_fd_sc_hd__dfrtp_1'}
+
+# READER
+test energy-parse-good {echoed figures are read, and ngspice's own meas lines are ignored} -body {
+    set values [pipit::spice::parse [case ngspice_good.txt] {cell_qsup cell_qpin cell_ileak_low}]
+    list [dict get $values cell_qsup] [dict get $values cell_qpin] [dict get $values cell_ileak_low]
+} -result {-7.01944e-14 -3.67e-15 1.23e-11}
+
+test energy-parse-failed-measure {a failed measure, echoed empty, fails the run} -body {
+    pipit::spice::parse [case ngspice_failed_measure.txt] {cell_qsup cell_qpin}
+} -returnCodes error -match glob -result {ngspice: Error: measure*garbled line: @ cell_qpin = *missing figure: cell_qpin}
+
+test energy-parse-truncated {a truncated output fails} -body {
+    pipit::spice::parse [case ngspice_truncated.txt] {cell_qsup cell_qpin}
+} -returnCodes error -match glob -result {garbled line: @ cell_qp*missing figure: cell_qpin}
+
+test energy-parse-aborted {an aborted transient fails even with every figure printed} -body {
+    pipit::spice::parse [case ngspice_aborted.txt] {cell_qsup cell_qpin}
+} -returnCodes error -match glob -result {ngspice: doAnalyses: TRAN:  Timestep too small*}
+
+test energy-parse-twice {a figure printed twice fails} -body {
+    pipit::spice::parse [case ngspice_twice.txt] {cell_qsup cell_qpin}
+} -returnCodes error -result {figure printed twice: cell_qsup}
+
+test energy-parse-empty {no output fails} -body {
+    pipit::spice::parse "" {cell_qsup}
+} -returnCodes error -result {no ngspice output}
+
+test energy-parse-missing {a figure that is not printed fails} -body {
+    pipit::spice::parse [case ngspice_good.txt] {cell_qsup cell_qpin cell_ileak_high}
+} -returnCodes error -result {missing figure: cell_ileak_high}
+
+test energy-run-no-ngspice {a run without ngspice on the path fails} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) /nonexistent
+    set folder [makeDirectory no_ngspice]
+} -body {
+    pipit::spice::run $folder "* empty\n.end"
+} -cleanup {
+    set ::env(PATH) $saved
+    removeDirectory no_ngspice
+} -returnCodes error -match glob -result {ngspice failed in *}
+
+test energy-figure-name {a figure name with a space is refused} -body {
+    pipit::spice::figure "dedff ratio" 0.5
+} -returnCodes error -result {bad figure name 'dedff ratio'}
+
+test energy-figure-value {a figure that is not a number is refused} -body {
+    pipit::spice::figure dedff_ratio_50ps ""
+} -returnCodes error -result {figure dedff_ratio_50ps is not a number: ''}
+
+# CORNERS
+test energy-corner-tt {the typical corner's name is read} -body {
+    pipit::spice::corner tt_025C_1v80
+} -result {name tt_025C_1v80 process tt vdd 1.80 temp 25}
+
+test energy-corner-cold {a corner below 0 C is read} -body {
+    dict get [pipit::spice::corner ss_n40C_1v60] temp
+} -result -40
+
+test energy-corner-garbled {a corner name of another form is refused} -body {
+    pipit::spice::corner nokit_tt
+} -returnCodes error -match glob -result {corner name 'nokit_tt' is not of the form*}
+
+test energy-header-process {an unknown process corner is refused} -body {
+    pipit::spice::header xx 1.8 25
+} -returnCodes error -result {unknown process corner 'xx'}
+
+# FIGURES
+test energy-figures-hand {supply, leakage, pin and per-bit energy by hand} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    set dut [bare_dut $clock {captures 2}]
+    # 180 fJ from the supply over 3 cycles, 1 nA of leakage, 2 fF on CLK
+    set values [dict create cell_qsup [expr {-180e-15 / 1.8}] cell_qpin [expr {-2e-15 * 1.8}] \
+        cell_q_max 0.01 cell_q_min -0.01]
+    set figures [pipit::energy::energy_figures $dut $values 1.8 1e-9]
+    set leak_per_cycle [expr {1e-9 * 1.8 * 10e-9}]
+    list \
+        [near [dict get $figures internal] [expr {60e-15 - $leak_per_cycle}]] \
+        [near [dict get $figures pin_capacitance] 2e-15] \
+        [near [dict get $figures pin] 6.48e-15] \
+        [near [dict get $figures bit_total] [expr {(60e-15 - $leak_per_cycle + 6.48e-15) / 2}]] \
+        [dict get $figures steady]
+} -result {1 1 1 1 1}
+
+test energy-figures-load-term {one rising output edge a cycle takes C·VDD² off} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    set dut [bare_dut $clock {load 20e-15 rises 1 steady 0}]
+    set values [dict create cell_qsup [expr {-3 * 20e-15 * 1.8}] cell_qpin 0 cell_q_max 1.8 cell_q_min 0]
+    set figures [pipit::energy::energy_figures $dut $values 1.8 0]
+    list [near [dict get $figures before_load] 64.8e-15] [expr {abs([dict get $figures internal]) < 1e-20}]
+} -result {1 1}
+
+test energy-figures-output-moved {an output that moves just over 10% of VDD is not steady} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    set dut [bare_dut $clock]
+    set values [dict create cell_qsup -1e-13 cell_qpin -3.6e-15 cell_q_max 0.181 cell_q_min 0]
+    dict get [pipit::energy::energy_figures $dut $values 1.8 0] steady
+} -result 0
+
+test energy-figures-output-just-steady {an output that moves just under 10% of VDD is steady} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    set dut [bare_dut $clock]
+    set values [dict create cell_qsup -1e-13 cell_qpin -3.6e-15 cell_q_max 0.179 cell_q_min 0]
+    dict get [pipit::energy::energy_figures $dut $values 1.8 0] steady
+} -result 1
+
+test energy-figures-missing {a missing measure fails} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    pipit::energy::energy_figures [bare_dut $clock] [dict create cell_qsup -1e-13] 1.8 0
+} -returnCodes error -match glob -result {*cell_qpin*}
+
+# LEAKAGE
+test energy-leak-mean {leakage is the mean of the clock-low and clock-high points} -body {
+    set dut [bare_dut [pipit::energy::clock 10e-9 50e-12 50e-12]]
+    set values [dict create cell_ileak_low 10e-12 cell_ileak_high 30e-12 cell_q_op_low 0 cell_q_op_high 0]
+    near [pipit::energy::leak_current $dut $values 1.8] 20e-12
+} -result 1
+
+test energy-leak-wrong-state {an operating point with Q away from D fails} -body {
+    set dut [bare_dut [pipit::energy::clock 10e-9 50e-12 50e-12]]
+    set values [dict create cell_ileak_low 10e-12 cell_ileak_high 30e-12 cell_q_op_low 0 cell_q_op_high 1.8]
+    pipit::energy::leak_current $dut $values 1.8
+} -returnCodes error -match glob -result {cell: the operating point with CLK high left cell_q at 1.800 V, not 0.000 V}
+
+# WORSE DATA VALUE
+test energy-worse-first {the larger ratio is picked when D=0 is worse} -body {
+    pipit::energy::worse {0 0.56 1 0.55}
+} -result {0 0.56}
+
+test energy-worse-second {the larger ratio is picked when D=1 is worse} -body {
+    pipit::energy::worse {0 0.55 1 0.56}
+} -result {1 0.56}
+
+test energy-worse-garbled {a ratio that is not a number fails} -body {
+    pipit::energy::worse {0 0.55 1 nan-ish}
+} -returnCodes error -result {ratio at D=1 is not a number: 'nan-ish'}
+
+test energy-worse-empty {no ratio fails} -body {
+    pipit::energy::worse {}
+} -returnCodes error -result {no ratio to pick from}
+
+# CLK TO Q
+proc q_dut {captures} {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    pipit::energy::clk_to_q_dut cell bare {CLK D VGND VNB VPB VPWR Q} 1.8 $clock \
+        [dict create captures $captures bits 1 clock_nets {} state {}]
+}
+
+proc q_values {dut delays} {
+    set values [dict create]
+    set pattern [dict get $dut pattern]
+    for {set n 0} {$n < [llength $pattern]} {incr n} {
+        dict set values cell_q_level$n [expr {[lindex $pattern $n] * 1.8}]
+    }
+    foreach event [dict get $dut events] delay $delays {
+        lassign $event node n sense edge
+        dict set values ${node}_cross$n [expr {$edge + $delay}]
+    }
+    return $values
+}
+
+test energy-clk-to-q-worst-rise-first {the slower edge is picked when Q rise is slower} -body {
+    set dut [q_dut 1]
+    set figures [pipit::energy::clk_to_q_figures $dut [q_values $dut {400e-12 300e-12}] 1.8]
+    list [near [dict get $figures rise] 400e-12 1e-6] [near [dict get $figures worst] 400e-12 1e-6]
+} -result {1 1}
+
+test energy-clk-to-q-worst-fall-first {the slower edge is picked when Q fall is slower} -body {
+    set dut [q_dut 1]
+    set figures [pipit::energy::clk_to_q_figures $dut [q_values $dut {300e-12 400e-12}] 1.8]
+    list [near [dict get $figures fall] 400e-12 1e-6] [near [dict get $figures worst] 400e-12 1e-6]
+} -result {1 1}
+
+test energy-clk-to-q-both-edges {a dual-edge pattern has each Q sense at each clock edge} -body {
+    set dut [q_dut 2]
+    set figures [pipit::energy::clk_to_q_figures $dut [q_values $dut {310e-12 320e-12 330e-12 340e-12}] 1.8]
+    lsort [dict keys [dict get $figures by_edge]]
+} -result {fall_fall fall_rise rise_fall rise_rise}
+
+test energy-clk-to-q-dual-worst-orders {the dual-edge worst is the largest in either order} -body {
+    set dut [q_dut 2]
+    set first [pipit::energy::clk_to_q_figures $dut [q_values $dut {500e-12 320e-12 330e-12 340e-12}] 1.8]
+    set second [pipit::energy::clk_to_q_figures $dut [q_values $dut {310e-12 320e-12 330e-12 500e-12}] 1.8]
+    list [near [dict get $first worst] 500e-12 1e-6] [near [dict get $second worst] 500e-12 1e-6]
+} -result {1 1}
+
+test energy-clk-to-q-lost-capture {a capture that leaves Q at the old value fails} -body {
+    set dut [q_dut 1]
+    set values [q_values $dut {300e-12 300e-12}]
+    dict set values cell_q_level1 0.2
+    pipit::energy::clk_to_q_figures $dut $values 1.8
+} -returnCodes error -match glob -result {cell: capture 1 left cell_q at 0.200 V, not 1.800 V}
+
+test energy-clk-to-q-early {a Q edge before its clock edge fails} -body {
+    set dut [q_dut 1]
+    pipit::energy::clk_to_q_figures $dut [q_values $dut {-1e-12 300e-12}] 1.8
+} -returnCodes error -match glob -result {cell: cell_q moved before its clock edge*}
+
+# ANCHOR
+test energy-anchor-pass {figures within 1% of the hand values pass} -body {
+    pipit::energy::anchor_failures {anchor_fJ 64.2 anchor_subtracted_fJ -0.9 anchor_pin_fF 19.81 anchor_pin_fJ 65.4}
+} -result {}
+
+test energy-anchor-just-past {figures just past 1% and 1 fJ fail} -body {
+    llength [pipit::energy::anchor_failures {anchor_fJ 64.1 anchor_subtracted_fJ 1.01 anchor_pin_fF 20.21 anchor_pin_fJ 65.5}]
+} -result 4
+
+test energy-anchor-wrong-edge {a pin charge taken on the falling edge fails} -body {
+    pipit::energy::anchor_failures {anchor_fJ 64.8 anchor_subtracted_fJ 0 anchor_pin_fF -20 anchor_pin_fJ -64.8}
+} -match glob -result {{anchor_pin_fF = -20, not 20 within 1%} {anchor_pin_fJ = -64.8, not 64.8 within 1%}}
+
+test energy-anchor-missing {a missing anchor figure fails} -body {
+    pipit::energy::anchor_failures {anchor_fJ 64.8 anchor_pin_fF 20 anchor_pin_fJ 64.8}
+} -result {{anchor_subtracted_fJ is missing}}
+
+# CROSS-CHECK
+test energy-crosscheck-within {3% apart passes} -body {
+    lindex [pipit::crosscheck::compare {dfxtp1_int_d0 103 100}] 1
+} -result {}
+
+test energy-crosscheck-just-past {just past 3% fails, high or low} -body {
+    lmap pair {{dfxtp1_int_d0 103.01 100} {dfxtp1_int_d0 96.99 100}} {
+        llength [lindex [pipit::crosscheck::compare $pair] 1]
+    }
+} -result {1 1}
+
+test energy-crosscheck-garbled {a figure that is not a number fails} -body {
+    lindex [pipit::crosscheck::compare {dfxtp1_int_d0 {} 100}] 1
+} -result {{dfxtp1_int_d0: cannot compare '' with '100'}}
+
+test energy-crosscheck-half-window {a half-cycle figure fails by a wide margin} -body {
+    lindex [pipit::crosscheck::compare {dfxtp1_int_d0 19.08 42.16}] 1
+} -match glob -result {{dfxtp1_int_d0: 19.08 against 42.16 from the average-current deck, -54.74%}}
+
+cleanupTests
