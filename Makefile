@@ -76,17 +76,17 @@ build/energy/clock_tt.txt build/energy/clock_ss.txt: $(STUDY_CODE) $(KIT_DFXTP) 
 
 build/energy/reference.txt build/energy/anchor.txt build/energy/crosscheck.txt:
 	@mkdir -p build/energy
-	$(STUDY) $(basename $(@F)) build/energy/$(basename $(@F)) > $@.part || { cat $@.part; exit 1; }
+	@$(STUDY) $(basename $(@F)) build/energy/$(basename $(@F)) > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
 build/energy/clock_tt.txt:
 	@mkdir -p build/energy
-	$(STUDY) clock tt_025C_1v80 build/energy/clock_tt > $@.part || { cat $@.part; exit 1; }
+	@$(STUDY) clock tt_025C_1v80 build/energy/clock_tt > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
 build/energy/clock_ss.txt:
 	@mkdir -p build/energy
-	$(STUDY) clock ss_100C_1v60 build/energy/clock_ss > $@.part || { cat $@.part; exit 1; }
+	@$(STUDY) clock ss_100C_1v60 build/energy/clock_ss > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
 energy-parts: $(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt)

@@ -11,6 +11,8 @@ namespace eval pipit::energy {
     variable clk_to_q_tags {dfxtp1 dedff}
     # dual-edge tag, its baseline tag
     variable ratios {dedff dfxtp1_200mhz}
+    # dfxtp_1's CLK capacitance from signoff's arcs check (charge over swing), found while planning
+    variable planning {dfxtp1_clk_fF 2.04}
 }
 
 # DUTS

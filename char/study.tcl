@@ -66,7 +66,11 @@ if {[catch {
             set corner [pipit::spice::corner $corner_name]
             set header [pipit::spice::header [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
             set lines [pipit::energy::study $folder $header [netlists [list $kit_dfxtp {*}$our_cells]] [dict get $corner vdd]]
-            if {[dict get $corner process] ne "tt"} {
+            if {[dict get $corner process] eq "tt"} {
+                dict for {name value} $::pipit::energy::planning {
+                    lappend lines [::pipit::spice::figure ${name}_planning $value]
+                }
+            } else {
                 set lines [lmap line $lines {string cat [dict get $corner process] _ $line}]
             }
             finish clock_[dict get $corner process] $lines {}

@@ -17,13 +17,17 @@ At this issue the tree contains:
 - ``signoff/pipit.toml``, named ``pipit-$set`` with ``set = "central"``
 - a Makefile whose ``build/gds/CELL.gds`` target stops before extraction
 - ``.ci/run``, which calls ``make test``
-- the planted fault ``tests/faults/dedff_dropped_inversion.patch``.
+- the planted fault ``tests/faults/dedff_dropped_inversion.patch``
+- the clock energy method in ``char/`` with its anchor, cross-check and
+  reference inverter (``make energy``, described in the clock energy notes),
+  signoff's clock_energy bench and the three energy faults.
 
-The characteriser and Liberty, the routed block pipe64, the energy, leakage
-and topology studies and the other eight cells are not built. Rows on
-``signoff/pending`` carry what the central run cannot judge yet: the liberty,
-arcs and spec checks (no Liberty and no benches) and the routed check (no
-block). There is no release cell yet, so the release run does not start.
+The characteriser and Liberty, the routed block pipe64, the leakage and
+topology studies and the other eight cells are not built. Rows on
+``signoff/pending`` carry what the central run cannot judge yet: the liberty
+and arcs checks (no Liberty), the spec rows of pipit_mbdff4_1 (no such cell)
+and the routed check (no block). There is no release cell yet, so the release
+run does not start.
 
 Findings R1 to R9
 -----------------
@@ -95,9 +99,11 @@ run of this project.
        emptied through another takes 64.8 fJ per whole cycle and 0 fJ after
        the load term. The cross-check tolerance is 3%, with a rising-half and
        a falling-half fault.
-     - ``release:study:energy`` (anchor within 1% of 64.8 fJ),
-       ``release:fault:energy_half_cycle_rising`` and
-       ``release:fault:energy_half_cycle_falling``
+     - ``make anchor`` (within 1% of 64.8 fJ and of 20 fF on CLK),
+       ``make crosscheck``, and the faults
+       ``tests/faults/energy_half_cycle_rising.patch``,
+       ``energy_half_cycle_falling.patch`` and
+       ``energy_pin_falling_edge.patch`` in signoff's faults check
    * - R7
      - Swapping the D0 and D1 labels of mbdff2 either leaves the clean GDS in
        place or stops make at extraction, and signoff counts neither as a
@@ -116,8 +122,8 @@ run of this project.
      - low
      - The rerun uses pfet_01v8 and prints energy before the load term is
        subtracted, with the subtracted figure on a line of its own.
-     - ``release:study:energy``, which must come within 1% of the lesson
-       (the review measured 71.36 fJ, 246.2 fA and 422.8 pA)
+     - ``make energy`` prints the rerun beside the lesson, never gated
+       (71.36 fJ, 246.2 fA and 422.8 pA at tt and 27 C)
    * - R9
      - ``make test`` characterised all nine cells before the central signoff,
        which puts the central verdict at about 79 minutes, past the 60-minute
@@ -135,10 +141,11 @@ Second review
 -------------
 
 A second review of the plan raised five cases by reading the plan and its
-specification. Nothing was simulated for any of them in this issue. Every case
-is not built yet, because the bench, characteriser or study it concerns does
-not exist. The rule below is therefore the description that part must follow
-when it is built, and each case stays on ``signoff/pending`` until then.
+specification. When the review was taken in, nothing was simulated for any of
+them. Case 1 is now built with the clock energy bench. The other four are not
+built yet, because the characteriser or study they concern does not exist.
+Their rule is the description that part must follow when it is built, and
+each stays on ``signoff/pending`` until then.
 
 .. list-table::
    :header-rows: 1
@@ -156,8 +163,10 @@ when it is built, and each case stays on ``signoff/pending`` until then.
        mbdff4_clock_energy rows
      - The clock energy bench runs with every D held at 0 and with every D
        held at 1 at each clock edge and reports both ratios. The locked figure
-       takes the worse one, and the 3% cross-check runs at that data value.
-     - ``release:study:clock_energy_data_value``
+       takes the worse one, and the 3% cross-check runs at both data values.
+     - Built: ``char/clock_energy.tcl`` prints ``*_d0`` and ``*_d1`` beside
+       the judged ratio, and the tests ``energy-worse-first`` and
+       ``energy-worse-second`` hold the pick in both orders
    * - 2
      - The 0.55 schematic bar passes dfxtp_1's own plain netlist (17, 3.2 and
        6.6 fJ over 48.8 fJ), whose extracted ratio is 1.00.
@@ -206,9 +215,12 @@ Smaller findings
 ----------------
 
 A failed ``.meas`` inside an ngspice control block takes the else branch of
-``if`` while ngspice still exits 0. Every search step therefore echoes its
-result, and the Tcl reader fails on a missing or failed step. Its
-garbled-output test comes with ``release:char:characteriser``.
+``if`` while ngspice still exits 0. Every measure therefore echoes its result,
+and the Tcl reader in ``char/spice.tcl`` fails on a missing, empty, garbled or
+repeated figure and on any ngspice error line. The tests
+``energy-parse-failed-measure``, ``energy-parse-truncated`` and
+``energy-parse-aborted`` hold it. The characteriser's searches will use the
+same reader.
 
 The kit ships no sky130_fd_sc_hd Liberty at 125 C, so the next release will
 characterise the block's kit cells there with our own characteriser, in

@@ -8,7 +8,13 @@ pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-f
 |---|---|---|---|---|
 | pipit_dedff_1 | D flip-flop, both clock edges, drive 1 | 9.20 um (20 sites) | 25.024 um2 | 1.25 times |
 
+| cell | clock energy per captured bit, tt, 50 ps edges | against dfxtp_1 at twice the clock rate | CLK to Q, tt, 50 ps edges, 5 fF |
+|---|---|---|---|
+| pipit_dedff_1 | 26.90 fJ | 0.553 | 468 ps (dfxtp_1: 317 ps) |
+
 The area is signoff's figure `pipit_dedff_1.area_um2` from `signoff run signoff/pipit.toml -D set=central`. The kit's LEF gives sky130_fd_sc_hd__dfxtp_1 as 7.36 by 2.72 um (20.02 um2). The cell's area bound is 1.25 times dfxtp_1 (25.025 um2), a [[goal]] in signoff/pipit.toml, and it is met with 0.001 um2 to spare, so the cell cannot grow by a site.
+
+The energy and delay figures come from `make energy` at tt_025C_1v80, with D held at 0 and at 1 and the worse value taken. pipit_dedff_1 at 100 MHz takes 0.553 of the clock energy of dfxtp_1 at 200 MHz per captured bit, short of the library's stretch goal of 0.45, and its CLK to Q is 1.5 times that of dfxtp_1 with 50 ps clock edges and 1.9 times with 2 ns edges. The method and the figures at other edges and at ss_100C_1v60 are in doc/power.md.
 
 pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multiplexer on their outputs. Latch A is transparent while CLK is low and latch B while CLK is high, and the multiplexer passes the latch that is holding, so Q takes D at both clock edges. Every storage node is static, so the clock may stop high or low.
 
@@ -22,7 +28,7 @@ pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multipl
 
 ## Building
 
-`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full, then the release set once a release cell exists, then the unit tests, and prints signoff/pending. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`.
+`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full, then the release set once a release cell exists, then the energy study and the unit tests, and prints signoff/pending. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`.
 
 | path | contents |
 |---|---|
@@ -31,11 +37,14 @@ pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multipl
 | cells/CELL.spice | the schematic, written as source |
 | lef/CELL.lef | the abstract written by Magic's `lef write`, committed and compared with the rebuilt one |
 | verilog/CELL.v | the functional model |
+| char/ | the clock energy study and signoff's clock_energy bench, in Tcl driving ngspice |
 | signoff/ | the signoff configuration, its locked limits and the pending list |
-| tests/ | tcltest unit tests (`make unit`) and planted faults |
+| tests/ | tcltest unit tests (`make unit`), their inputs in tests/cases/, and planted faults |
 | doc/ | design notes |
 
 `make build/gds/CELL.gds` stops before extraction, so a planted layout fault reaches the checks instead of stopping the build.
+
+`make energy` runs the clock energy study: the reference inverter beside its lesson, the anchor, the cross-check, and dfxtp_1 and pipit_dedff_1 at tt and ss. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. `make anchor` and `make crosscheck` run those checks alone and fail outside their limits. `make baseline` extracts the kit's dfxtp_1 from its own layout. `make test` runs `make energy` after the central signoff.
 
 ## Tools
 
