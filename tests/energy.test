@@ -241,6 +241,40 @@ test energy-leak-wrong-state {an operating point with Q away from D fails} -body
     pipit::energy::leak_current $dut $values 1.8
 } -returnCodes error -match glob -result {cell: the operating point with CLK high left cell_q at 1.800 V, not 0.000 V}
 
+test energy-leak-just-past {an operating point with Q just over 10% of VDD from D fails} -body {
+    set dut [bare_dut [pipit::energy::clock 10e-9 50e-12 50e-12]]
+    set values [dict create cell_ileak_low 10e-12 cell_ileak_high 30e-12 cell_q_op_low 0.181 cell_q_op_high 0]
+    pipit::energy::leak_current $dut $values 1.8
+} -returnCodes error -match glob -result {cell: the operating point with CLK low left cell_q at 0.181 V*}
+
+test energy-leak-just-within {an operating point with Q just under 10% of VDD from D passes} -body {
+    set dut [bare_dut [pipit::energy::clock 10e-9 50e-12 50e-12]]
+    set values [dict create cell_ileak_low 10e-12 cell_ileak_high 30e-12 cell_q_op_low 0.179 cell_q_op_high 0]
+    near [pipit::energy::leak_current $dut $values 1.8] 20e-12
+} -result 1
+
+test energy-leak-missing {a missing operating point fails} -body {
+    set dut [bare_dut [pipit::energy::clock 10e-9 50e-12 50e-12]]
+    pipit::energy::leak_current $dut [dict create cell_ileak_low 10e-12 cell_q_op_low 0 cell_q_op_high 0] 1.8
+} -returnCodes error -match glob -result {*cell_ileak_high*}
+
+# CLOCK SLEW
+proc slew_figures {first second} {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    set dut [bare_dut $clock {clock_nets {clkn clkp}}]
+    set values [dict create cell_qsup -1e-13 cell_qpin -3.6e-15 cell_q_max 0 cell_q_min 0 \
+        cell_clkn_rise $first cell_clkn_fall 50e-12 cell_clkp_rise 60e-12 cell_clkp_fall $second]
+    dict get [pipit::energy::energy_figures $dut $values 1.8 0] clock_slew
+}
+
+test energy-slew-worst-first-net {the slowest internal clock edge is picked when it is on the first net} -body {
+    slew_figures 200e-12 100e-12
+} -result 2e-10
+
+test energy-slew-worst-second-net {the slowest internal clock edge is picked when it is on the second net} -body {
+    slew_figures 100e-12 200e-12
+} -result 2e-10
+
 # WORSE DATA VALUE
 test energy-worse-first {the larger ratio is picked when D=0 is worse} -body {
     pipit::energy::worse {0 0.56 1 0.55}
@@ -315,6 +349,27 @@ test energy-clk-to-q-early {a Q edge before its clock edge fails} -body {
     pipit::energy::clk_to_q_figures $dut [q_values $dut {-1e-12 300e-12}] 1.8
 } -returnCodes error -match glob -result {cell: cell_q moved before its clock edge*}
 
+test energy-clk-to-q-settled-just-past {a capture that settles just over 10% of VDD away fails} -body {
+    set dut [q_dut 1]
+    set values [q_values $dut {300e-12 300e-12}]
+    dict set values cell_q_level1 1.619
+    pipit::energy::clk_to_q_figures $dut $values 1.8
+} -returnCodes error -match glob -result {cell: capture 1 left cell_q at 1.619 V*}
+
+test energy-clk-to-q-settled-just-within {a capture that settles just under 10% of VDD away passes} -body {
+    set dut [q_dut 1]
+    set values [q_values $dut {300e-12 300e-12}]
+    dict set values cell_q_level1 1.621
+    near [dict get [pipit::energy::clk_to_q_figures $dut $values 1.8] worst] 300e-12 1e-6
+} -result 1
+
+test energy-clk-to-q-missing {a missing Q crossing fails} -body {
+    set dut [q_dut 1]
+    set values [q_values $dut {300e-12 300e-12}]
+    dict unset values cell_q_cross2
+    pipit::energy::clk_to_q_figures $dut $values 1.8
+} -returnCodes error -match glob -result {*cell_q_cross2*}
+
 # ANCHOR
 test energy-anchor-pass {figures within 1% of the hand values pass} -body {
     pipit::energy::anchor_failures {anchor_fJ 64.2 anchor_subtracted_fJ -0.9 anchor_pin_fF 19.81 anchor_pin_fJ 65.4}
@@ -350,5 +405,59 @@ test energy-crosscheck-garbled {a figure that is not a number fails} -body {
 test energy-crosscheck-half-window {a half-cycle figure fails by a wide margin} -body {
     lindex [pipit::crosscheck::compare {dfxtp1_int_d0 19.08 42.16}] 1
 } -match glob -result {{dfxtp1_int_d0: 19.08 against 42.16 from the average-current deck, -54.74%}}
+
+proc independent {rise_at_rise rise_at_fall} {
+    dict create dfxtp1_d0_fJ 42 dfxtp1_d1_fJ 42 dedff_d0_fJ 48 dedff_d1_fJ 48 \
+        dfxtp1_rise 3e-10 dfxtp1_fall 3e-10 \
+        dedff_rise_at_rise $rise_at_rise dedff_rise_at_fall $rise_at_fall \
+        dedff_fall_at_fall 4e-10 dedff_fall_at_rise 3e-10 \
+        slew_27_rise 1e-10 slew_27_fall 4e-11 slew_193_rise 8e-11 slew_193_fall 5e-11
+}
+
+proc study_figures {} {
+    dict create dfxtp1_int_50ps_d0_fJ 42 dfxtp1_int_50ps_d1_fJ 42 \
+        dedff_int_50ps_d0_fJ 24 dedff_int_50ps_d1_fJ 24 \
+        dfxtp1_clk_to_q_rise_50ps_ps 300 dfxtp1_clk_to_q_fall_50ps_ps 300 \
+        dedff_clk_to_q_rise_50ps_ps 360 dedff_clk_to_q_fall_50ps_ps 400 \
+        dfxtp1_clock_slew_50ps_ps 100
+}
+
+test energy-crosscheck-pairs-rise-edge-worst {the dual-edge Q rise is the slower of both clock edges, rising edge slower} -body {
+    lindex [lindex [pipit::crosscheck::compare [pipit::crosscheck::pairs [study_figures] [independent 3.6e-10 3.4e-10]]] 1]
+} -result {}
+
+test energy-crosscheck-pairs-fall-edge-worst {the dual-edge Q rise is the slower of both clock edges, falling edge slower} -body {
+    lindex [lindex [pipit::crosscheck::compare [pipit::crosscheck::pairs [study_figures] [independent 3.4e-10 3.6e-10]]] 1]
+} -result {}
+
+test energy-crosscheck-pairs-missing {a figure missing from the independent deck fails} -body {
+    pipit::crosscheck::pairs [study_figures] [dict remove [independent 3.6e-10 3.4e-10] slew_193_fall]
+} -returnCodes error -match glob -result {*slew_193_fall*}
+
+# ENTRY POINT
+test energy-study-missing-netlist {the clock study fails without extracted netlists} -setup {
+    set folder [makeDirectory empty_project]
+} -body {
+    set here [pwd]
+    cd $folder
+    set code [catch {exec tclsh [file join $::root char study.tcl] clock tt_025C_1v80 run} message]
+    cd $here
+    list $code [string match "*missing netlist*" $message]
+} -cleanup {
+    removeDirectory empty_project
+} -result {1 1}
+
+test energy-study-bench-outside-signoff {the bench fails outside signoff} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $saved { unset ::env($name) }
+    set code [catch {exec tclsh [file join $::root char study.tcl] bench} message]
+    foreach {name value} $saved { set ::env($name) $value }
+    list $code [string match "*is not set*" $message]
+} -result {1 1}
+
+test energy-study-unknown-part {an unknown part fails} -body {
+    catch {exec tclsh [file join $::root char study.tcl] leakage run} message
+    string match "usage:*" $message
+} -result 1
 
 cleanupTests
