@@ -57,10 +57,10 @@ proc pipit::energy::study_duts {vdd netlists {edges_wanted ""} {tags_wanted ""} 
 }
 
 # FIGURES
-# Returns figure lines, name = value, in fJ, fF and ps.
+# Figures by name, in fJ, fF and ps.
 proc pipit::energy::study_figures {duts values vdd} {
     variable ratios
-    set lines {}
+    set figures_out [dict create]
     set energy [dict create]
     foreach dut $duts {
         switch -- [dict get $dut kind] {
@@ -79,9 +79,9 @@ proc pipit::energy::study_figures {duts values vdd} {
                 set figures [clk_to_q_figures $dut $values $vdd]
                 set tag [dict get $dut tag]
                 set label [dict get $dut edge]
-                lappend lines [::pipit::spice::figure ${tag}_clk_to_q_${label}_ps [expr {[dict get $figures worst] * 1e12}]]
-                lappend lines [::pipit::spice::figure ${tag}_clk_to_q_rise_${label}_ps [expr {[dict get $figures rise] * 1e12}]]
-                lappend lines [::pipit::spice::figure ${tag}_clk_to_q_fall_${label}_ps [expr {[dict get $figures fall] * 1e12}]]
+                dict set figures_out ${tag}_clk_to_q_${label}_ps [expr {[dict get $figures worst] * 1e12}]
+                dict set figures_out ${tag}_clk_to_q_rise_${label}_ps [expr {[dict get $figures rise] * 1e12}]
+                dict set figures_out ${tag}_clk_to_q_fall_${label}_ps [expr {[dict get $figures fall] * 1e12}]
             }
         }
     }
@@ -94,19 +94,19 @@ proc pipit::energy::study_figures {duts values vdd} {
             foreach data {0 1} {
                 set figures [dict get $by_data $data]
                 lappend totals $data [dict get $figures bit_total]
-                lappend lines [::pipit::spice::figure ${tag}_e_${label}_d${data}_fJ [expr {[dict get $figures bit_total] * 1e15}]]
-                lappend lines [::pipit::spice::figure ${tag}_int_${label}_d${data}_fJ [expr {[dict get $figures bit_internal] * 1e15}]]
-                lappend lines [::pipit::spice::figure ${tag}_pin_${label}_d${data}_fJ [expr {[dict get $figures bit_pin] * 1e15}]]
+                dict set figures_out ${tag}_e_${label}_d${data}_fJ [expr {[dict get $figures bit_total] * 1e15}]
+                dict set figures_out ${tag}_int_${label}_d${data}_fJ [expr {[dict get $figures bit_internal] * 1e15}]
+                dict set figures_out ${tag}_pin_${label}_d${data}_fJ [expr {[dict get $figures bit_pin] * 1e15}]
                 set slew [expr {max($slew, [dict get $figures clock_slew])}]
                 if {$label eq "50ps"} {
                     lappend capacitances $data [dict get $figures pin_capacitance]
                 }
             }
-            lappend lines [::pipit::spice::figure ${tag}_e_${label}_fJ [expr {[lindex [worse $totals] 1] * 1e15}]]
-            lappend lines [::pipit::spice::figure ${tag}_clock_slew_${label}_ps [expr {$slew * 1e12}]]
+            dict set figures_out ${tag}_e_${label}_fJ [expr {[lindex [worse $totals] 1] * 1e15}]
+            dict set figures_out ${tag}_clock_slew_${label}_ps [expr {$slew * 1e12}]
         }
         if {[llength $capacitances]} {
-            lappend lines [::pipit::spice::figure ${tag}_clk_fF [expr {[lindex [worse $capacitances] 1] * 1e15}]]
+            dict set figures_out ${tag}_clk_fF [expr {[lindex [worse $capacitances] 1] * 1e15}]
         }
     }
 
@@ -119,17 +119,25 @@ proc pipit::energy::study_figures {duts values vdd} {
                 set theirs [dict get $energy $base $label $data bit_total]
                 set ratio [expr {$ours / $theirs}]
                 lappend pairs $data $ratio
-                lappend lines [::pipit::spice::figure ${tag}_ratio_${label}_d$data $ratio]
+                dict set figures_out ${tag}_ratio_${label}_d$data $ratio
             }
-            lappend lines [::pipit::spice::figure ${tag}_ratio_$label [lindex [worse $pairs] 1]]
+            dict set figures_out ${tag}_ratio_$label [lindex [worse $pairs] 1]
         }
+    }
+    return $figures_out
+}
+
+proc pipit::energy::figure_lines {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines [::pipit::spice::figure $name $value]
     }
     return $lines
 }
 
 # RUN
-# One ngspice process for each clock edge: mixing edge rates in one
-# transient costs more time steps than a second model load.
+# One ngspice process for each clock edge rate, so that no transient takes
+# the time steps of another edge rate.
 proc pipit::energy::study {folder header netlists vdd {edges_wanted ""} {tags_wanted ""} {with_clk_to_q 1}} {
     variable edges
     if {$edges_wanted eq ""} {

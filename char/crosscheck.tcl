@@ -62,12 +62,7 @@ proc pipit::crosscheck::compare {pairs} {
 proc pipit::crosscheck::run {folder header netlists} {
     variable deck
     variable names
-    set study_lines [::pipit::energy::study [file join $folder study] $header $netlists 1.8 {50e-12} {dfxtp1 dedff}]
-    set study [dict create]
-    foreach line $study_lines {
-        regexp {^(\S+) = (\S+)$} $line -> name value
-        dict set study $name $value
-    }
+    set study [::pipit::energy::study [file join $folder study] $header $netlists 1.8 {50e-12} {dfxtp1 dedff}]
 
     set independent_folder [file join $folder independent]
     file mkdir $independent_folder

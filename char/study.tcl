@@ -65,7 +65,8 @@ if {[catch {
             lassign $argv - corner_name folder
             set corner [pipit::spice::corner $corner_name]
             set header [pipit::spice::header [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
-            set lines [pipit::energy::study $folder $header [netlists [list $kit_dfxtp {*}$our_cells]] [dict get $corner vdd]]
+            set lines [pipit::energy::figure_lines [pipit::energy::study $folder $header \
+                [netlists [list $kit_dfxtp {*}$our_cells]] [dict get $corner vdd]]]
             if {[dict get $corner process] eq "tt"} {
                 dict for {name value} $::pipit::energy::planning {
                     lappend lines [::pipit::spice::figure ${name}_planning $value]
@@ -83,8 +84,8 @@ if {[catch {
             }
             set header ".include $::env(SIGNOFF_HEADER)"
             set paths [netlists [list $kit_dfxtp $::env(SIGNOFF_NETLIST)]]
-            set lines [pipit::energy::study [file join $::env(SIGNOFF_DIR) clock_energy] $header $paths \
-                $::env(SIGNOFF_VDD) {} {dfxtp1_200mhz dedff}]
+            set lines [pipit::energy::figure_lines [pipit::energy::study [file join $::env(SIGNOFF_DIR) clock_energy] \
+                $header $paths $::env(SIGNOFF_VDD) {} {dfxtp1_200mhz dedff}]]
             finish bench $lines {}
         }
         default {

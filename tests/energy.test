@@ -185,7 +185,7 @@ test energy-header-process {an unknown process corner is refused} -body {
 } -returnCodes error -result {unknown process corner 'xx'}
 
 # FIGURES
-test energy-figures-hand {supply, leakage, pin and per-bit energy by hand} -body {
+test energy-figures-round-numbers {supply, leakage, pin and per-bit energy from round numbers} -body {
     set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
     set dut [bare_dut $clock {captures 2}]
     # 180 fJ from the supply over 3 cycles, 1 nA of leakage, 2 fF on CLK

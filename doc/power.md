@@ -57,12 +57,12 @@ Both ideal cells read about 0.4% low. Their currents step the moment a switch cl
 
 ## Cross-check
 
-char/crosscheck.sp is a separate deck, written by hand with its own sources and measures. It takes the average supply current over ten whole cycles, starting in the middle of a high phase, for dfxtp_1 and pipit_dedff_1 with D held at 0 and at 1. It also measures CLK to Q of both cells and the internal clock slews of dfxtp_1 with trig and targ. `make crosscheck` runs it beside the clock energy code at tt with 50 ps edges and fails past 3%.
+char/crosscheck.sp is a separate static deck with its own sources and measures. It takes the average supply current over ten whole cycles, starting in the middle of a high phase, for dfxtp_1 and pipit_dedff_1 with D held at 0 and at 1. It also measures CLK to Q of both cells and the internal clock slews of dfxtp_1 with trig and targ. `make crosscheck` runs it beside the clock energy code at tt with 50 ps edges and fails past 3%.
 
 | figure | difference |
 |---|---|
-| dfxtp_1 internal energy, D=0 / D=1 | -0.19% / -0.19% |
-| pipit_dedff_1 internal energy, D=0 / D=1 | -0.15% / -0.16% |
+| dfxtp_1 internal energy, D=0 / D=1 | -0.20% / -0.17% |
+| pipit_dedff_1 internal energy, D=0 / D=1 | -0.15% / -0.14% |
 | dfxtp_1 CLK to Q, rise / fall | +0.01% / +0.01% |
 | pipit_dedff_1 CLK to Q, rise / fall | +0.00% / -0.01% |
 | dfxtp_1 internal clock slew | +0.00% |
