@@ -53,7 +53,7 @@ Two cells made of ideal elements (tests/cases/anchor_cells.spice) go through the
 
 Run: `make energy` (the same run as `make anchor`), 1.8 V, no device models.
 
-Both ideal cells read about 0.4% low. Their currents step the moment a switch closes or the ramp starts, and the sum over time points loses part of each step. Transistor currents do not step, and the cross-check below agrees within 0.2%. `make anchor` fails when any figure is out of its limit. Taking the pin charge on the falling edge reads -20 fF, which tests/faults/energy_pin_falling_edge.patch plants and signoff's faults check expects `make anchor` to catch.
+Both ideal cells read about 0.4% low. Their currents step the moment a switch closes or the ramp starts, and the sum over time points loses part of each step. A cell's supply current steps only through the small coupling capacitance from CLK, and the cross-check below agrees within 0.2%. The current into CLK does step at the ramp's corners, so a cell's C_CLK and pin energy may carry the same bias of about 0.4% low. `make anchor` fails when any figure is out of its limit. Taking the pin charge on the falling edge reads -20 fF, which tests/faults/energy_pin_falling_edge.patch plants and signoff's faults check expects `make anchor` to catch.
 
 ## Cross-check
 
