@@ -63,30 +63,29 @@ signoff-release: release
 
 # ENERGY STUDY
 # Each part is one tclsh run with its own ngspice folders; two run at once.
-anchor: $(STUDY_CODE) char/anchor.tcl tests/cases/anchor_cells.spice
-	$(STUDY) anchor build/energy/anchor
+ANCHOR_INPUTS := $(STUDY_CODE) char/anchor.tcl tests/cases/anchor_cells.spice
+CROSSCHECK_INPUTS := $(STUDY_CODE) char/crosscheck.tcl char/crosscheck.sp $(KIT_DFXTP) $(central_views)
 
-crosscheck: $(STUDY_CODE) char/crosscheck.tcl char/crosscheck.sp $(KIT_DFXTP) $(central_views)
-	$(STUDY) crosscheck build/energy/crosscheck
+study_args_reference := reference
+study_args_anchor := anchor
+study_args_crosscheck := crosscheck
+study_args_clock_tt := clock tt_025C_1v80
+study_args_clock_ss := clock ss_100C_1v60
+
+anchor: $(ANCHOR_INPUTS)
+	$(STUDY) $(study_args_anchor) build/energy/anchor
+
+crosscheck: $(CROSSCHECK_INPUTS)
+	$(STUDY) $(study_args_crosscheck) build/energy/crosscheck
 
 build/energy/reference.txt: $(STUDY_CODE) char/reference.tcl
-build/energy/anchor.txt: $(STUDY_CODE) char/anchor.tcl tests/cases/anchor_cells.spice
-build/energy/crosscheck.txt: $(STUDY_CODE) char/crosscheck.tcl char/crosscheck.sp $(KIT_DFXTP) $(central_views)
+build/energy/anchor.txt: $(ANCHOR_INPUTS)
+build/energy/crosscheck.txt: $(CROSSCHECK_INPUTS)
 build/energy/clock_tt.txt build/energy/clock_ss.txt: $(STUDY_CODE) $(KIT_DFXTP) $(central_views)
 
-build/energy/reference.txt build/energy/anchor.txt build/energy/crosscheck.txt:
+build/energy/%.txt:
 	@mkdir -p build/energy
-	@$(STUDY) $(basename $(@F)) build/energy/$(basename $(@F)) > $@.part || { cat $@.part; exit 1; }
-	@mv $@.part $@
-
-build/energy/clock_tt.txt:
-	@mkdir -p build/energy
-	@$(STUDY) clock tt_025C_1v80 build/energy/clock_tt > $@.part || { cat $@.part; exit 1; }
-	@mv $@.part $@
-
-build/energy/clock_ss.txt:
-	@mkdir -p build/energy
-	@$(STUDY) clock ss_100C_1v60 build/energy/clock_ss > $@.part || { cat $@.part; exit 1; }
+	@$(STUDY) $(study_args_$*) build/energy/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
 energy-parts: $(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt)

@@ -15,9 +15,7 @@ proc pipit::energy::anchor {folder cells_file} {
     variable anchor_capacitance
     variable anchor_vdd
     set vdd $anchor_vdd
-    set handle [open $cells_file r]
-    set text [::read $handle]
-    close $handle
+    set text [::pipit::spice::slurp $cells_file]
 
     set switch_spec [dict create captures 1 bits 1 clock_nets {} state {} \
         load $anchor_capacitance rises 1 steady 0]

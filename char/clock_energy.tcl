@@ -25,9 +25,7 @@ proc pipit::energy::study_duts {vdd netlists {edges_wanted ""} {tags_wanted ""} 
     }
     set text ""
     foreach path $netlists {
-        set handle [open $path r]
-        append text [::read $handle] \n
-        close $handle
+        append text [::pipit::spice::slurp $path] \n
     }
     set duts {}
     foreach {tag cell frequency} $runs {
@@ -37,19 +35,12 @@ proc pipit::energy::study_duts {vdd netlists {edges_wanted ""} {tags_wanted ""} 
         foreach edge $edges_wanted {
             set label [edge_label $edge]
             set clock [clock [expr {1.0 / $frequency}] $edge $edge]
+            set run [dict create tag $tag edge $label cell $cell]
             foreach data {0 1} {
-                set dut [energy_dut ${tag}_e${label}_d$data $cell $ports $vdd $clock $data $spec]
-                dict set dut tag $tag
-                dict set dut edge $label
-                dict set dut cell $cell
-                lappend duts $dut
+                lappend duts [dict merge [energy_dut ${tag}_e${label}_d$data $cell $ports $vdd $clock $data $spec] $run]
             }
             if {$with_clk_to_q && $tag in $clk_to_q_tags} {
-                set dut [clk_to_q_dut ${tag}_q$label $cell $ports $vdd $clock $spec]
-                dict set dut tag $tag
-                dict set dut edge $label
-                dict set dut cell $cell
-                lappend duts $dut
+                lappend duts [dict merge [clk_to_q_dut ${tag}_q$label $cell $ports $vdd $clock $spec] $run]
             }
         }
     }

@@ -66,20 +66,13 @@ proc pipit::crosscheck::run {folder header netlists} {
 
     set independent_folder [file join $folder independent]
     file mkdir $independent_folder
-    set handle [open [file join $independent_folder header.spice] w]
-    puts $handle $header
-    close $handle
-    set handle [open [file join $independent_folder cells.spice] w]
+    ::pipit::spice::spill [file join $independent_folder header.spice] $header
+    set cells ""
     foreach path $netlists {
-        set source [open $path r]
-        puts $handle [::read $source]
-        close $source
+        append cells [::pipit::spice::slurp $path] \n
     }
-    close $handle
-    set source [open $deck r]
-    set text [::read $source]
-    close $source
-    set output [::pipit::spice::run $independent_folder $text]
+    ::pipit::spice::spill [file join $independent_folder cells.spice] $cells
+    set output [::pipit::spice::run $independent_folder [::pipit::spice::slurp $deck]]
     set independent [::pipit::spice::parse $output $names]
 
     return [compare [pairs $study $independent]]

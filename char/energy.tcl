@@ -417,7 +417,6 @@ proc pipit::energy::energy_figures {dut values vdd leak_current} {
         internal $internal \
         pin $pin \
         pin_capacitance $pin_capacitance \
-        total [expr {$internal + $pin}] \
         bit_internal [expr {$internal / $per_bit}] \
         bit_pin [expr {$pin / $per_bit}] \
         bit_total [expr {($internal + $pin) / $per_bit}] \

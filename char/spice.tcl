@@ -41,18 +41,27 @@ proc pipit::spice::corner {name} {
     return [dict create name $name process $process vdd "$volts.$hundredths" temp $temp]
 }
 
+# FILES
+proc pipit::spice::slurp {path} {
+    set handle [open $path r]
+    set text [::read $handle]
+    close $handle
+    return $text
+}
+
+proc pipit::spice::spill {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
 # RUN
 # One ngspice process per deck, on one thread, in its own folder.
 proc pipit::spice::run {folder deck} {
     variable processes
     file mkdir $folder
-    set path [file join $folder deck.sp]
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set num_threads=1"
-    close $handle
+    spill [file join $folder deck.sp] $deck
+    spill [file join $folder .spiceinit] "set num_threads=1"
 
     incr processes
     set here [pwd]
@@ -63,9 +72,7 @@ proc pipit::spice::run {folder deck} {
     set output ""
     set log [file join $folder ngspice.txt]
     if {[file isfile $log]} {
-        set handle [open $log r]
-        set output [::read $handle]
-        close $handle
+        set output [slurp $log]
     }
     if {$code} {
         error "ngspice failed in $folder: [string trim $message]"

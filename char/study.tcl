@@ -41,10 +41,7 @@ if {[catch {
         anchor {
             lassign $argv - folder
             set figures [pipit::energy::anchor $folder [file join tests cases anchor_cells.spice]]
-            set lines {}
-            dict for {name value} $figures {
-                lappend lines [::pipit::spice::figure $name $value]
-            }
+            set lines [pipit::energy::figure_lines $figures]
             set failures {}
             foreach failure [pipit::energy::anchor_failures $figures] {
                 if {[string match anchor_pin* $failure]} {
