@@ -7,10 +7,14 @@ namespace eval pipit::energy {
         dfxtp1        sky130_fd_sc_hd__dfxtp_1 100e6
         dfxtp1_200mhz sky130_fd_sc_hd__dfxtp_1 200e6
         dedff         pipit_dedff_1            100e6
+        mbdff2        pipit_mbdff2_1           100e6
+        mbdff4        pipit_mbdff4_1           100e6
     }
-    variable clk_to_q_tags {dfxtp1 dedff}
-    # dual-edge tag, its baseline tag
-    variable ratios {dedff dfxtp1_200mhz}
+    variable clk_to_q_tags {dfxtp1 dedff mbdff2 mbdff4}
+    # tag, its baseline tag
+    variable ratios {dedff dfxtp1_200mhz mbdff2 dfxtp1 mbdff4 dfxtp1}
+    variable clk_to_q_ratios {mbdff2 dfxtp1 mbdff4 dfxtp1}
+    variable clk_to_q_edge 50ps
     # dfxtp_1's CLK capacitance from signoff's arcs check (charge over swing), found while planning
     variable planning {dfxtp1_clk_fF 2.04}
 }
@@ -51,7 +55,10 @@ proc pipit::energy::study_duts {vdd netlists {edges_wanted ""} {tags_wanted ""} 
 # Figures by name, in fJ, fF and ps.
 proc pipit::energy::study_figures {duts values vdd} {
     variable ratios
+    variable clk_to_q_ratios
+    variable clk_to_q_edge
     set figures_out [dict create]
+    set clk_to_q_run {}
     set energy [dict create]
     foreach dut $duts {
         switch -- [dict get $dut kind] {
@@ -70,6 +77,9 @@ proc pipit::energy::study_figures {duts values vdd} {
                 set figures [clk_to_q_figures $dut $values $vdd]
                 set tag [dict get $dut tag]
                 set label [dict get $dut edge]
+                if {$label eq $clk_to_q_edge} {
+                    lappend clk_to_q_run $tag
+                }
                 dict set figures_out ${tag}_clk_to_q_${label}_ps [expr {[dict get $figures worst] * 1e12}]
                 dict set figures_out ${tag}_clk_to_q_rise_${label}_ps [expr {[dict get $figures rise] * 1e12}]
                 dict set figures_out ${tag}_clk_to_q_fall_${label}_ps [expr {[dict get $figures fall] * 1e12}]
@@ -115,7 +125,50 @@ proc pipit::energy::study_figures {duts values vdd} {
             dict set figures_out ${tag}_ratio_$label [lindex [worse $pairs] 1]
         }
     }
+
+    # CLK to Q ratios, each with the internal clock slews of its cell
+    foreach {tag base} $clk_to_q_ratios {
+        if {$tag ni $clk_to_q_run} continue
+        dict set figures_out ${tag}_clk_to_q_ratio [clk_to_q_ratio $figures_out $tag $base $clk_to_q_edge]
+        dict for {label by_data} [dict get $energy $tag] {
+            set figures_out [dict merge $figures_out [net_slews $tag $label $by_data]]
+        }
+    }
     return $figures_out
+}
+
+# Each internal clock net's rise and fall slew in ps, the worse of both data values.
+proc pipit::energy::net_slews {tag label by_data} {
+    set figures [dict create]
+    foreach net [dict keys [dict get $by_data 0 clock_slews]] {
+        foreach sense {rise fall} {
+            set slew [expr {max([dict get $by_data 0 clock_slews $net $sense], [dict get $by_data 1 clock_slews $net $sense])}]
+            dict set figures ${tag}_clock_slew_${net}_${sense}_${label}_ps [expr {$slew * 1e12}]
+        }
+    }
+    return $figures
+}
+
+# The slower CLK to Q of a cell over that of its baseline, from the printed
+# rise and fall figures in ps.
+proc pipit::energy::clk_to_q_ratio {figures tag base label} {
+    set worst {}
+    foreach side [list $tag $base] {
+        set slower 0
+        foreach sense {rise fall} {
+            set name ${side}_clk_to_q_${sense}_${label}_ps
+            if {![dict exists $figures $name]} {
+                error "no $name for the CLK to Q ratio of $tag"
+            }
+            set value [dict get $figures $name]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$name is not a positive number: '$value'"
+            }
+            set slower [expr {max($slower, $value)}]
+        }
+        lappend worst $slower
+    }
+    return [expr {double([lindex $worst 0]) / [lindex $worst 1]}]
 }
 
 proc pipit::energy::figure_lines {figures} {

@@ -4,16 +4,19 @@ namespace eval pipit::crosscheck {
     variable tolerance 0.03
     variable deck [file join [file dirname [file normalize [info script]]] crosscheck.sp]
     variable names {
-        dfxtp1_d0_fJ dfxtp1_d1_fJ dedff_d0_fJ dedff_d1_fJ
+        dfxtp1_d0_fJ dfxtp1_d1_fJ dedff_d0_fJ dedff_d1_fJ mbdff4_d0_fJ mbdff4_d1_fJ
         dfxtp1_rise dfxtp1_fall
         dedff_rise_at_rise dedff_fall_at_fall dedff_rise_at_fall dedff_fall_at_rise
+        mbdff4_q0_rise mbdff4_q1_rise mbdff4_q2_rise mbdff4_q3_rise
+        mbdff4_q0_fall mbdff4_q1_fall mbdff4_q2_fall mbdff4_q3_fall
         slew_27_rise slew_27_fall slew_193_rise slew_193_fall
+        slew_clkb_driver_rise slew_clkb_driver_fall slew_ck_rise slew_ck_fall
     }
 }
 
 # Pairs of figures, the clock energy code's against the independent deck's,
-# at tt with 50 ps clock edges. Per-cycle energies: the dual-edge cell's
-# per-bit figure is doubled.
+# at tt with 50 ps clock edges. Per-cycle energies: the per-bit figure is
+# doubled for the dual-edge cell and taken four times for pipit_mbdff4_1.
 proc pipit::crosscheck::pairs {study independent} {
     set pairs {}
     foreach data {0 1} {
@@ -21,6 +24,8 @@ proc pipit::crosscheck::pairs {study independent} {
             [dict get $study dfxtp1_int_50ps_d${data}_fJ] [dict get $independent dfxtp1_d${data}_fJ]
         lappend pairs dedff_int_d$data \
             [expr {2 * [dict get $study dedff_int_50ps_d${data}_fJ]}] [dict get $independent dedff_d${data}_fJ]
+        lappend pairs mbdff4_int_d$data \
+            [expr {4 * [dict get $study mbdff4_int_50ps_d${data}_fJ]}] [dict get $independent mbdff4_d${data}_fJ]
     }
     set ps 1e12
     lappend pairs dfxtp1_clk_to_q_rise [dict get $study dfxtp1_clk_to_q_rise_50ps_ps] \
@@ -35,7 +40,20 @@ proc pipit::crosscheck::pairs {study independent} {
     foreach name {slew_27_rise slew_27_fall slew_193_rise slew_193_fall} {
         set slew [expr {max($slew, [dict get $independent $name])}]
     }
+    foreach sense {rise fall} {
+        set slowest 0
+        foreach bit {0 1 2 3} {
+            set slowest [expr {max($slowest, [dict get $independent mbdff4_q${bit}_$sense])}]
+        }
+        lappend pairs mbdff4_clk_to_q_$sense [dict get $study mbdff4_clk_to_q_${sense}_50ps_ps] [expr {$slowest * $ps}]
+    }
     lappend pairs dfxtp1_clock_slew [dict get $study dfxtp1_clock_slew_50ps_ps] [expr {$slew * $ps}]
+    foreach net {clkb_driver ck} {
+        foreach sense {rise fall} {
+            lappend pairs mbdff4_clock_slew_${net}_$sense [dict get $study mbdff4_clock_slew_${net}_${sense}_50ps_ps] \
+                [expr {[dict get $independent slew_${net}_$sense] * $ps}]
+        }
+    }
     return $pairs
 }
 
@@ -62,7 +80,7 @@ proc pipit::crosscheck::compare {pairs} {
 proc pipit::crosscheck::run {folder header netlists} {
     variable deck
     variable names
-    set study [::pipit::energy::study [file join $folder study] $header $netlists 1.8 {50e-12} {dfxtp1 dedff}]
+    set study [::pipit::energy::study [file join $folder study] $header $netlists 1.8 {50e-12} {dfxtp1 dedff mbdff4}]
 
     set independent_folder [file join $folder independent]
     file mkdir $independent_folder

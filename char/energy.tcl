@@ -22,6 +22,21 @@ namespace eval pipit::energy {
 }
 
 # CELL TABLE
+# The multi-bit cells share one clock driver, and every bit holds the stored
+# nodes of the single-phase bit with its own suffix (_b0, _b1 and so on).
+proc pipit::energy::multi_bit {bits} {
+    set state {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        foreach {net same} {master 1 master_n 0 slave 1 slave_n 0} {
+            lappend state ${net}_b$bit $same
+        }
+    }
+    return [dict create captures 1 bits $bits clock_nets {clkb_driver ck} state $state]
+}
+
+dict set pipit::energy::cells pipit_mbdff2_1 [pipit::energy::multi_bit 2]
+dict set pipit::energy::cells pipit_mbdff4_1 [pipit::energy::multi_bit 4]
+
 proc pipit::energy::cell {name} {
     variable cells
     if {![dict exists $cells $name]} {
@@ -394,9 +409,12 @@ proc pipit::energy::energy_figures {dut values vdd leak_current} {
 
     set per_bit [expr {double([dict get $spec captures] * [dict get $spec bits])}]
     set slew 0
+    set slews [dict create]
     foreach net [dict get $spec clock_nets] {
         foreach sense {rise fall} {
-            set slew [expr {max($slew, [dict get $values ${name}_${net}_$sense])}]
+            set value [dict get $values ${name}_${net}_$sense]
+            dict set slews $net $sense $value
+            set slew [expr {max($slew, $value)}]
         }
     }
     set worst_move 0
@@ -417,6 +435,7 @@ proc pipit::energy::energy_figures {dut values vdd leak_current} {
         bit_pin [expr {$pin / $per_bit}] \
         bit_total [expr {($internal + $pin) / $per_bit}] \
         clock_slew $slew \
+        clock_slews $slews \
         output_move $worst_move \
         steady [expr {$worst_move < $steady_share * $vdd}]]
 }

@@ -13,7 +13,8 @@ set usage "usage: tclsh char/study.tcl reference|anchor|crosscheck FOLDER | cloc
        tclsh char/study.tcl topology schematic CANDIDATE CELL BITS"
 set kit_dfxtp [file join build extracted sky130_fd_sc_hd__dfxtp_1.spice]
 set extracted_dedff [file join build extracted pipit_dedff_1.spice]
-set our_cells [list $extracted_dedff]
+set our_cells [list $extracted_dedff \
+    [file join build extracted pipit_mbdff2_1.spice] [file join build extracted pipit_mbdff4_1.spice]]
 
 proc netlists {paths} {
     set found {}

@@ -201,6 +201,24 @@ test energy-figures-round-numbers {supply, leakage, pin and per-bit energy from 
         [dict get $figures steady]
 } -result {1 1 1 1 1}
 
+test energy-figures-four-bits {a 4-bit cell's energy is divided by its four bits, not by 1 or 2} -body {
+    set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
+    set dut [bare_dut $clock {bits 4}]
+    # 4 × 30 fJ a cycle over 3 cycles, 4 × 1 fF on CLK
+    set values [dict create cell_qsup [expr {-360e-15 / 1.8}] cell_qpin [expr {-4e-15 * 1.8}] \
+        cell_q_max 0 cell_q_min 0]
+    set figures [pipit::energy::energy_figures $dut $values 1.8 0]
+    list [near [dict get $figures bit_internal] 30e-15] [near [dict get $figures bit_pin] 3.24e-15]
+} -result {1 1}
+
+test energy-multi-bit-entries {each multi-bit cell holds every bit's stored nodes once} -body {
+    lmap name {pipit_mbdff2_1 pipit_mbdff4_1} {
+        set spec [pipit::energy::cell $name]
+        list [dict get $spec bits] [dict get $spec captures] [dict size [dict get $spec state]] \
+            [dict get $spec state master_b[expr {[dict get $spec bits] - 1}]] [dict get $spec state slave_n_b0]
+    }
+} -result {{2 1 8 1 0} {4 1 16 1 0}}
+
 test energy-figures-load-term {one rising output edge a cycle takes C·VDD² off} -body {
     set clock [pipit::energy::clock 10e-9 50e-12 50e-12]
     set dut [bare_dut $clock {load 20e-15 rises 1 steady 0}]
@@ -274,6 +292,26 @@ test energy-slew-worst-first-net {the slowest internal clock edge is picked when
 test energy-slew-worst-second-net {the slowest internal clock edge is picked when it is on the second net} -body {
     slew_figures 100e-12 200e-12
 } -result 2e-10
+
+proc slews {d0_rise d1_rise} {
+    dict create \
+        0 [dict create clock_slews [dict create ck [dict create rise $d0_rise fall 30e-12]]] \
+        1 [dict create clock_slews [dict create ck [dict create rise $d1_rise fall 20e-12]]]
+}
+
+test energy-net-slews-first-data {each net's slew is the worse data value when D=0 is slower} -body {
+    pipit::energy::net_slews mbdff4 50ps [slews 45e-12 40e-12]
+} -result {mbdff4_clock_slew_ck_rise_50ps_ps 45.0 mbdff4_clock_slew_ck_fall_50ps_ps 30.0}
+
+test energy-net-slews-second-data {each net's slew is the worse data value when D=1 is slower} -body {
+    pipit::energy::net_slews mbdff4 50ps [slews 40e-12 45e-12]
+} -result {mbdff4_clock_slew_ck_rise_50ps_ps 45.0 mbdff4_clock_slew_ck_fall_50ps_ps 30.0}
+
+test energy-net-slews-missing {a net with no slew at one data value fails} -body {
+    set by_data [slews 40e-12 45e-12]
+    dict unset by_data 1 clock_slews ck fall
+    pipit::energy::net_slews mbdff4 50ps $by_data
+} -returnCodes error -match glob -result {*fall*}
 
 # WORSE DATA VALUE
 test energy-worse-first {the larger ratio is picked when D=0 is worse} -body {
@@ -370,6 +408,36 @@ test energy-clk-to-q-missing {a missing Q crossing fails} -body {
     pipit::energy::clk_to_q_figures $dut $values 1.8
 } -returnCodes error -match glob -result {*cell_q_cross2*}
 
+# CLK TO Q RATIO
+proc q_figures {cell_rise cell_fall base_rise base_fall} {
+    dict create mbdff4_clk_to_q_rise_50ps_ps $cell_rise mbdff4_clk_to_q_fall_50ps_ps $cell_fall \
+        dfxtp1_clk_to_q_rise_50ps_ps $base_rise dfxtp1_clk_to_q_fall_50ps_ps $base_fall
+}
+
+test energy-q-ratio-rise-slower {the slower edge of each cell is taken when rise is slower} -body {
+    near [pipit::energy::clk_to_q_ratio [q_figures 400 300 330 320] mbdff4 dfxtp1 50ps] [expr {400.0 / 330}]
+} -result 1
+
+test energy-q-ratio-fall-slower {the slower edge of each cell is taken when fall is slower} -body {
+    near [pipit::energy::clk_to_q_ratio [q_figures 300 400 320 330] mbdff4 dfxtp1 50ps] [expr {400.0 / 330}]
+} -result 1
+
+test energy-q-ratio-mixed {the cell's slower rise goes over the baseline's slower fall} -body {
+    near [pipit::energy::clk_to_q_ratio [q_figures 250 200 300 320] mbdff4 dfxtp1 50ps] [expr {250.0 / 320}]
+} -result 1
+
+test energy-q-ratio-missing {a missing baseline figure fails} -body {
+    pipit::energy::clk_to_q_ratio [dict remove [q_figures 300 400 320 330] dfxtp1_clk_to_q_fall_50ps_ps] mbdff4 dfxtp1 50ps
+} -returnCodes error -result {no dfxtp1_clk_to_q_fall_50ps_ps for the CLK to Q ratio of mbdff4}
+
+test energy-q-ratio-garbled {a figure that is not a number fails} -body {
+    pipit::energy::clk_to_q_ratio [q_figures 300 4oo 320 330] mbdff4 dfxtp1 50ps
+} -returnCodes error -result {mbdff4_clk_to_q_fall_50ps_ps is not a positive number: '4oo'}
+
+test energy-q-ratio-zero {a zero baseline fails} -body {
+    pipit::energy::clk_to_q_ratio [q_figures 300 400 0 0] mbdff4 dfxtp1 50ps
+} -returnCodes error -result {dfxtp1_clk_to_q_rise_50ps_ps is not a positive number: '0'}
+
 # ANCHOR
 test energy-anchor-pass {figures within 1% of the hand values pass} -body {
     pipit::energy::anchor_failures {anchor_fJ 64.2 anchor_subtracted_fJ -0.9 anchor_pin_fF 19.81 anchor_pin_fJ 65.4}
@@ -406,20 +474,32 @@ test energy-crosscheck-half-window {a half-cycle figure fails by a wide margin} 
     lindex [pipit::crosscheck::compare {dfxtp1_int_d0 19.08 42.16}] 1
 } -match glob -result {{dfxtp1_int_d0: 19.08 against 42.16 from the average-current deck, -54.74%}}
 
-proc independent {rise_at_rise rise_at_fall} {
-    dict create dfxtp1_d0_fJ 42 dfxtp1_d1_fJ 42 dedff_d0_fJ 48 dedff_d1_fJ 48 \
+proc independent {rise_at_rise rise_at_fall {changes {}}} {
+    dict merge [dict create dfxtp1_d0_fJ 42 dfxtp1_d1_fJ 42 dedff_d0_fJ 48 dedff_d1_fJ 48 \
+        mbdff4_d0_fJ 40 mbdff4_d1_fJ 40 \
         dfxtp1_rise 3e-10 dfxtp1_fall 3e-10 \
         dedff_rise_at_rise $rise_at_rise dedff_rise_at_fall $rise_at_fall \
         dedff_fall_at_fall 4e-10 dedff_fall_at_rise 3e-10 \
-        slew_27_rise 1e-10 slew_27_fall 4e-11 slew_193_rise 8e-11 slew_193_fall 5e-11
+        mbdff4_q0_rise 2e-10 mbdff4_q1_rise 2.05e-10 mbdff4_q2_rise 2.1e-10 mbdff4_q3_rise 2.08e-10 \
+        mbdff4_q0_fall 2.2e-10 mbdff4_q1_fall 2.15e-10 mbdff4_q2_fall 2.12e-10 mbdff4_q3_fall 2.18e-10 \
+        slew_27_rise 1e-10 slew_27_fall 4e-11 slew_193_rise 8e-11 slew_193_fall 5e-11 \
+        slew_clkb_driver_rise 5.5e-11 slew_clkb_driver_fall 1.7e-11 slew_ck_rise 4.3e-11 slew_ck_fall 4.1e-11] $changes
 }
 
-proc study_figures {} {
-    dict create dfxtp1_int_50ps_d0_fJ 42 dfxtp1_int_50ps_d1_fJ 42 \
+proc study_figures {{changes {}}} {
+    dict merge [dict create dfxtp1_int_50ps_d0_fJ 42 dfxtp1_int_50ps_d1_fJ 42 \
         dedff_int_50ps_d0_fJ 24 dedff_int_50ps_d1_fJ 24 \
+        mbdff4_int_50ps_d0_fJ 10 mbdff4_int_50ps_d1_fJ 10 \
         dfxtp1_clk_to_q_rise_50ps_ps 300 dfxtp1_clk_to_q_fall_50ps_ps 300 \
         dedff_clk_to_q_rise_50ps_ps 360 dedff_clk_to_q_fall_50ps_ps 400 \
-        dfxtp1_clock_slew_50ps_ps 100
+        mbdff4_clk_to_q_rise_50ps_ps 210 mbdff4_clk_to_q_fall_50ps_ps 220 \
+        dfxtp1_clock_slew_50ps_ps 100 \
+        mbdff4_clock_slew_clkb_driver_rise_50ps_ps 55 mbdff4_clock_slew_clkb_driver_fall_50ps_ps 17 \
+        mbdff4_clock_slew_ck_rise_50ps_ps 43 mbdff4_clock_slew_ck_fall_50ps_ps 41] $changes
+}
+
+proc crosscheck_failures {study independent} {
+    lindex [pipit::crosscheck::compare [pipit::crosscheck::pairs $study $independent]] 1
 }
 
 test energy-crosscheck-pairs-rise-edge-worst {the dual-edge Q rise is the slower of both clock edges, rising edge slower} -body {
@@ -429,6 +509,34 @@ test energy-crosscheck-pairs-rise-edge-worst {the dual-edge Q rise is the slower
 test energy-crosscheck-pairs-fall-edge-worst {the dual-edge Q rise is the slower of both clock edges, falling edge slower} -body {
     lindex [lindex [pipit::crosscheck::compare [pipit::crosscheck::pairs [study_figures] [independent 3.4e-10 3.6e-10]]] 1]
 } -result {}
+
+test energy-crosscheck-mbdff4-per-cell {a 4-bit figure left per cell, not per bit, fails} -body {
+    crosscheck_failures [study_figures {mbdff4_int_50ps_d0_fJ 40 mbdff4_int_50ps_d1_fJ 40}] [independent 3.6e-10 3.4e-10]
+} -match glob -result {{mbdff4_int_d0: 160 against 40 *} {mbdff4_int_d1: 160 against 40 *}}
+
+test energy-crosscheck-mbdff4-half-division {a 4-bit figure divided by two bits fails} -body {
+    crosscheck_failures [study_figures {mbdff4_int_50ps_d0_fJ 20 mbdff4_int_50ps_d1_fJ 20}] [independent 3.6e-10 3.4e-10]
+} -match glob -result {{mbdff4_int_d0: 80 against 40 *} {mbdff4_int_d1: 80 against 40 *}}
+
+test energy-crosscheck-mbdff4-slowest-first-bit {the 4-bit Q rise is the slowest bit's when it is Q0} -body {
+    crosscheck_failures [study_figures {mbdff4_clk_to_q_rise_50ps_ps 230}] [independent 3.6e-10 3.4e-10 {mbdff4_q0_rise 2.3e-10}]
+} -result {}
+
+test energy-crosscheck-mbdff4-slowest-last-bit {the 4-bit Q rise is the slowest bit's when it is Q3} -body {
+    crosscheck_failures [study_figures {mbdff4_clk_to_q_rise_50ps_ps 230}] [independent 3.6e-10 3.4e-10 {mbdff4_q3_rise 2.3e-10}]
+} -result {}
+
+test energy-crosscheck-mbdff4-swapped-edges {a 4-bit Q rise and fall swapped fail} -body {
+    set failures [crosscheck_failures [study_figures {mbdff4_clk_to_q_rise_50ps_ps 220 mbdff4_clk_to_q_fall_50ps_ps 210}] \
+        [independent 3.6e-10 3.4e-10]]
+    lmap failure $failures {lindex [split $failure :] 0}
+} -result {mbdff4_clk_to_q_rise mbdff4_clk_to_q_fall}
+
+test energy-crosscheck-mbdff4-swapped-nets {the 4-bit clock nets' slews swapped fail} -body {
+    set failures [crosscheck_failures [study_figures {mbdff4_clock_slew_clkb_driver_rise_50ps_ps 43 mbdff4_clock_slew_ck_rise_50ps_ps 55}] \
+        [independent 3.6e-10 3.4e-10]]
+    lmap failure $failures {lindex [split $failure :] 0}
+} -result {mbdff4_clock_slew_clkb_driver_rise mbdff4_clock_slew_ck_rise}
 
 test energy-crosscheck-pairs-missing {a figure missing from the independent deck fails} -body {
     pipit::crosscheck::pairs [study_figures] [dict remove [independent 3.6e-10 3.4e-10] slew_193_fall]
