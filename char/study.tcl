@@ -205,10 +205,11 @@ if {[catch {
                     error "$name is not set; the bench runs under signoff"
                 }
             }
+            # Every cell, dfxtp_1 too, comes from signoff's own extraction.
             set header ".include $::env(SIGNOFF_HEADER)"
-            set paths [netlists [list $kit_dfxtp $::env(SIGNOFF_NETLIST)]]
+            set paths [netlists [list $::env(SIGNOFF_NETLIST)]]
             set lines [pipit::energy::figure_lines [pipit::energy::study [file join $::env(SIGNOFF_DIR) clock_energy] \
-                $header $paths $::env(SIGNOFF_VDD) {} {dfxtp1_200mhz dedff}]]
+                $header $paths $::env(SIGNOFF_VDD) {} {dfxtp1 dfxtp1_200mhz dedff mbdff2 mbdff4}]]
             finish bench $lines {}
         }
         rule-fit {

@@ -563,6 +563,28 @@ test energy-study-bench-outside-signoff {the bench fails outside signoff} -body 
     list $code [string match "*is not set*" $message]
 } -result {1 1}
 
+test energy-study-bench-missing-cell {the bench fails on a cell missing from signoff's netlist, in a folder with no extracted netlists} -setup {
+    set folder [makeDirectory bench_project]
+    set netlist [makeFile [join {
+        ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q" .ends
+        ".subckt pipit_dedff_1 CLK D VGND VNB VPB VPWR Q" .ends
+        ".subckt pipit_mbdff2_1 CLK D0 D1 VGND VNB VPB VPWR Q0 Q1" .ends
+    } \n] cells.spice $folder]
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST $netlist \
+        SIGNOFF_DIR [file join $folder run] SIGNOFF_VDD 1.8]
+} -body {
+    set here [pwd]
+    cd $folder
+    set code [catch {exec tclsh [file join $::root char study.tcl] bench} message]
+    cd $here
+    list $code $message
+} -cleanup {
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    array set ::env $saved
+    removeDirectory bench_project
+} -result {1 {no .subckt pipit_mbdff4_1 in the netlist}}
+
 test energy-study-unknown-part {an unknown part fails} -body {
     catch {exec tclsh [file join $::root char study.tcl] leakage run} message
     string match "usage:*" $message
