@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-CENTRAL_CELLS := pipit_dedff_1
+CENTRAL_CELLS := pipit_dedff_1 pipit_mbdff2_1 pipit_mbdff4_1
 RELEASE_CELLS :=
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -28,7 +28,7 @@ release: $(release_views)
 # LAYOUT
 # Magic draws the cell, runs its own DRC and writes the .mag, GDS and LEF in one batch run.
 # A GDS target stops before extraction, so a planted layout fault reaches the checks.
-build/gds/%.gds: layout/%.tcl layout/lib.tcl
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/multibit.tcl
 	@mkdir -p build/log
 	PIPIT_BUILD=build $(MAGIC) $< > build/log/$*.magic.txt 2>&1 < /dev/null
 	@grep -q '^drc 0$$' build/log/$*.magic.txt || { grep -A40 '^drc' build/log/$*.magic.txt; echo "magic drc failed for $*"; exit 1; }

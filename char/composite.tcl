@@ -142,10 +142,23 @@ proc pipit::composite::spec {bits phases state} {
 # SCHEMATIC
 # The plain netlist of a composite, as the cell's schematic: devices with
 # their widths and lengths, no wiring.
+# The drawn cell's taps tie the wells to the rails, so its schematic has no
+# body ports and every body is on a rail.
 proc pipit::composite::schematic {composite title} {
     set name [dict get $composite name]
-    set lines [list "* $title" "" ".subckt $name [join [dict get $composite ports]]"]
+    set rails {VNB VGND VPB VPWR}
+    set ports [lmap port [dict get $composite ports] {
+        if {[dict exists $rails $port]} continue
+        set port
+    }]
+    set lines [list "* $title" "" ".subckt $name [join $ports]"]
     foreach device [dict get $composite devices] {
+        foreach terminal {drain gate source bulk} {
+            set net [dict get $device $terminal]
+            if {[dict exists $rails $net]} {
+                dict set device $terminal [dict get $rails $net]
+            }
+        }
         lappend lines [::pipit::wiring::device_line $device {w l} %.4g]
     }
     lappend lines ".ends $name"

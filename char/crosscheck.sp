@@ -26,13 +26,13 @@ Ce1 qe1 0 5f
 
 * pipit_mbdff4_1 with every D held low and high
 Vm0 vm0 0 {vdd}
-Xm0 clk dlow dlow dlow dlow 0 0 vm0 vm0 qm0_0 qm0_1 qm0_2 qm0_3 pipit_mbdff4_1
+Xm0 clk dlow dlow dlow dlow 0 vm0 qm0_0 qm0_1 qm0_2 qm0_3 pipit_mbdff4_1
 Cm0_0 qm0_0 0 5f
 Cm0_1 qm0_1 0 5f
 Cm0_2 qm0_2 0 5f
 Cm0_3 qm0_3 0 5f
 Vm1 vm1 0 {vdd}
-Xm1 clk dhigh dhigh dhigh dhigh 0 0 vm1 vm1 qm1_0 qm1_1 qm1_2 qm1_3 pipit_mbdff4_1
+Xm1 clk dhigh dhigh dhigh dhigh 0 vm1 qm1_0 qm1_1 qm1_2 qm1_3 pipit_mbdff4_1
 Cm1_0 qm1_0 0 5f
 Cm1_1 qm1_1 0 5f
 Cm1_2 qm1_2 0 5f
@@ -46,7 +46,7 @@ Ckt qkt 0 5f
 
 * CLK to Q: every pipit_mbdff4_1 Q on the same D as dfxtp_1
 Vmt vmt 0 {vdd}
-Xmt clk dk dk dk dk 0 0 vmt vmt qmt0 qmt1 qmt2 qmt3 pipit_mbdff4_1
+Xmt clk dk dk dk dk 0 vmt qmt0 qmt1 qmt2 qmt3 pipit_mbdff4_1
 Cmt0 qmt0 0 5f
 Cmt1 qmt1 0 5f
 Cmt2 qmt2 0 5f

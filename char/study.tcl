@@ -109,7 +109,7 @@ proc topology {arguments} {
             lassign [pipit::topology::candidate $candidate] entry bit driver
             set composite [pipit::composite::build $cell $bit $driver $bits]
             puts [pipit::composite::schematic $composite \
-                "$cell: $bits D flip-flops on one clock, bit $candidate; written by `make schematics` from [dict get $entry netlist]"]
+                "$cell: $bits D flip-flops on one clock with wells tied to the rails, bit $candidate; written by `make schematics` from [dict get $entry netlist]"]
         }
         capture_check {
             lassign $arguments - candidate corner_name figures_path folder

@@ -5,12 +5,17 @@ namespace eval pipit {
     variable track_x0 0.23
     variable track_y0 0.17
     variable track_y 0.34
-    variable layers {ndiff pdiff scnfet scpfethvt ndiffc pdiffc poly polycont locali viali metal1 nwell pwell}
+    variable layers {ndiff pdiff scnfet scpfethvt ndiffc pdiffc psubdiff nsubdiff psubdiffcont nsubdiffcont poly polycont locali viali metal1 nwell pwell}
     variable nfet_min_w 0.36
     variable pfet_min_w 0.42
     variable gate_l 0.15
     variable width 0
     variable cell ""
+    variable origin 0            ;# x of the slice being drawn
+    variable n_base 0.235        ;# n diffusion bottom
+    variable p_top 2.47          ;# p diffusion top
+    variable npc_boxes {}
+    variable implant_gaps {}     ;# x spans of tap columns, kept out of the implant bands
 }
 
 # CHECKS
@@ -81,7 +86,7 @@ proc pipit::pin_points {x1 y1 x2 y2} {
     }
     set half 0.085
     set points {}
-    for {set i 0} {$i < 64} {incr i} {
+    for {set i 0} {$track_x0 + $i * $site < $x2} {incr i} {
         set x [expr {$track_x0 + $i * $site}]
         if {$x - $half < $x1 - 1e-9 || $x + $half > $x2 + 1e-9} continue
         for {set j 0} {$j < 8} {incr j} {
@@ -99,6 +104,9 @@ proc pipit::pin_points {x1 y1 x2 y2} {
 # DRAWING
 
 proc pipit::box {x1 y1 x2 y2} {
+    variable origin
+    set x1 [expr {$x1 + $origin}]
+    set x2 [expr {$x2 + $origin}]
     foreach name {x1 y1 x2 y2} {
         set $name [format %.3fum [on_grid [set $name]]]
     }
@@ -149,6 +157,44 @@ proc pipit::strip {kind x1 x2 y1 y2 gates} {
     }
 }
 
+# Draws a slice with its left edge at x.
+proc pipit::at {x script} {
+    variable origin
+    set saved $origin
+    set origin [expr {$saved + [on_grid $x]}]
+    set code [catch {uplevel 1 $script} result options]
+    set origin $saved
+    return -options $options $result
+}
+
+# Diffusion of one device width, from the n row's bottom or the p row's top.
+# A p device of 1 um sits higher, to keep 0.18 um inside the well.
+proc pipit::diff {kind x1 x2 w {top ""}} {
+    variable n_base
+    variable p_top
+    if {$top eq ""} { set top $p_top }
+    switch -- $kind {
+        n { rect ndiff $x1 $n_base $x2 [expr {$n_base + $w}] }
+        p { rect pdiff $x1 [expr {$top - $w}] $x2 $top }
+        default { error "unknown device kind '$kind'" }
+    }
+}
+
+# Gate of width w centred on x, on the same row edge as diff.
+proc pipit::fet {kind x w {top ""}} {
+    variable gate_l
+    variable n_base
+    variable p_top
+    if {$top eq ""} { set top $p_top }
+    check_fet $kind $w $gate_l
+    set half [expr {$gate_l / 2.0}]
+    if {$kind eq "n"} {
+        rect scnfet [expr {$x - $half}] $n_base [expr {$x + $half}] [expr {$n_base + $w}]
+    } else {
+        rect scpfethvt [expr {$x - $half}] [expr {$top - $w}] [expr {$x + $half}] $top
+    }
+}
+
 # Diffusion contact with its li stripe, overlapping 0.08 above and below.
 proc pipit::dcont {kind x y} {
     set cut [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
@@ -189,7 +235,8 @@ proc pipit::port {name index class use x1 y1 x2 y2 layer} {
 }
 
 proc pipit::pin {name index class x1 y1 x2 y2} {
-    pin_points $x1 $y1 $x2 $y2
+    variable origin
+    pin_points [expr {$x1 + $origin}] $y1 [expr {$x2 + $origin}] $y2
     rect locali $x1 $y1 $x2 $y2
     port $name $index $class signal $x1 $y1 $x2 $y2 locali
 }
@@ -237,21 +284,79 @@ proc pipit::begin {name cell_width ports} {
 
     rect nwell -0.19 1.305 [expr {$width + 0.19}] 2.91
     rect pwell 0 0 $width 1.0
-    magic::property MASKHINTS_NSDM [lambda 0 -0.19 $width 1.01]
-    magic::property MASKHINTS_PSDM [lambda 0 1.36 $width 2.91]
-    magic::property MASKHINTS_HVTP [lambda 0 1.25 $width 2.72]
 
+    # A cell whose taps tie the wells to the rails has no VPB and VNB ports.
     array set index $ports
     port VGND $index(VGND) inout ground 0 -0.24 $width 0.24 metal1
     port VPWR $index(VPWR) inout power 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}] metal1
-    port VPB $index(VPB) inout power 0 1.5 $width 2.7 nwell
-    port VNB $index(VNB) inout ground 0 0.05 $width 0.9 pwell
+    if {[info exists index(VPB)]} {
+        port VPB $index(VPB) inout power 0 1.5 $width 2.7 nwell
+    }
+    if {[info exists index(VNB)]} {
+        port VNB $index(VNB) inout ground 0 0.05 $width 0.9 pwell
+    }
 }
 
-# One box of nitride poly cut that joins the contacts' own, where they would
+# Implant bands over the whole width, broken at each tap column.
+proc pipit::implant_gap {x1 x2} {
+    variable origin
+    variable implant_gaps
+    lappend implant_gaps [list [expr {$x1 + $origin}] [expr {$x2 + $origin}]]
+}
+
+proc pipit::band_spans {width gaps} {
+    set spans {}
+    set from 0
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap x1 x2
+        if {$x1 < $from - 1e-9 || $x2 <= $x1 || $x2 > $width + 1e-9} {
+            error "implant gap $x1 to $x2 overlaps another or leaves the cell"
+        }
+        if {$x1 > $from + 1e-9} {
+            lappend spans [list $from $x1]
+        }
+        set from $x2
+    }
+    if {$from < $width - 1e-9} {
+        lappend spans [list $from $width]
+    }
+    return $spans
+}
+
+# A tap column keeps the bands' strips along the rails and takes the other
+# implant over each tap, 0.38 um clear of the bands at the corners.
+proc pipit::implants {} {
+    variable width
+    variable implant_gaps
+    set bands {NSDM {{-0.19 1.01}} PSDM {{1.36 2.91}} HVTP {{1.25 2.72}}}
+    set taps {NSDM {{-0.19 0.19} {1.40 2.53}} PSDM {{0.19 0.97} {2.53 2.91}} HVTP {{1.25 2.72}}}
+    foreach layer {NSDM PSDM HVTP} {
+        set boxes {}
+        foreach span [band_spans $width $implant_gaps] {
+            lassign $span x1 x2
+            foreach rows [dict get $bands $layer] {
+                lassign $rows y1 y2
+                lappend boxes [lambda $x1 $y1 $x2 $y2]
+            }
+        }
+        foreach gap $implant_gaps {
+            lassign $gap x1 x2
+            foreach rows [dict get $taps $layer] {
+                lassign $rows y1 y2
+                lappend boxes [lambda $x1 $y1 $x2 $y2]
+            }
+        }
+        magic::property MASKHINTS_$layer [join $boxes]
+    }
+}
+
+# Boxes of nitride poly cut that join the contacts' own, where they would
 # otherwise leave slivers under the 0.27 um width and spacing.
 proc pipit::npc {x1 y1 x2 y2} {
-    magic::property MASKHINTS_NPC [lambda $x1 $y1 $x2 $y2]
+    variable origin
+    variable npc_boxes
+    lappend npc_boxes [lambda [expr {$x1 + $origin}] $y1 [expr {$x2 + $origin}] $y2]
+    magic::property MASKHINTS_NPC [join $npc_boxes]
 }
 
 proc pipit::drc_report {} {

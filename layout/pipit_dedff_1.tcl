@@ -157,6 +157,7 @@ pipit::pin Q 7 output 8.845 0.395 9.055 2.265
 # NITRIDE CUT OVER THE LATCH CHANNEL
 pipit::npc [expr {$d_left + 0.16}] 0.69 [expr {$d_right - 0.16}] 1.91
 
+pipit::implants
 pipit::drc_report
 pipit::finish $build
 quit -noprompt

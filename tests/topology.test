@@ -357,11 +357,17 @@ test composite-ideal-sources {ideal sources replace the driver, whose wiring sta
         [expr {[dict get $ideal estimate capacitances clkn] == [dict get $with estimate capacitances clkn]}]
 } -result {1 1 0 0 1}
 
+test composite-schematic-bodies {every body of the schematic is on a rail} -body {
+    set composite [pipit::composite::build pipit_pair2 [pair_bit] [pipit::wiring::read [case bits_pair.spice] driver_pair] 2]
+    set back [pipit::wiring::read [pipit::composite::schematic $composite "pair"] pipit_pair2]
+    lsort -unique [lmap device [dict get $back devices] {dict get $device bulk}]
+} -result {VGND VPWR}
+
 test composite-schematic {the schematic reads back with every device and the cell's pins} -body {
     set composite [pipit::composite::build pipit_pair2 [pair_bit] [pipit::wiring::read [case bits_pair.spice] driver_pair] 2]
     set back [pipit::wiring::read [pipit::composite::schematic $composite "pair"] pipit_pair2]
     list [llength [dict get $back devices]] [dict get $back ports] [dict exists [lindex [dict get $back devices] 0] ad]
-} -result {12 {CLK D0 D1 VGND VNB VPB VPWR Q0 Q1} 0}
+} -result {12 {CLK D0 D1 VGND VPWR Q0 Q1} 0}
 
 test composite-spec-state {stored nodes carry each bit's suffix} -body {
     dict get [pipit::composite::spec 2 {clkn clkp} {m 1}] state

@@ -1,0 +1,24 @@
+// 2 D flip-flops on one rising-edge clock: each Qn takes Dn.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module pipit_mbdff2_1 (
+`ifdef USE_POWER_PINS
+    inout  wire VPWR,
+    inout  wire VGND,
+`endif
+    input  wire CLK,
+    input  wire D0,
+    input  wire D1,
+    output reg  Q0,
+    output reg  Q1
+);
+
+    always @(posedge CLK) begin
+        Q0 <= D0;
+        Q1 <= D1;
+    end
+
+endmodule
+
+`default_nettype wire
