@@ -139,10 +139,12 @@ study-parts: $(foreach part,$(STUDY_PARTS),build/study/$(part).txt)
 study: $(KIT_DFXTP) $(central_views)
 	$(call run_parts,study,$(STUDY_PARTS),$(STUDY) topology choose $(foreach part,$(STUDY_PARTS),build/study/$(part).txt);)
 
-# The multi-bit schematics from the bit the study chose; committed.
+# The multi-bit schematics from the bit the study chose; committed. The last
+# argument is the count of p fingers on ck: the extracted 4-bit cell needs a
+# third to keep CLK to Q within 1.10 of dfxtp_1.
 schematics: $(TOPOLOGY_CODE) $(CANDIDATE_BITS)
-	$(STUDY) topology schematic $(MBDFF_BIT) pipit_mbdff2_1 2 > build/pipit_mbdff2_1.spice
-	$(STUDY) topology schematic $(MBDFF_BIT) pipit_mbdff4_1 4 > build/pipit_mbdff4_1.spice
+	$(STUDY) topology schematic $(MBDFF_BIT) pipit_mbdff2_1 2 2 > build/pipit_mbdff2_1.spice
+	$(STUDY) topology schematic $(MBDFF_BIT) pipit_mbdff4_1 4 3 > build/pipit_mbdff4_1.spice
 	mv build/pipit_mbdff2_1.spice build/pipit_mbdff4_1.spice cells/
 
 # Refits the wiring rule on the extracted dfxtp_1; the result is committed.

@@ -83,6 +83,28 @@ proc pipit::composite::build {name bit driver bits} {
     return [dict create name $name ports [ports $bits] devices $devices capacitors {} phases $phases]
 }
 
+# More parallel copies of one driver stage, for a cell whose extracted clock
+# load needs a stronger driver than the study's. The stage's devices are
+# named STAGE_1_driver up.
+proc pipit::composite::fingers {composite stage count} {
+    set devices [dict get $composite devices]
+    set found [lsearch -all -inline -regexp [lmap device $devices {dict get $device name}] "^${stage}_\\d+_driver\$"]
+    if {![llength $found]} {
+        error "the driver has no stage $stage"
+    }
+    if {![string is integer -strict $count] || $count < [llength $found]} {
+        error "stage $stage has [llength $found] fingers; '$count' cannot be fewer or garbled"
+    }
+    set first [lsearch -inline -exact -index 1 [lmap device $devices {list $device [dict get $device name]}] [lindex $found 0]]
+    set first [lindex $first 0]
+    for {set n [expr {[llength $found] + 1}]} {$n <= $count} {incr n} {
+        dict set first name ${stage}_${n}_driver
+        lappend devices $first
+    }
+    dict set composite devices $devices
+    return $composite
+}
+
 # An ideal phase: a controlled source that follows CLK or its inverse.
 proc pipit::composite::ideal_source {phase sense} {
     switch -- $sense {

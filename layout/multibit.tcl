@@ -95,7 +95,7 @@ proc pipit::multibit::cell {name bits bit driver build} {
     foreach {kind index x} $plan {
         set slice [expr {$kind eq "bit" ? $bit : $driver}]
         pipit::at $x {
-            set points [[dict get $slice draw] $index $ports]
+            set points [{*}[dict get $slice draw] $index $ports]
         }
         foreach point $points {
             lappend clock [expr {$x + $point}]
@@ -309,16 +309,24 @@ proc pipit::multibit::single_phase_bit {bit ports} {
 }
 
 # CLOCK DRIVER
-# CLK to clkb, then clkb to ck with two p fingers, and a column of well taps
-# at the right. A 4-bit cell is over 30 um wide, so without taps of its own
-# its middle would lie more than 15 um from the row's taps.
+# CLK to clkb, then clkb to ck with two or three p fingers, and a column of
+# well taps at the right. A 4-bit cell is over 30 um wide, so without taps of
+# its own its middle would lie more than 15 um from the row's taps.
 namespace eval pipit::multibit {
+    variable driver_rows {
+        2 {n {0.205 2.615} p {0.205 2.615}}
+        3 {n {0.205 3.075} p {0.205 3.075}}
+    }
     variable driver [dict create \
-        draw pipit::multibit::driver_slice \
-        rows {n {0.205 2.615} p {0.205 2.615}}]
+        draw {pipit::multibit::driver_slice 2} rows [dict get $driver_rows 2]]
+    variable driver3 [dict create \
+        draw {pipit::multibit::driver_slice 3} rows [dict get $driver_rows 3]]
 }
 
-proc pipit::multibit::driver_slice {index ports} {
+proc pipit::multibit::driver_slice {fingers index ports} {
+    if {$fingers ni {2 3}} {
+        error "a driver has 2 or 3 p fingers on ck, not '$fingers'"
+    }
     set clkb 0.35
     set clk_gate 0.69
     set ground 0.90
@@ -327,14 +335,23 @@ proc pipit::multibit::driver_slice {index ports} {
     set finger 1.81
     set supply 2.02
 
+    set last_finger 2.23
+    set last_ck 2.44
+    set p_end [expr {$fingers == 3 ? 2.585 : 2.165}]
+    set tap [expr {$fingers == 3 ? 2.99 : 2.53}]
+
     pipit::diff n 0.205 1.525 0.65
-    pipit::diff p 0.205 2.165 0.64
-    pipit::diff p 1.02 2.165 1.0 2.485
+    pipit::diff p 0.205 $p_end 0.64
+    pipit::diff p 1.02 $p_end 1.0 2.485
     foreach x [list $clk_gate $clkb_gate] {
         pipit::fet n $x 0.65
     }
     pipit::fet p $clk_gate 0.64
-    foreach x [list $clkb_gate $finger] {
+    set fingers_x [list $clkb_gate $finger]
+    if {$fingers == 3} {
+        lappend fingers_x $last_finger
+    }
+    foreach x $fingers_x {
         pipit::fet p $x 1.0 2.485
     }
 
@@ -350,20 +367,27 @@ proc pipit::multibit::driver_slice {index ports} {
 
     gate $clkb_gate 0.105 2.615
     gate $finger 1.0 2.615
-    pipit::poly_h 1.165 $clkb_gate $finger
+    pipit::poly_h 1.165 $clkb_gate [lindex $fingers_x end]
     pipit::pcont $finger 1.165
     pipit::track 1.19 [list $clkb $finger]
 
+    set clock [list $ck]
     pipit::mcon $ck 1.53
+    if {$fingers == 3} {
+        gate $last_finger 1.09 2.615
+        pipit::dcont p $last_ck 2.26
+        pipit::li_v $last_ck 1.445 2.425
+        pipit::mcon $last_ck 1.53
+        lappend clock $last_ck
+    }
 
     # TAPS
-    set tap 2.53
-    pipit::implant_gap 2.30 2.76
+    pipit::implant_gap [expr {$tap - 0.23}] [expr {$tap + 0.23}]
     pipit::rect psubdiff [expr {$tap - 0.085}] 0.32 [expr {$tap + 0.085}] 0.765
     pipit::rect psubdiffcont [expr {$tap - 0.085}] 0.475 [expr {$tap + 0.085}] 0.645
     pipit::li_v $tap 0 0.725
     pipit::rect nsubdiff [expr {$tap - 0.085}] 1.92 [expr {$tap + 0.085}] 2.405
     pipit::rect nsubdiffcont [expr {$tap - 0.085}] 2.115 [expr {$tap + 0.085}] 2.285
     pipit::li_v $tap 2.035 2.72
-    return [list $ck]
+    return $clock
 }

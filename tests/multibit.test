@@ -25,6 +25,18 @@ test multibit-width-drawn-driver {the clock driver with its taps is 6 sites} -bo
     pipit::multibit::slice_width $pipit::multibit::driver
 } -result 2.76
 
+test multibit-width-drawn-driver3 {the driver with three ck fingers is 7 sites} -body {
+    pipit::multibit::slice_width $pipit::multibit::driver3
+} -result 3.22
+
+test multibit-driver-fingers-just-past {a driver of four fingers is refused before it draws} -body {
+    pipit::multibit::driver_slice 4 0 {}
+} -returnCodes error -result {a driver has 2 or 3 p fingers on ck, not '4'}
+
+test multibit-driver-fingers-just-below {a driver of one finger is refused before it draws} -body {
+    pipit::multibit::driver_slice 1 0 {}
+} -returnCodes error -result {a driver has 2 or 3 p fingers on ck, not '1'}
+
 test multibit-width-at-limit {a row that ends 0.135 um short of 18 sites fits in 18} -body {
     pipit::multibit::slice_width [slice {0.145 8.145} {0.145 1.0}]
 } -result 8.28
@@ -103,9 +115,9 @@ test multibit-plan-four {four bits put the driver after bit 1} -body {
     widths [lindex [pipit::multibit::plan 4 $pipit::multibit::single_phase $pipit::multibit::driver] 0]
 } -result {bit 0 0.000 bit 1 8.280 driver - 16.560 bit 2 19.320 bit 3 27.600}
 
-test multibit-plan-width {four bits and a driver are 78 sites} -body {
-    lindex [pipit::multibit::plan 4 $pipit::multibit::single_phase $pipit::multibit::driver] 1
-} -result 35.880
+test multibit-plan-width {four bits and a three-finger driver are 79 sites} -body {
+    lindex [pipit::multibit::plan 4 $pipit::multibit::single_phase $pipit::multibit::driver3] 1
+} -result 36.340
 
 test multibit-plan-at-most {four bits is the most} -body {
     llength [lindex [pipit::multibit::plan 4 $pipit::multibit::single_phase $pipit::multibit::driver] 0]

@@ -357,6 +357,38 @@ test composite-ideal-sources {ideal sources replace the driver, whose wiring sta
         [expr {[dict get $ideal estimate capacitances clkn] == [dict get $with estimate capacitances clkn]}]
 } -result {1 1 0 0 1}
 
+proc fingers_composite {} {
+    pipit::composite::build pipit_pair2 [pair_bit] [pipit::wiring::read [case driver_fingers.spice] driver_fingers] 2
+}
+
+proc stage_devices {composite stage} {
+    lmap device [dict get $composite devices] {
+        if {![string match ${stage}_* [dict get $device name]]} continue
+        list [dict get $device name] [dict get $device drain] [dict get $device w]
+    }
+}
+
+test composite-fingers-one-more {a third finger copies the first} -body {
+    stage_devices [pipit::composite::fingers [fingers_composite] XMbuf_p 3] XMbuf_p
+} -result {{XMbuf_p_1_driver clkp 0.64} {XMbuf_p_2_driver clkp 0.64} {XMbuf_p_3_driver clkp 0.64}}
+
+test composite-fingers-same {the count the driver has leaves it as it is} -body {
+    set composite [fingers_composite]
+    expr {[pipit::composite::fingers $composite XMbuf_p 2] eq $composite}
+} -result 1
+
+test composite-fingers-just-fewer {one finger fewer than the driver has is refused} -body {
+    pipit::composite::fingers [fingers_composite] XMbuf_p 1
+} -returnCodes error -result {stage XMbuf_p has 2 fingers; '1' cannot be fewer or garbled}
+
+test composite-fingers-garbled {a garbled count is refused} -body {
+    pipit::composite::fingers [fingers_composite] XMbuf_p three
+} -returnCodes error -result {stage XMbuf_p has 2 fingers; 'three' cannot be fewer or garbled}
+
+test composite-fingers-missing-stage {a stage the driver lacks is refused} -body {
+    pipit::composite::fingers [fingers_composite] XMck_p 3
+} -returnCodes error -result {the driver has no stage XMck_p}
+
 test composite-schematic-bodies {every body of the schematic is on a rail} -body {
     set composite [pipit::composite::build pipit_pair2 [pair_bit] [pipit::wiring::read [case bits_pair.spice] driver_pair] 2]
     set back [pipit::wiring::read [pipit::composite::schematic $composite "pair"] pipit_pair2]
