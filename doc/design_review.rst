@@ -14,10 +14,13 @@ At this issue the tree contains:
 - the Magic template procs (``layout/lib.tcl``)
 - pipit_dedff_1, with its schematic (``cells/pipit_dedff_1.spice``), layout
   (``layout/pipit_dedff_1.tcl``), LEF and Verilog model
+- pipit_mbdff2_1 and pipit_mbdff4_1, drawn by the slice generator
+  ``layout/multibit.tcl``, with their schematics, LEF and Verilog models
 - ``signoff/pipit.toml``, named ``pipit-$set`` with ``set = "central"``
 - a Makefile whose ``build/gds/CELL.gds`` target stops before extraction
 - ``.ci/run``, which calls ``make test``
-- the planted fault ``tests/faults/dedff_dropped_inversion.patch``
+- the planted faults ``tests/faults/dedff_dropped_inversion.patch`` and
+  ``tests/faults/mbdff2_swapped_bits.patch``
 - the clock energy method in ``char/`` with its anchor, cross-check and
   reference inverter (``make energy``, described in the clock energy notes),
   signoff's clock_energy bench and the three energy faults
@@ -25,11 +28,10 @@ At this issue the tree contains:
   two candidate bits in ``char/bits/`` and the schematics of
   pipit_mbdff2_1 and pipit_mbdff4_1 written from the chosen bit.
 
-The characteriser and Liberty, the routed block pipe64, the leakage study,
-the layouts of the multi-bit cells and the other cells are not built. Rows on
-``signoff/pending`` carry what the central run cannot judge yet: the liberty
-and arcs checks (no Liberty), the spec rows of pipit_mbdff4_1 (no such cell)
-and the routed check (no block). There is no release cell yet, so the release
+The characteriser and Liberty, the routed block pipe64, the leakage study
+and the other cells are not built. Rows on ``signoff/pending`` carry what the
+central run cannot judge yet: the liberty and arcs checks (no Liberty) and
+the routed check (no block). There is no release cell yet, so the release
 run does not start.
 
 Findings R1 to R9
@@ -57,7 +59,7 @@ run of this project.
        before any layout.
      - ``make study`` (the single-phase bit was chosen at 0.35 of dfxtp_1),
        then the locked mbdff4_clock_energy rows on the extracted
-       pipit_mbdff4_1
+       pipit_mbdff4_1, met at 0.496 to 0.503 with CLK to Q at 1.047
    * - R2
      - The review counted about 11,300 search transients for nine cells, about
        79 minutes on 2 cores against 20 planned.
@@ -115,10 +117,13 @@ run of this project.
      - medium
      - ``build/gds/CELL.gds`` is a target that stops before extraction, and a
        layout fault builds only that.
-     - Dropped inversion today, with
+     - Dropped inversion, with
        ``tests/faults/dedff_dropped_inversion.patch`` built by
        ``make build/gds/pipit_dedff_1.gds``, which signoff's logic check must
-       catch. Swapped bits under ``release:fault:swapped_bits``.
+       catch, and swapped bits, with
+       ``tests/faults/mbdff2_swapped_bits.patch`` built by
+       ``make build/gds/pipit_mbdff2_1.gds``, which signoff's lvs check
+       must catch
    * - R8
      - With the template's pfet_01v8_hvt the reference inverter's i_high falls
        336 times below the lesson's 423 pA, and its load-subtracted 6.56 fJ is
@@ -210,7 +215,9 @@ each stays on ``signoff/pending`` until then.
      - Every cell reports extracted area, CLK to Q and clock energy against the
        kit cells of the same function and drive, and keeps a pending row until
        at least one of the three shows a margin.
-     - ``release:study:kit_comparison``
+     - Built for pipit_mbdff2_1 and pipit_mbdff4_1 in the cell notes (both
+       beat dfxtp_1 on clock energy only); the other cells stay under
+       ``release:study:kit_comparison``
 
 None of the five cases is judged wrong. Note that the kit has no dual-edge
 flip-flop, so case 5 compares a dual-edge cell with the kit's rising-edge

@@ -57,17 +57,21 @@ Both ideal cells read about 0.4% low. Their currents step the moment a switch cl
 
 ## Cross-check
 
-char/crosscheck.sp is a separate static deck with its own sources and measures. It takes the average supply current over ten whole cycles, starting in the middle of a high phase, for dfxtp_1 and pipit_dedff_1 with D held at 0 and at 1. It also measures CLK to Q of both cells and the internal clock slews of dfxtp_1 with trig and targ. `make crosscheck` runs it beside the clock energy code at tt with 50 ps edges and fails past 3%.
+char/crosscheck.sp is a separate static deck with its own sources and measures. It takes the average supply current over ten whole cycles, starting in the middle of a high phase, for dfxtp_1, pipit_dedff_1 and pipit_mbdff4_1 with D held at 0 and at 1. It also measures CLK to Q of the three cells (the slowest of pipit_mbdff4_1's four outputs) and the internal clock slews of dfxtp_1 and pipit_mbdff4_1 with trig and targ. The multi-bit cell's energy per cycle is compared with four times the code's figure per bit, so a wrong count of bits shows as a factor. `make crosscheck` runs it beside the clock energy code at tt with 50 ps edges and fails past 3%.
 
 | figure | difference |
 |---|---|
 | dfxtp_1 internal energy, D=0 / D=1 | -0.20% / -0.17% |
 | pipit_dedff_1 internal energy, D=0 / D=1 | -0.15% / -0.14% |
-| dfxtp_1 CLK to Q, rise / fall | +0.01% / +0.01% |
+| dfxtp_1 CLK to Q, rise / fall | +0.02% / +0.01% |
 | pipit_dedff_1 CLK to Q, rise / fall | +0.00% / -0.01% |
 | dfxtp_1 internal clock slew | +0.00% |
+| pipit_mbdff4_1 internal energy, D=0 / D=1 | -0.03% / -0.03% |
+| pipit_mbdff4_1 CLK to Q, rise / fall | -0.00% / -0.01% |
+| pipit_mbdff4_1 clkb_driver slew, rise / fall | +0.01% / +0.01% |
+| pipit_mbdff4_1 ck slew, rise / fall | 0.00% / 0.00% |
 
-Run: `make energy`, tt_025C_1v80.
+Run: `make energy`, tt_025C_1v80, with the three-finger driver in pipit_mbdff4_1.
 
 The planted faults tests/faults/energy_half_cycle_rising.patch and energy_half_cycle_falling.patch integrate over the rising or the falling half of one cycle. Applied to a copy of the tree, the rising half read 45% (D=0) and 42% (D=1) of dfxtp_1's energy and the falling half 55% and 58%, and `make crosscheck` failed both. signoff's faults check applies them on every run.
 
@@ -106,6 +110,43 @@ Run: `make energy`. The clock_energy bench in `signoff run signoff/pipit.toml -D
 The cell saves about 45% of the clock energy per captured bit, and D=0 is the worse value by 0.4%. The library's stretch goal is 0.45 (dedff_clock_energy_goal), which this cell misses. C_CLK is 1.784 fF, so the clock tree's pin energy per captured bit is 2.89 fJ against dfxtp_1's 6.61 fJ.
 
 The cell is slower. CLK to Q at tt is 468 ps with 50 ps edges (dfxtp_1: 317 ps), 732 ps with 1 ns edges (451 ps) and 970 ps with 2 ns edges (511 ps). The falling output is the slow one, and at ss with 2 ns edges it reaches 1448 ps against 885 ps. The internal clock slew is 213 ps at 50 ps edges against dfxtp_1's 128 ps (299 ps against 163 ps at ss).
+
+## Multi-bit cells
+
+pipit_mbdff2_1 and pipit_mbdff4_1 against dfxtp_1 at the same 100 MHz, clock energy per bit, every D held at 0 and then at 1:
+
+| corner | edges | pipit_mbdff2_1, D=0 / D=1 | ratio | pipit_mbdff4_1, D=0 / D=1 | ratio |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 50 ps | 31.31 / 31.31 fJ | 0.6431 | 24.17 / 24.17 fJ | 0.4963 |
+| tt_025C_1v80 | 1 ns | 30.52 / 30.52 fJ | 0.6486 | 23.65 / 23.65 fJ | 0.5026 |
+| tt_025C_1v80 | 2 ns | 31.10 / 31.10 fJ | 0.6510 | 23.89 / 23.89 fJ | 0.4999 |
+| ss_100C_1v60 | 50 ps | 24.80 / 24.80 fJ | 0.6441 | 18.98 / 18.98 fJ | 0.4929 |
+| ss_100C_1v60 | 1 ns | 23.94 / 23.93 fJ | 0.6476 | 18.53 / 18.53 fJ | 0.5015 |
+| ss_100C_1v60 | 2 ns | 23.96 / 23.96 fJ | 0.6515 | 18.50 / 18.50 fJ | 0.5031 |
+
+Run: `make energy`. The ratio column is the worse data value, by at most 0.0003. The clock_energy bench in `signoff run signoff/pipit.toml -D set=central` prints the same figures at tt, where the locked rows judge them.
+
+CLK to Q, slower of rise and fall, with 5 fF:
+
+| corner | edges | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1 |
+|---|---|---|---|---|
+| tt_025C_1v80 | 50 ps | 313 ps | 333 ps | 318 ps |
+| tt_025C_1v80 | 1 ns | 399 ps | 430 ps | 451 ps |
+| tt_025C_1v80 | 2 ns | 416 ps | 456 ps | 511 ps |
+| ss_100C_1v60 | 50 ps | 490 ps | 518 ps | 529 ps |
+
+The judged CLK to Q ratio of pipit_mbdff4_1 is 1.047 at tt with 50 ps edges (0.980 at ss). The falling Q is the slower one in every case. With slow clock edges both cells are faster than dfxtp_1, because their own driver squares the edge before it reaches the bits.
+
+Internal clock slews at 50 ps edges, 20 to 80%, rise / fall:
+
+| corner | net | pipit_mbdff2_1 | pipit_mbdff4_1 |
+|---|---|---|---|
+| tt_025C_1v80 | clkb_driver | 86 / 22 ps | 102 / 26 ps |
+| tt_025C_1v80 | ck | 56 / 58 ps | 70 / 95 ps |
+| ss_100C_1v60 | clkb_driver | 122 / 32 ps | 145 / 39 ps |
+| ss_100C_1v60 | ck | 77 / 86 ps | 96 / 143 ps |
+
+The extracted cells cost more than the study's estimate of 0.345 for four bits. Most of it is the ck wire of 10.3 fF, against about 4 fF from the wiring rule, and the layout is described with this breakdown in the cell notes. Removing the met1 tracks beside ck in a scratch copy of the layout (which then fails LVS) took its wire to 8.5 fF, so spacing alone would save about 2 fJ a bit.
 
 ## Multi-bit bit
 
@@ -192,7 +233,7 @@ The hold of single_phase is 0 ps, the last rung, at every point at tt and ss. ke
 
 A candidate is taken at 0.60 or less at all three edges and both data values at tt, with CLK to Q within 1.10 times dfxtp_1's and capture over the whole grid at tt and ss. single_phase is taken and chosen: 0.3453, 0.3515 and 0.3527 at tt, CLK to Q 0.984 times dfxtp_1's, and capture everywhere. keeper meets the energy gate but not CLK to Q (1.639), because its driver of 0.65/1.00 um gives 250 ps internal edges into four bits. A larger driver would cost more of its 0.04 margin to 0.60.
 
-cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice are written from single_phase by `make schematics`, with the ports CLK, D0 to Dn-1, VGND, VNB, VPB, VPWR and Q0 to Qn-1. Both carry the driver sized for four bits. The choose step of `make study` fails if the committed schematics name another bit than the one chosen.
+cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice are written from single_phase by `make schematics`, with the ports CLK, D0 to Dn-1, VGND, VPWR and Q0 to Qn-1. The bodies sit on the rails because the drawn cells tie their wells with taps, and pipit_mbdff4_1 carries a third p finger on ck, which its extracted CLK to Q needed. pipit_mbdff2_1 keeps the study's driver of two fingers. The choose step of `make study` fails if the committed schematics name another bit than the one chosen.
 
 Weak points of the choice:
 - The setup time is large: 200 to 800 ps at tt and up to 1500 ps at ss with 1.5 ns data slews. dfxtp_1 is not run on the grid, so there is no baseline for it in this study.
@@ -203,4 +244,6 @@ Weak points of the choice:
 
 ## Cost
 
-In `.ci/run` under `taskset -c 0,1`, `make study` took 628 s and ran 23 ngspice processes, and the four capture grids are the largest part of that. `taskset -c 0,1 make energy` took 116 s on this machine and ran 10 ngspice processes: the reference, the anchor (no models), two for the cross-check and three for each corner. signoff's clock_energy bench runs only at tt, where its rows are stated, with the dual-edge cell and dfxtp_1 at 200 MHz. The whole central signoff run, with the bench and four faults, took 110 s on 8 cores.
+In `.ci/run` under `taskset -c 0,1`, `make study` took 628 s and ran 23 ngspice processes, and the four capture grids are the largest part of that. `taskset -c 0,1 make energy` took 116 s on this machine and ran 10 ngspice processes: the reference, the anchor (no models), two for the cross-check and three for each corner. signoff's clock_energy bench runs only at tt, where its rows are stated. It reads every cell from signoff's own netlist (pipit_dedff_1, both multi-bit cells and the kit's dfxtp_1, extracted from its layout) and runs dfxtp_1 at 100 and 200 MHz.
+
+With the multi-bit cells, `make energy` took 380 s on 8 cores and ran 10 ngspice processes, and the whole central signoff run took 581 s, 370 s of it in the faults check with five faults.
