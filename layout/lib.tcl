@@ -307,6 +307,11 @@ proc pipit::implant_gap {x1 x2} {
 proc pipit::band_spans {width gaps} {
     set spans {}
     set from 0
+    foreach gap $gaps {
+        if {[llength $gap] != 2 || ![string is double -strict [lindex $gap 0]] || ![string is double -strict [lindex $gap 1]]} {
+            error "implant gap '$gap' is not two x values"
+        }
+    }
     foreach gap [lsort -real -index 0 $gaps] {
         lassign $gap x1 x2
         if {$x1 < $from - 1e-9 || $x2 <= $x1 || $x2 > $width + 1e-9} {

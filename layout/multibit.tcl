@@ -6,8 +6,6 @@ namespace eval pipit::multibit {
     variable track_ck 1.53       ;# shared clock on met1, across the cell
     variable n_cont 0.42
     variable p_cont 2.26
-    variable poly_low 0.105
-    variable poly_high 2.60
 }
 
 # PLAN

@@ -336,4 +336,50 @@ test layout_lib-lambda-list {a box passed as one list is refused} -body {
     pipit::lambda {0 0 9.66 2.72}
 } -returnCodes error -match glob -result {not a number: '0 0 9.66 2.72'}
 
+# IMPLANT BANDS
+
+test layout_lib-band_spans-none {no tap column leaves one band} -body {
+    pipit::band_spans 9.2 {}
+} -result {{0 9.2}}
+
+test layout_lib-band_spans-one {a tap column splits the band} -body {
+    pipit::band_spans 6.0 {{2.30 2.76}}
+} -result {{0 2.30} {2.76 6.0}}
+
+test layout_lib-band_spans-two-in-order {two columns given left first} -body {
+    pipit::band_spans 6.0 {{1.0 1.46} {3.0 3.46}}
+} -result {{0 1.0} {1.46 3.0} {3.46 6.0}}
+
+test layout_lib-band_spans-two-reversed {two columns given right first give the same bands} -body {
+    pipit::band_spans 6.0 {{3.0 3.46} {1.0 1.46}}
+} -result {{0 1.0} {1.46 3.0} {3.46 6.0}}
+
+test layout_lib-band_spans-at-edge {a column at the right edge leaves no band after it} -body {
+    pipit::band_spans 2.76 {{2.30 2.76}}
+} -result {{0 2.30}}
+
+test layout_lib-band_spans-just-past-edge {a column 0.005 um past the cell is refused} -body {
+    pipit::band_spans 2.76 {{2.305 2.765}}
+} -returnCodes error -match glob -result {implant gap 2.305 to 2.765 overlaps another or leaves the cell}
+
+test layout_lib-band_spans-overlap {overlapping columns are refused} -body {
+    pipit::band_spans 6.0 {{1.0 1.46} {1.40 1.86}}
+} -returnCodes error -match glob -result {implant gap 1.40 to 1.86 overlaps another*}
+
+test layout_lib-band_spans-reversed-gap {a column that ends before it starts is refused} -body {
+    pipit::band_spans 6.0 {{1.46 1.0}}
+} -returnCodes error -match glob -result {implant gap 1.46 to 1.0*}
+
+test layout_lib-band_spans-garbled {a column of one value is refused} -body {
+    pipit::band_spans 6.0 {{1.0}}
+} -returnCodes error -result {implant gap '1.0' is not two x values}
+
+test layout_lib-band_spans-word {a column with a word for an edge is refused} -body {
+    pipit::band_spans 6.0 {{1.0 wide}}
+} -returnCodes error -result {implant gap '1.0 wide' is not two x values}
+
+test layout_lib-diff-unknown-kind {a diffusion of an unknown kind is refused} -body {
+    pipit::diff q 0 1 0.42
+} -returnCodes error -result {unknown device kind 'q'}
+
 cleanupTests
