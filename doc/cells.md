@@ -47,4 +47,4 @@ Both cells beat the kit on clock energy and lose on area. At ss_100C_1v60 (`make
 
 The study estimated pipit_mbdff4_1 at 0.345 on its schematic with the wiring rule, and the extracted cell reads 0.496. Most of the difference is the ck wire. The extraction gives ck 10.3 fF of wiring over the 36 um track, its stubs and its gates' poly, where the rule gives about 4 fF. About 5 fF of the 10.3 fF couples to the master, master_n and slave_n tracks that run beside ck at 0.2 um spacing. The third ck finger raised the energy from 22.46 to 24.17 fJ a bit (clock_energy bench, tt_025C_1v80, 50 ps edges). The rule was fitted on dfxtp_1, whose largest net has 8 terminals, and ck has 16, so the study listed this extrapolation as a weak point.
 
-The stretch rows are missed: mbdff4_clock_energy_goal (0.30) at 0.496, mbdff4_area_goal (64.06 um2) and mbdff2_area_goal (36.03 um2). signoff judges the area rows on the GDS bounding box, which takes in the nwell and rail overhangs (116.0 and 63.0 um2 in the run above), so they read higher than the LEF sizes in the tables.
+The stretch rows are missed: mbdff4_clock_energy_goal (0.30) at 0.496, mbdff4_area_goal (64.06 um2) and mbdff2_area_goal (36.03 um2). signoff judges the area rows on the GDS bounding box, which takes in the nwell and rail overhangs (117.5 and 63.0 um2 in `signoff run signoff/pipit.toml -D set=central`), so they read higher than the LEF sizes in the tables.
