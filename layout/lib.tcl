@@ -14,7 +14,6 @@ namespace eval pipit {
     variable origin 0            ;# x of the slice being drawn
     variable n_base 0.235        ;# n diffusion bottom
     variable p_top 2.47          ;# p diffusion top
-    variable npc_boxes {}
     variable implant_gaps {}     ;# x spans of tap columns, kept out of the implant bands
 }
 
@@ -162,7 +161,7 @@ proc pipit::at {x script} {
     variable origin
     set saved $origin
     set origin [expr {$saved + [on_grid $x]}]
-    set code [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     set origin $saved
     return -options $options $result
 }
@@ -355,13 +354,10 @@ proc pipit::implants {} {
     }
 }
 
-# Boxes of nitride poly cut that join the contacts' own, where they would
+# One box of nitride poly cut that joins the contacts' own, where they would
 # otherwise leave slivers under the 0.27 um width and spacing.
 proc pipit::npc {x1 y1 x2 y2} {
-    variable origin
-    variable npc_boxes
-    lappend npc_boxes [lambda [expr {$x1 + $origin}] $y1 [expr {$x2 + $origin}] $y2]
-    magic::property MASKHINTS_NPC [join $npc_boxes]
+    magic::property MASKHINTS_NPC [lambda $x1 $y1 $x2 $y2]
 }
 
 proc pipit::drc_report {} {
