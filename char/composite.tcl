@@ -88,16 +88,21 @@ proc pipit::composite::build {name bit driver bits} {
 # named STAGE_1_driver up.
 proc pipit::composite::fingers {composite stage count} {
     set devices [dict get $composite devices]
-    set found [lsearch -all -inline -regexp [lmap device $devices {dict get $device name}] "^${stage}_\\d+_driver\$"]
-    if {![llength $found]} {
+    set first ""
+    set found 0
+    foreach device $devices {
+        if {[regexp "^${stage}_\\d+_driver\$" [dict get $device name]]} {
+            if {$first eq ""} { set first $device }
+            incr found
+        }
+    }
+    if {!$found} {
         error "the driver has no stage $stage"
     }
-    if {![string is integer -strict $count] || $count < [llength $found]} {
-        error "stage $stage has [llength $found] fingers; '$count' cannot be fewer or garbled"
+    if {![string is integer -strict $count] || $count < $found} {
+        error "stage $stage has $found fingers; '$count' cannot be fewer or garbled"
     }
-    set first [lsearch -inline -exact -index 1 [lmap device $devices {list $device [dict get $device name]}] [lindex $found 0]]
-    set first [lindex $first 0]
-    for {set n [expr {[llength $found] + 1}]} {$n <= $count} {incr n} {
+    for {set n [expr {$found + 1}]} {$n <= $count} {incr n} {
         dict set first name ${stage}_${n}_driver
         lappend devices $first
     }
