@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 
-CENTRAL_CELLS := pipit_dedff_1 pipit_mbdff2_1 pipit_mbdff4_1
+CENTRAL_CELLS := pipit_dedff_1 pipit_dedffrb_1 pipit_mbdff2_1 pipit_mbdff4_1
 RELEASE_CELLS :=
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -11,6 +11,8 @@ central_views := $(foreach cell,$(CENTRAL_CELLS),build/gds/$(cell).gds build/lef
 release_views := $(foreach cell,$(RELEASE_CELLS),build/gds/$(cell).gds build/lef/$(cell).lef build/extracted/$(cell).spice)
 
 KIT_DFXTP := build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+KIT_DFRTP := build/extracted/sky130_fd_sc_hd__dfrtp_1.spice
+KIT_CELLS := $(KIT_DFXTP) $(KIT_DFRTP)
 STUDY := tclsh char/study.tcl
 STUDY_CODE := char/spice.tcl char/energy.tcl char/clock_energy.tcl char/study.tcl
 ENERGY_PARTS := reference anchor crosscheck clock_tt clock_ss
@@ -28,7 +30,7 @@ release: $(release_views)
 # LAYOUT
 # Magic draws the cell, runs its own DRC and writes the .mag, GDS and LEF in one batch run.
 # A GDS target stops before extraction, so a planted layout fault reaches the checks.
-build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/multibit.tcl
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/multibit.tcl layout/dual_edge.tcl
 	@mkdir -p build/log
 	PIPIT_BUILD=build $(MAGIC) $< > build/log/$*.magic.txt 2>&1 < /dev/null
 	@grep -q '^drc 0$$' build/log/$*.magic.txt || { grep -A40 '^drc' build/log/$*.magic.txt; echo "magic drc failed for $*"; exit 1; }
@@ -40,18 +42,18 @@ build/lef/%.lef: build/gds/%.gds
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract $(CONFIG) $*
 
-# The kit's dfxtp_1, extracted from its own layout as ours are.
-baseline: $(KIT_DFXTP)
+# The kit's dfxtp_1 and dfrtp_1, extracted from their own layouts as ours are.
+baseline: $(KIT_CELLS)
 
-$(KIT_DFXTP):
-	signoff extract $(CONFIG) sky130_fd_sc_hd__dfxtp_1
+$(KIT_CELLS): build/extracted/%.spice:
+	signoff extract $(CONFIG) $*
 
 # Committed abstracts, refreshed from the layouts.
 lef: $(central_views) $(release_views)
 	cp $(foreach cell,$(CENTRAL_CELLS) $(RELEASE_CELLS),build/lef/$(cell).lef) lef/
 
 # SIGN-OFF
-signoff-central: central $(KIT_DFXTP)
+signoff-central: central $(KIT_CELLS)
 	@mkdir -p build/log
 	signoff run $(CONFIG) -D set=central | tee build/log/signoff-central.txt
 	@tail -n 1 build/log/signoff-central.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
@@ -81,11 +83,11 @@ crosscheck: $(CROSSCHECK_INPUTS)
 build/energy/reference.txt: $(STUDY_CODE) char/reference.tcl
 build/energy/anchor.txt: $(ANCHOR_INPUTS)
 build/energy/crosscheck.txt: $(CROSSCHECK_INPUTS)
-build/energy/clock_tt.txt build/energy/clock_ss.txt: $(STUDY_CODE) $(KIT_DFXTP) $(central_views)
+build/energy/clock_tt.txt build/energy/clock_ss.txt: $(STUDY_CODE) $(KIT_CELLS) $(central_views)
 
 energy-parts: $(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt)
 
-energy: $(KIT_DFXTP) $(central_views)
+energy: $(KIT_CELLS) $(central_views)
 	$(call run_parts,energy,$(ENERGY_PARTS),)
 
 # PARTS
