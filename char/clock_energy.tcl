@@ -2,18 +2,20 @@ source [file join [file dirname [info script]] energy.tcl]
 
 namespace eval pipit::energy {
     variable edges {50e-12 1e-9 2e-9}
-    # tag, cell, clock frequency; dfxtp_1 at 200 MHz is the dual-edge cell's baseline
+    # tag, cell, clock frequency; the kit's flip-flops at 200 MHz are the dual-edge cells' baselines
     variable runs {
         dfxtp1        sky130_fd_sc_hd__dfxtp_1 100e6
         dfxtp1_200mhz sky130_fd_sc_hd__dfxtp_1 200e6
+        dfrtp1_200mhz sky130_fd_sc_hd__dfrtp_1 200e6
         dedff         pipit_dedff_1            100e6
+        dedffrb       pipit_dedffrb_1          100e6
         mbdff2        pipit_mbdff2_1           100e6
         mbdff4        pipit_mbdff4_1           100e6
     }
-    variable clk_to_q_tags {dfxtp1 dedff mbdff2 mbdff4}
+    variable clk_to_q_tags {dfxtp1 dfrtp1_200mhz dedff dedffrb mbdff2 mbdff4}
     # tag, its baseline tag
-    variable ratios {dedff dfxtp1_200mhz mbdff2 dfxtp1 mbdff4 dfxtp1}
-    variable clk_to_q_ratios {mbdff2 dfxtp1 mbdff4 dfxtp1}
+    variable ratios {dedff dfxtp1_200mhz dedffrb dfrtp1_200mhz mbdff2 dfxtp1 mbdff4 dfxtp1}
+    variable clk_to_q_ratios {dedff dfxtp1 dedffrb dfrtp1_200mhz mbdff2 dfxtp1 mbdff4 dfxtp1}
     variable clk_to_q_edge 50ps
     # dfxtp_1's CLK capacitance from signoff's arcs check (charge over swing), found while planning
     variable planning {dfxtp1_clk_fF 2.04}

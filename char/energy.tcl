@@ -8,7 +8,15 @@ namespace eval pipit::energy {
             captures 1 bits 1 clock_nets {a_27_47 a_193_47}
             state {a_466_413 0 a_634_159 1 a_891_413 1 a_1059_315 0}
         }
+        sky130_fd_sc_hd__dfrtp_1 {
+            captures 1 bits 1 clock_nets {a_27_47 a_193_47}
+            state {a_448_47 0 a_543_47 0 a_761_289 1 a_1108_47 1 a_1283_21 0}
+        }
         pipit_dedff_1 {
+            captures 2 bits 1 clock_nets {clkn clkp}
+            state {a 1 an 0 b 1 bn 0 m 0}
+        }
+        pipit_dedffrb_1 {
             captures 2 bits 1 clock_nets {clkn clkp}
             state {a 1 an 0 b 1 bn 0 m 0}
         }

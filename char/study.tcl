@@ -12,8 +12,9 @@ set usage "usage: tclsh char/study.tcl reference|anchor|crosscheck FOLDER | cloc
        tclsh char/study.tcl topology capture_check CANDIDATE CORNER FIGURES FOLDER
        tclsh char/study.tcl topology schematic CANDIDATE CELL BITS FINGERS"
 set kit_dfxtp [file join build extracted sky130_fd_sc_hd__dfxtp_1.spice]
+set kit_dfrtp [file join build extracted sky130_fd_sc_hd__dfrtp_1.spice]
 set extracted_dedff [file join build extracted pipit_dedff_1.spice]
-set our_cells [list $extracted_dedff \
+set our_cells [list $extracted_dedff [file join build extracted pipit_dedffrb_1.spice] \
     [file join build extracted pipit_mbdff2_1.spice] [file join build extracted pipit_mbdff4_1.spice]]
 
 proc netlists {paths} {
@@ -190,7 +191,7 @@ if {[catch {
             set corner [pipit::spice::corner $corner_name]
             set header [pipit::spice::header [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
             set lines [pipit::energy::figure_lines [pipit::energy::study $folder $header \
-                [netlists [list $kit_dfxtp {*}$our_cells]] [dict get $corner vdd]]]
+                [netlists [list $kit_dfxtp $kit_dfrtp {*}$our_cells]] [dict get $corner vdd]]]
             if {[dict get $corner process] eq "tt"} {
                 dict for {name value} $::pipit::energy::planning {
                     lappend lines [::pipit::spice::figure ${name}_planning $value]
@@ -210,7 +211,7 @@ if {[catch {
             set header ".include $::env(SIGNOFF_HEADER)"
             set paths [netlists [list $::env(SIGNOFF_NETLIST)]]
             set lines [pipit::energy::figure_lines [pipit::energy::study [file join $::env(SIGNOFF_DIR) clock_energy] \
-                $header $paths $::env(SIGNOFF_VDD) {} {dfxtp1 dfxtp1_200mhz dedff mbdff2 mbdff4}]]
+                $header $paths $::env(SIGNOFF_VDD) {} {dfxtp1 dfxtp1_200mhz dfrtp1_200mhz dedff dedffrb mbdff2 mbdff4}]]
             finish bench $lines {}
         }
         rule-fit {

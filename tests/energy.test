@@ -115,8 +115,8 @@ test energy-instance-wells {VPB shares the VPWR source and VNB is ground} -body 
 } -result {xcell cell_clk cell_d 0 0 cell_vdd cell_vdd cell_q bare}
 
 test energy-unknown-cell {a cell with no entry fails} -body {
-    pipit::energy::cell sky130_fd_sc_hd__dfrtp_1
-} -returnCodes error -result {no clock energy entry for cell 'sky130_fd_sc_hd__dfrtp_1'}
+    pipit::energy::cell sky130_fd_sc_hd__dfxbp_1
+} -returnCodes error -result {no clock energy entry for cell 'sky130_fd_sc_hd__dfxbp_1'}
 
 # READER
 test energy-parse-good {echoed figures are read, and ngspice's own meas lines are ignored} -body {
@@ -567,7 +567,9 @@ test energy-study-bench-missing-cell {the bench fails on a cell missing from sig
     set folder [makeDirectory bench_project]
     set netlist [makeFile [join {
         ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q" .ends
+        ".subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q" .ends
         ".subckt pipit_dedff_1 CLK D VGND VNB VPB VPWR Q" .ends
+        ".subckt pipit_dedffrb_1 CLK D RESET_B VGND VNB VPB VPWR Q" .ends
         ".subckt pipit_mbdff2_1 CLK D0 D1 VGND VNB VPB VPWR Q0 Q1" .ends
     } \n] cells.spice $folder]
     set saved [array get ::env SIGNOFF_*]
