@@ -12,8 +12,9 @@ nine distinct faults, R1 to R9. Every fix is now part of the architecture.
 At this issue the tree contains:
 
 - the Magic template procs (``layout/lib.tcl``)
-- pipit_dedff_1, with its schematic (``cells/pipit_dedff_1.spice``), layout
-  (``layout/pipit_dedff_1.tcl``), LEF and Verilog model
+- pipit_dedff_1 and pipit_dedffrb_1, with their schematics
+  (``cells/CELL.spice``), layouts (``layout/CELL.tcl`` on the shared rows of
+  ``layout/dual_edge.tcl``), LEF and Verilog models
 - pipit_mbdff2_1 and pipit_mbdff4_1, drawn by the slice generator
   ``layout/multibit.tcl``, with their schematics, LEF and Verilog models
 - ``signoff/pipit.toml``, named ``pipit-$set`` with ``set = "central"``
@@ -215,9 +216,11 @@ each stays on ``signoff/pending`` until then.
      - Every cell reports extracted area, CLK to Q and clock energy against the
        kit cells of the same function and drive, and keeps a pending row until
        at least one of the three shows a margin.
-     - Built for pipit_mbdff2_1 and pipit_mbdff4_1 in the cell notes (both
-       beat dfxtp_1 on clock energy only); the other cells stay under
-       ``release:study:kit_comparison``
+     - Built for the four central cells in the cell notes: pipit_mbdff2_1,
+       pipit_mbdff4_1 and pipit_dedff_1 against dfxtp_1 and pipit_dedffrb_1
+       against dfrtp_1, the dual-edge cells at twice the clock rate. All four
+       beat the kit on clock energy only. The release cells and the setup
+       column stay under ``release:study:kit_comparison``
 
 None of the five cases is judged wrong. Note that the kit has no dual-edge
 flip-flop, so case 5 compares a dual-edge cell with the kit's rising-edge

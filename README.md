@@ -4,33 +4,36 @@ pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-f
 
 ## Cells
 
-| cell | function | width | area | against as many dfxtp_1 |
+| cell | function | width | area | against the kit |
 |---|---|---|---|---|
-| pipit_dedff_1 | D flip-flop, both clock edges, drive 1 | 9.20 um (20 sites) | 25.024 um2 | 1.25 times |
-| pipit_mbdff2_1 | 2 D flip-flops on one clock, drive 1 | 19.32 um (42 sites) | 52.55 um2 | 1.31 times |
-| pipit_mbdff4_1 | 4 D flip-flops on one clock, drive 1 | 36.34 um (79 sites) | 98.85 um2 | 1.23 times |
+| pipit_dedff_1 | D flip-flop, both clock edges, drive 1 | 9.20 um (20 sites) | 25.024 um2 | 1.25 times dfxtp_1 |
+| pipit_dedffrb_1 | D flip-flop, both clock edges, asynchronous active-low reset, drive 1 | 11.04 um (24 sites) | 30.029 um2 | 1.20 times dfrtp_1 |
+| pipit_mbdff2_1 | 2 D flip-flops on one clock, drive 1 | 19.32 um (42 sites) | 52.55 um2 | 1.31 times two dfxtp_1 |
+| pipit_mbdff4_1 | 4 D flip-flops on one clock, drive 1 | 36.34 um (79 sites) | 98.85 um2 | 1.23 times four dfxtp_1 |
 
-| cell | clock energy per captured bit, tt, 50 ps edges | against dfxtp_1 | CLK to Q, tt, 50 ps edges, 5 fF |
+| cell | clock energy per captured bit, tt, 50 ps edges | against the kit | CLK to Q, tt, 50 ps edges, 5 fF |
 |---|---|---|---|
-| pipit_dedff_1 | 26.90 fJ | 0.553 (dfxtp_1 at twice the clock rate) | 468 ps (dfxtp_1: 317 ps) |
-| pipit_mbdff2_1 | 31.31 fJ | 0.643 | 313 ps |
-| pipit_mbdff4_1 | 24.17 fJ | 0.496 | 333 ps |
+| pipit_dedff_1 | 26.90 fJ | 0.553 of dfxtp_1 at twice the clock rate | 468 ps (dfxtp_1: 317 ps) |
+| pipit_dedffrb_1 | 27.93 fJ | 0.560 of dfrtp_1 at twice the clock rate | 482 ps (dfrtp_1: 388 ps) |
+| pipit_mbdff2_1 | 31.31 fJ | 0.643 of dfxtp_1 | 313 ps |
+| pipit_mbdff4_1 | 24.17 fJ | 0.496 of dfxtp_1 | 333 ps |
 
-The areas are signoff's figures CELL.area_um2 from `signoff run signoff/pipit.toml -D set=central`. The kit's LEF gives sky130_fd_sc_hd__dfxtp_1 as 7.36 by 2.72 um (20.02 um2). The cell's area bound is 1.25 times dfxtp_1 (25.025 um2), a [[goal]] in signoff/pipit.toml, and it is met with 0.001 um2 to spare, so the cell cannot grow by a site.
+The areas are signoff's figures CELL.area_um2 from `signoff run signoff/pipit.toml -D set=central`. The kit's LEF gives sky130_fd_sc_hd__dfxtp_1 as 7.36 by 2.72 um (20.02 um2) and sky130_fd_sc_hd__dfrtp_1 as 9.20 by 2.72 um (25.02 um2). The cell's area bound is 1.25 times dfxtp_1 (25.025 um2), a [[goal]] in signoff/pipit.toml, and it is met with 0.001 um2 to spare, so the cell cannot grow by a site.
 
-The energy and delay figures come from `make energy` at tt_025C_1v80, with D held at 0 and at 1 and the worse value taken. pipit_dedff_1 at 100 MHz takes 0.553 of the clock energy of dfxtp_1 at 200 MHz per captured bit, short of the library's stretch goal of 0.45, and its CLK to Q is 1.5 times that of dfxtp_1 with 50 ps clock edges and 1.9 times with 2 ns edges. The method and the figures at other edges and at ss_100C_1v60 are in doc/power.md.
+The energy and delay figures come from `make energy` at tt_025C_1v80, with D held at 0 and at 1 and the worse value taken. pipit_dedff_1 at 100 MHz takes 0.553 of the clock energy of dfxtp_1 at 200 MHz per captured bit, short of the library's stretch goal of 0.45, and its CLK to Q is 1.5 times that of dfxtp_1 with 50 ps clock edges and 1.9 times with 2 ns edges. pipit_dedffrb_1 takes 0.560 of dfrtp_1's at twice the clock rate, with 1.24 times its CLK to Q. The method and the figures at other edges and at ss_100C_1v60 are in doc/power.md.
 
-pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multiplexer on their outputs. Latch A is transparent while CLK is low and latch B while CLK is high, and the multiplexer passes the latch that is holding, so Q takes D at both clock edges. Every storage node is static, so the clock may stop high or low.
+pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multiplexer on their outputs. Latch A is transparent while CLK is low and latch B while CLK is high, and the multiplexer passes the latch that is holding, so Q takes D at both clock edges. Every storage node is static, so the clock may stop high or low. pipit_dedffrb_1 makes each latch's forward inverter a NAND with RESET_B, so RESET_B low forces Q low at either clock level and clears the holding latch. The dual-edge cells, their layouts and their comparison with the kit are in doc/cells.md.
 
-pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-phase flip-flop that the topology study chose, with three clocked transistors a bit and no clock inverter, on one shared clock driver. Their clock energy per bit is 0.643 and 0.496 of dfxtp_1's at tt with 50 ps edges, and pipit_mbdff4_1 meets the locked bounds of 0.75 on energy and 1.10 on CLK to Q (1.047). The energy and CLK to Q figures of all three cells come from `make energy` at tt_025C_1v80, worse data value. The multi-bit cells, their layout generator and their comparison with the kit are in doc/cells.md, and the study in doc/power.md.
+pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-phase flip-flop that the topology study chose, with three clocked transistors a bit and no clock inverter, on one shared clock driver. Their clock energy per bit is 0.643 and 0.496 of dfxtp_1's at tt with 50 ps edges, and pipit_mbdff4_1 meets the locked bounds of 0.75 on energy and 1.10 on CLK to Q (1.047). The energy and CLK to Q figures of all four cells come from `make energy` at tt_025C_1v80, worse data value. The multi-bit cells, their layout generator and their comparison with the kit are in doc/cells.md, and the study in doc/power.md.
 
 | pin | direction | |
 |---|---|---|
-| CLK | input | clock: both edges for pipit_dedff_1, rising for the multi-bit cells |
+| CLK | input | clock: both edges for the dual-edge cells, rising for the multi-bit cells |
 | D, or D0 to Dn-1 | input | data, bit 0 on the left |
+| RESET_B | input | asynchronous reset, active low, pipit_dedffrb_1 only |
 | Q, or Q0 to Qn-1 | output | |
 | VPWR, VGND | supply | met1 rails |
-| VPB, VNB | body | nwell and substrate, pipit_dedff_1 only; the multi-bit cells tie their wells to the rails with taps of their own |
+| VPB, VNB | body | nwell and substrate, the dual-edge cells only; the multi-bit cells tie their wells to the rails with taps of their own |
 
 ## Building
 
@@ -39,9 +42,10 @@ pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-ph
 | path | contents |
 |---|---|
 | layout/lib.tcl | Magic Tcl procs for the template: rails, wells, implant bands, devices, contacts, wires and pins |
+| layout/dual_edge.tcl | the rows, clock columns and shared procs of the dual-edge cells |
 | layout/multibit.tcl | the multi-bit generator: the bit and driver slices, and the cell drawn from them |
 | layout/CELL.tcl | the cell's layout script |
-| cells/CELL.spice | the schematic, written as source for pipit_dedff_1 and by `make schematics` for the multi-bit cells |
+| cells/CELL.spice | the schematic, written as source for the dual-edge cells and by `make schematics` for the multi-bit cells |
 | lef/CELL.lef | the abstract written by Magic's `lef write`, committed and compared with the rebuilt one |
 | verilog/CELL.v | the functional model |
 | char/ | the clock energy study, the topology study and signoff's clock_energy bench, in Tcl driving ngspice |
@@ -52,7 +56,7 @@ pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-ph
 
 `make build/gds/CELL.gds` stops before extraction, so a planted layout fault reaches the checks instead of stopping the build.
 
-`make energy` runs the clock energy study: the reference inverter beside its lesson, the anchor, the cross-check, and dfxtp_1 and the three cells at tt and ss. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. `make anchor` and `make crosscheck` run those checks alone and fail outside their limits. `make baseline` extracts the kit's dfxtp_1 from its own layout.
+`make energy` runs the clock energy study: the reference inverter beside its lesson, the anchor, the cross-check, and dfxtp_1, dfrtp_1 and the four cells at tt and ss. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. `make anchor` and `make crosscheck` run those checks alone and fail outside their limits. `make baseline` extracts the kit's dfxtp_1 and dfrtp_1 from their own layouts.
 
 `make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make rule-fit` refits the wiring rule into char/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make test` runs `make energy` and `make study` after the central signoff.
 

@@ -48,3 +48,55 @@ Both cells beat the kit on clock energy and lose on area. At ss_100C_1v60 (`make
 The study estimated pipit_mbdff4_1 at 0.345 on its schematic with the wiring rule, and the extracted cell reads 0.496. Most of the difference is the ck wire. The extraction gives ck 10.3 fF of wiring over the 36 um track, its stubs and its gates' poly, where the rule gives about 4 fF. About 5 fF of the 10.3 fF couples to the master, master_n and slave_n tracks that run beside ck at 0.2 um spacing. The third ck finger raised the energy from 22.46 to 24.17 fJ a bit (clock_energy bench, tt_025C_1v80, 50 ps edges). The rule was fitted on dfxtp_1, whose largest net has 8 terminals, and ck has 16, so the study listed this extrapolation as a weak point.
 
 The stretch rows are missed: mbdff4_clock_energy_goal (0.30) at 0.496, mbdff4_area_goal (64.06 um2) and mbdff2_area_goal (36.03 um2). signoff judges the area rows on the GDS bounding box, which takes in the nwell and rail overhangs (117.5 and 63.0 um2 in `signoff run signoff/pipit.toml -D set=central`), so they read higher than the LEF sizes in the tables.
+
+## Dual-edge flip-flops
+
+pipit_dedff_1 and pipit_dedffrb_1 capture D at both edges of CLK. Each holds two latches of opposite phase on D and a clocked 2:1 multiplexer onto node m, which drives Q through an inverter. Latch A is transparent while CLK is low and latch B while CLK is high, and the multiplexer always passes the latch that is holding. A clock inverter pair makes clkn and clkp for both latches and the multiplexer.
+
+pipit_dedffrb_1 adds an active-low asynchronous RESET_B. The forward inverter of each latch is a NAND2 of the latch node and RESET_B, so RESET_B low drives an and bn high, m high and Q low at either clock level. The holding latch is cleared through its own clocked feedback, which then drives its node low. The transparent latch still follows D behind its NAND, and the multiplexer does not select it. When RESET_B rises, Q stays low until the next clock edge, which captures D as usual.
+
+| pin | direction | |
+|---|---|---|
+| CLK | input | clock, both edges |
+| D | input | data |
+| RESET_B | input | asynchronous reset, active low (pipit_dedffrb_1) |
+| Q | output | |
+| VPWR, VGND | supply | met1 rails |
+| VPB, VNB | body | nwell and substrate |
+
+The subcircuit ports are in the kit's order: CLK D VGND VNB VPB VPWR Q, and CLK D RESET_B VGND VNB VPB VPWR Q as in sky130_fd_sc_hd__dfrtp_1.
+
+### Layout
+
+Both cells carry no taps and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1, as the kit's cells do. layout/dual_edge.tcl holds their common rows, the clock inverter columns and two procs: a node contacted in both rows and joined on li1, and a split gate pair. In a split pair the nfet of one column and the pfet of the next share a clock, so one poly line steps across between them.
+
+pipit_dedff_1 is 20 sites (9.20 um). Its n and p rows run one unbroken chain from D through latch A, the multiplexer and latch B back to D, with every gate column shared by an nfet and a pfet. The clock inverters sit on the left and the output stage on the right.
+
+pipit_dedffrb_1 is 24 sites (11.04 um). The NAND's pull-ups are in parallel and its pull-downs in series, so the p row cannot follow the n row one to one:
+
+| row | left to right (a bar is a diffusion break) |
+|---|---|
+| n | D, tgA, a, fbcA, fba_n, fbdA, VGND, nandA, sa, rstA, an, muxA, m, muxB, bn, rstB, sb, nandB, VGND, fbdB, fbb_n, fbcB, b, tgB, D |
+| p | D, tgA, a, fbcA, fba_p, fbdA, VPWR \| an, nandA, VPWR, rstA, an, muxA, m, muxB, bn, rstB, VPWR, nandB, bn \| VPWR, fbdB, fbb_p, fbcB, b, tgB, D |
+
+The twelve gate columns line up between the rows, and the split pairs are those of pipit_dedff_1. The two breaks cost about 0.5 um each. RESET_B reaches both reset gates on a met1 wire of about 2 um at y = 0.45 um, under the multiplexer, and its pin is on li1 at x = 4.83 um, y = 0.51 um. D runs on one met1 track at y = 2.225 um, where pipit_dedff_1 uses two. Q sits on li1 at x = 10.81 um.
+
+The reset devices and the breaks lie inside the clocked span, so both clock tracks are about 1.9 um longer than in pipit_dedff_1. The extraction (`signoff extract signoff/pipit.toml CELL`) gives clkn 3.85 fF against 3.66 fF and clkp 3.73 fF against 3.33 fF, summed over every capacitor on the net, and RESET_B couples 0.31 fF to clkn, mostly through its poly and contact pads under the clkn track. The chain and the output stage stand at minimum spacing, so a further device in that stretch would take a 25th site.
+
+### Against the kit
+
+The kit has no dual-edge flip-flop. A dual-edge cell at 100 MHz captures as many bits as a rising-edge flip-flop at 200 MHz, so pipit_dedff_1 is compared with sky130_fd_sc_hd__dfxtp_1 and pipit_dedffrb_1 with sky130_fd_sc_hd__dfrtp_1, each at twice the clock rate. Both kit cells are extracted from their own layouts by `signoff extract`, as ours are. The areas are the cells' LEF sizes, which signoff prints as CELL.area_um2 (`signoff run signoff/pipit.toml -D set=central`); the kit's LEF gives dfxtp_1 as 7.36 by 2.72 um and dfrtp_1 as 9.20 by 2.72 um. CLK to Q and clock energy per captured bit come from `make energy` at tt_025C_1v80 with 50 ps clock edges and 5 fF on Q, every D held at 0 and at 1 and the worse value taken.
+
+| pipit_dedff_1 | cell | dfxtp_1 | ratio |
+|---|---|---|---|
+| area | 25.02 um2 | 20.02 um2 | 1.250 |
+| CLK to Q, slower of rise and fall | 467.9 ps | 317.5 ps | 1.474 |
+| clock energy per captured bit | 26.90 fJ | 48.71 fJ | 0.553 |
+
+| pipit_dedffrb_1 | cell | dfrtp_1 | ratio |
+|---|---|---|---|
+| area | 30.03 um2 | 25.02 um2 | 1.200 |
+| CLK to Q, slower of rise and fall | 481.5 ps | 387.9 ps | 1.241 |
+| clock energy per captured bit | 27.93 fJ | 49.91 fJ | 0.560 |
+
+Both cells beat the kit on clock energy and lose on area and CLK to Q. At ss_100C_1v60 (`make energy`) the energy ratios are 0.548 and 0.555 and the CLK to Q ratios 1.620 and 1.339. The falling Q is the slower edge of both cells. The comparison counts no setup time yet, which comes with the characteriser.

@@ -92,7 +92,24 @@ C_CLK is 2.041 fF at tt (1.994 fF at ss), beside the 2.04 fF that signoff's arcs
 
 Run: `make energy`, tt_025C_1v80 and ss_100C_1v60.
 
-## Dual-edge cell
+## Baseline: dfrtp_1
+
+sky130_fd_sc_hd__dfrtp_1, the kit's flip-flop with asynchronous reset, is extracted by `make baseline` in the same way and runs at 200 MHz with RESET_B held high, as the baseline of pipit_dedffrb_1. Clock energy per captured bit, worse data value:
+
+| corner | edges | internal | pin | total |
+|---|---|---|---|---|
+| tt_025C_1v80 | 50 ps | 43.20 fJ | 6.72 fJ | 49.91 fJ |
+| tt_025C_1v80 | 1 ns | 41.56 fJ | 6.71 fJ | 48.27 fJ |
+| tt_025C_1v80 | 2 ns | 42.27 fJ | 6.71 fJ | 48.98 fJ |
+| ss_100C_1v60 | 50 ps | 34.29 fJ | 5.19 fJ | 39.48 fJ |
+| ss_100C_1v60 | 1 ns | 32.75 fJ | 5.19 fJ | 37.94 fJ |
+| ss_100C_1v60 | 2 ns | 32.56 fJ | 5.19 fJ | 37.75 fJ |
+
+C_CLK is 2.073 fF at tt (2.027 fF at ss). CLK to Q at tt is 388 ps with 50 ps edges, 521 ps with 1 ns and 578 ps with 2 ns, and at ss 660, 874 and 1019 ps.
+
+Run: `make energy`, tt_025C_1v80 and ss_100C_1v60.
+
+## Dual-edge cells
 
 pipit_dedff_1 at 100 MHz against dfxtp_1 at 200 MHz, clock energy per captured bit:
 
@@ -109,7 +126,22 @@ Run: `make energy`. The clock_energy bench in `signoff run signoff/pipit.toml -D
 
 The cell saves about 45% of the clock energy per captured bit, and D=0 is the worse value by 0.4%. The library's stretch goal is 0.45 (dedff_clock_energy_goal), which this cell misses. C_CLK is 1.784 fF, so the clock tree's pin energy per captured bit is 2.89 fJ against dfxtp_1's 6.61 fJ.
 
-The cell is slower. CLK to Q at tt is 468 ps with 50 ps edges (dfxtp_1: 317 ps), 732 ps with 1 ns edges (451 ps) and 970 ps with 2 ns edges (511 ps). The falling output is the slow one, and at ss with 2 ns edges it reaches 1448 ps against 885 ps. The internal clock slew is 213 ps at 50 ps edges against dfxtp_1's 128 ps (299 ps against 163 ps at ss).
+pipit_dedff_1 is slower than dfxtp_1. CLK to Q at tt is 468 ps with 50 ps edges (dfxtp_1: 317 ps), 732 ps with 1 ns edges (451 ps) and 970 ps with 2 ns edges (511 ps). The falling output is the slow one, and at ss with 2 ns edges it reaches 1448 ps against 885 ps. The internal clock slew is 213 ps at 50 ps edges against dfxtp_1's 128 ps (299 ps against 163 ps at ss).
+
+pipit_dedffrb_1 at 100 MHz against dfrtp_1 at 200 MHz, RESET_B held high, clock energy per captured bit:
+
+| corner | edges | pipit_dedffrb_1, D=0 / D=1 | ratio, D=0 / D=1 | judged ratio |
+|---|---|---|---|---|
+| tt_025C_1v80 | 50 ps | 27.93 / 27.76 fJ | 0.5598 / 0.5562 | 0.5598 |
+| tt_025C_1v80 | 1 ns | 27.32 / 27.17 fJ | 0.5665 / 0.5628 | 0.5665 |
+| tt_025C_1v80 | 2 ns | 27.56 / 27.42 fJ | 0.5633 / 0.5598 | 0.5633 |
+| ss_100C_1v60 | 50 ps | 21.90 / 21.80 fJ | 0.5551 / 0.5521 | 0.5551 |
+| ss_100C_1v60 | 1 ns | 21.38 / 21.28 fJ | 0.5641 / 0.5609 | 0.5641 |
+| ss_100C_1v60 | 2 ns | 21.21 / 21.12 fJ | 0.5625 / 0.5594 | 0.5625 |
+
+Run: `make energy`. The clock_energy bench under signoff prints the same ratios at tt.
+
+The reset cell takes about 1 fJ more per captured bit than pipit_dedff_1 (25.04 fJ internal against 24.01 fJ at tt with 50 ps edges), while dfrtp_1 takes 1.2 fJ more than dfxtp_1. Its extracted clkn and clkp carry 0.59 fF more wiring than pipit_dedff_1's, because the reset devices lengthen both clock tracks, and at C·VDD² a cycle that is 1.9 fJ a cycle or 1.0 fJ per captured bit. Its C_CLK is the same 1.784 fF. CLK to Q is 482 ps at tt with 50 ps edges against dfrtp_1's 388 ps (1.241), and 884 ps at ss against 660 ps (1.339).
 
 ## Multi-bit cells
 
