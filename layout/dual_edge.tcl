@@ -49,3 +49,48 @@ proc split_pair {n_gate_x p_gate_x} {
     pipit::pcont $p_gate_x $row_low wide
     pipit::li_v $p_gate_x [expr {$row_low - 0.165}] [expr {$row_high + 0.085}]
 }
+
+# CLOCK PHASES
+# CLK to clkn to clkp, two inverters at the left edge of the cell.
+proc clock_phases {} {
+    global clkn_node clk_gate clock_supply clkn_gate clkp_node
+    global n_bottom n_top p_bottom p_top n_cont p_cont poly_low poly_high row_low row_mid
+    set gates [list $clk_gate $clkn_gate]
+    pipit::strip n [expr {$clkn_node - 0.145}] [expr {$clkp_node + 0.145}] $n_bottom $n_top $gates
+    pipit::strip p [expr {$clkn_node - 0.145}] [expr {$clkp_node + 0.145}] $p_bottom $p_top $gates
+
+    pipit::dcont n $clock_supply $n_cont
+    pipit::li_v $clock_supply 0 $n_cont
+    pipit::dcont p $clock_supply $p_cont
+    pipit::li_v $clock_supply $p_cont 2.72
+    through $clkn_node
+    through $clkp_node
+
+    foreach x $gates {
+        pipit::poly_v $x $poly_low $poly_high
+        pipit::pcont $x $row_mid
+    }
+    pipit::li_v $clkn_gate [expr {$row_low - 0.085}] $row_mid
+}
+
+# OUTPUT STAGE
+# The inverter from m to Q at the right edge. Its gate contact sits off the
+# gate, towards the supply, to leave room for the Q stripe.
+proc output_stage {supply gate pad q left_margin} {
+    global n_cont row_mid
+    pipit::strip n [expr {$supply - $left_margin}] [expr {$q + 0.125}] 0.235 0.885 [list $gate]
+    pipit::strip p [expr {$supply - $left_margin}] [expr {$q + 0.125}] 1.495 2.465 [list $gate]
+
+    pipit::dcont n $supply $n_cont
+    pipit::li_v $supply 0 $n_cont
+    foreach y {1.96 2.30} { pipit::dcont p $supply $y }
+    pipit::li_v $supply 1.96 2.72
+    pipit::dcont n $q 0.56
+    foreach y {1.70 2.10} { pipit::dcont p $q $y }
+    pipit::li_v $q 0.395 2.265
+
+    pipit::poly_v $gate 0.105 2.595
+    pipit::poly_h 1.16 $pad $gate
+    pipit::pcont $pad 1.16 wide
+    pipit::li_v $pad 1.16 [expr {$row_mid + 0.085}]
+}

@@ -34,58 +34,40 @@ set q_node 8.93
 
 pipit::begin pipit_dedff_1 $width {CLK 1 D 2 VGND 3 VNB 4 VPB 5 VPWR 6 Q 7}
 
-# DIFFUSION
-set clock_gates [list $clk_gate $clkn_gate]
-pipit::strip n [expr {$clkn_node - 0.145}] [expr {$clkp_node + 0.145}] $n_bottom $n_top $clock_gates
-pipit::strip p [expr {$clkn_node - 0.145}] [expr {$clkp_node + 0.145}] $p_bottom $p_top $clock_gates
+# CLOCK PHASES AND OUTPUT STAGE
+clock_phases
+output_stage $out_supply $out_gate $out_pad $q_node 0.145
 
+# DIFFUSION
 set chain_gates [list $tga $fba_clock $fba_data $inv_a $mux_a $mux_b $inv_b $fbb_data $fbb_clock $tgb]
 pipit::strip n [expr {$d_left - 0.145}] [expr {$d_right + 0.145}] $n_bottom $n_top $chain_gates
 pipit::strip p [expr {$d_left - 0.145}] [expr {$d_right + 0.145}] $p_bottom $p_top $chain_gates
 
-pipit::strip n [expr {$out_supply - 0.145}] [expr {$q_node + 0.125}] 0.235 0.885 [list $out_gate]
-pipit::strip p [expr {$out_supply - 0.145}] [expr {$q_node + 0.125}] 1.495 2.465 [list $out_gate]
-
 # SUPPLY CONTACTS
-foreach x [list $clock_supply $supply_a $supply_b] {
+foreach x [list $supply_a $supply_b] {
     pipit::dcont n $x $n_cont
     pipit::li_v $x 0 $n_cont
     pipit::dcont p $x $p_cont
     pipit::li_v $x $p_cont 2.72
 }
-pipit::dcont n $out_supply $n_cont
-pipit::li_v $out_supply 0 $n_cont
-foreach y {1.96 2.30} { pipit::dcont p $out_supply $y }
-pipit::li_v $out_supply 1.96 2.72
 
 # NODES JOINED ACROSS THE ROW
-foreach x [list $clkn_node $clkp_node $d_left $node_a $node_an $node_m $node_bn $node_b] {
+foreach x [list $d_left $node_a $node_an $node_m $node_bn $node_b] {
     through $x
 }
 pipit::dcont n $d_right $n_cont
 pipit::dcont p $d_right $p_cont
-pipit::dcont n $q_node 0.56
-foreach y {1.70 2.10} { pipit::dcont p $q_node $y }
-pipit::li_v $q_node 0.395 2.265
 
 # GATES ON ONE POLY LINE
-foreach x [list $clk_gate $clkn_gate $fba_data $inv_a $inv_b $fbb_data] {
+foreach x [list $fba_data $inv_a $inv_b $fbb_data] {
     pipit::poly_v $x $poly_low $poly_high
 }
-pipit::poly_v $out_gate 0.105 2.595
 
-pipit::pcont $clk_gate $row_mid
-pipit::pcont $clkn_gate $row_mid
-pipit::li_v $clkn_gate [expr {$row_low - 0.085}] $row_mid
 pipit::pcont $fba_data $row_high
 pipit::pcont $inv_a 1.19
 pipit::li_v $inv_a 1.19 [expr {$row_mid + 0.085}]
 pipit::pcont $inv_b 1.41
 pipit::pcont $fbb_data $row_low tall wide
-# The output contact sits off its gate, towards the supply, to leave room for the Q stripe.
-pipit::poly_h 1.16 $out_pad $out_gate
-pipit::pcont $out_pad 1.16 wide
-pipit::li_v $out_pad 1.16 [expr {$row_mid + 0.085}]
 
 # SPLIT GATES
 split_pair $tga $fba_clock

@@ -41,11 +41,11 @@ set q_node 10.77
 
 pipit::begin pipit_dedffrb_1 $width {CLK 1 D 2 RESET_B 3 VGND 4 VNB 5 VPB 6 VPWR 7 Q 8}
 
-# DIFFUSION
-set clock_gates [list $clk_gate $clkn_gate]
-pipit::strip n [expr {$clkn_node - 0.145}] [expr {$clkp_node + 0.145}] $n_bottom $n_top $clock_gates
-pipit::strip p [expr {$clkn_node - 0.145}] [expr {$clkp_node + 0.145}] $p_bottom $p_top $clock_gates
+# CLOCK PHASES AND OUTPUT STAGE
+clock_phases
+output_stage $out_supply $out_gate $out_pad $q_node 0.125
 
+# DIFFUSION
 set chain_left [expr {$d_left - 0.145}]
 set chain_right [expr {$d_right + 0.125}]
 set latch_a_gates [list $tga $fba_clock $fba_data]
@@ -59,11 +59,8 @@ pipit::strip p $chain_left [expr {$supply_a + 0.125}] $p_bottom $p_top $latch_a_
 pipit::strip p [expr {$an_end - 0.125}] [expr {$bn_end + 0.125}] $p_bottom $p_top $middle_gates
 pipit::strip p [expr {$supply_b - 0.125}] $chain_right $p_bottom $p_top $latch_b_gates
 
-pipit::strip n [expr {$out_supply - 0.125}] [expr {$q_node + 0.125}] 0.235 0.885 [list $out_gate]
-pipit::strip p [expr {$out_supply - 0.125}] [expr {$q_node + 0.125}] 1.495 2.465 [list $out_gate]
-
 # SUPPLY CONTACTS
-foreach x [list $clock_supply $supply_a $supply_b] {
+foreach x [list $supply_a $supply_b] {
     pipit::dcont n $x $n_cont
     pipit::li_v $x 0 $n_cont
     pipit::dcont p $x $p_cont
@@ -73,32 +70,21 @@ foreach x [list $nand_supply_a $nand_supply_b] {
     pipit::dcont p $x $p_cont
     pipit::li_v $x $p_cont 2.72
 }
-pipit::dcont n $out_supply $n_cont
-pipit::li_v $out_supply 0 $n_cont
-foreach y {1.96 2.30} { pipit::dcont p $out_supply $y }
-pipit::li_v $out_supply 1.96 2.72
 
 # NODES JOINED ACROSS THE ROW
-foreach x [list $clkn_node $clkp_node $d_left $node_a $node_an $node_m $node_bn $node_b $d_right] {
+foreach x [list $d_left $node_a $node_an $node_m $node_bn $node_b $d_right] {
     through $x
 }
 foreach x [list $an_end $bn_end] {
     pipit::dcont p $x $p_cont
     pipit::li_v $x [expr {$row_high - 0.085}] $p_cont
 }
-pipit::dcont n $q_node 0.56
-foreach y {1.70 2.10} { pipit::dcont p $q_node $y }
-pipit::li_v $q_node 0.395 2.265
 
 # GATES ON ONE POLY LINE
-foreach x [list $clk_gate $clkn_gate $fba_data $nand_a $reset_a $reset_b $nand_b $fbb_data] {
+foreach x [list $fba_data $nand_a $reset_a $reset_b $nand_b $fbb_data] {
     pipit::poly_v $x $poly_low $poly_high
 }
-pipit::poly_v $out_gate 0.105 2.595
 
-pipit::pcont $clk_gate $row_mid
-pipit::pcont $clkn_gate $row_mid
-pipit::li_v $clkn_gate [expr {$row_low - 0.085}] $row_mid
 pipit::pcont $fba_data $row_high
 # The NAND contacts sit a little high to clear the reset pads diagonally.
 pipit::pcont $nand_a $row_nand tall wide
@@ -106,10 +92,6 @@ pipit::pcont $reset_a $row_low
 pipit::pcont $reset_b $row_low
 pipit::pcont $nand_b $row_nand tall wide
 pipit::pcont $fbb_data $row_high
-# The output contact sits off its gate, towards the supply, to leave room for the Q stripe.
-pipit::poly_h 1.16 $out_pad $out_gate
-pipit::pcont $out_pad 1.16 wide
-pipit::li_v $out_pad 1.16 [expr {$row_mid + 0.085}]
 
 # SPLIT GATES
 split_pair $tga $fba_clock
