@@ -68,7 +68,7 @@ The subcircuit ports are in the kit's order: CLK D VGND VNB VPB VPWR Q, and CLK 
 
 ### Layout
 
-Both cells carry no taps and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1, as the kit's cells do. layout/dual_edge.tcl holds their common rows, the clock inverter columns and two procs: a node contacted in both rows and joined on li1, and a split gate pair. In a split pair the nfet of one column and the pfet of the next share a clock, so one poly line steps across between them.
+Both cells carry no taps and rely on the row's sky130_fd_sc_hd__tapvpwrvgnd_1, as the kit's cells do. layout/dual_edge.tcl holds their common rows and the parts both draw the same way: the clock inverter pair at the left edge, the output inverter at the right edge, a node contacted in both rows and joined on li1, and a split gate pair. In a split pair the nfet of one column and the pfet of the next share a clock, so one poly line steps across between them.
 
 pipit_dedff_1 is 20 sites (9.20 um). Its n and p rows run one unbroken chain from D through latch A, the multiplexer and latch B back to D, with every gate column shared by an nfet and a pfet. The clock inverters sit on the left and the output stage on the right.
 
