@@ -19,6 +19,7 @@ ENERGY_PARTS := reference anchor crosscheck clock_tt clock_ss
 
 .PHONY: all central release signoff-central signoff-release unit pending test lef clean
 .PHONY: baseline energy energy-parts anchor crosscheck study study-parts rule-fit schematics
+.PHONY: reset reset-parts
 .DELETE_ON_ERROR:
 
 all: central $(if $(RELEASE_CELLS),release)
@@ -103,6 +104,31 @@ awk '/_ngspice_processes = / { sum += $$3 } END { print "$(1)_ngspice_processes 
 echo "$(1)_wall_s = $$(( $$(date +%s) - start ))"
 endef
 
+# RESET STUDY
+# Hold on both clock edges of the dual-edge cells, and RESET_B to Q, the
+# minimum RESET_B pulse, recovery and removal of pipit_dedffrb_1. Each part
+# is one tclsh run with one ngspice process.
+SEARCH_CODE := char/spice.tcl char/energy.tcl char/capture.tcl char/topology.tcl char/hold.tcl char/reset.tcl char/reset_check.tcl char/study.tcl
+RESET_PARTS := hold_dedff_tt hold_dedff_ss hold_dedffrb_tt hold_dedffrb_ss reset_tt reset_ss reset_check
+
+study_args_hold_dedff_tt := hold pipit_dedff_1 tt_025C_1v80
+study_args_hold_dedff_ss := hold pipit_dedff_1 ss_100C_1v60
+study_args_hold_dedffrb_tt := hold pipit_dedffrb_1 tt_025C_1v80
+study_args_hold_dedffrb_ss := hold pipit_dedffrb_1 ss_100C_1v60
+study_args_reset_tt := reset tt_025C_1v80
+study_args_reset_ss := reset ss_100C_1v60
+study_args_reset_check := reset_check build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
+
+build/reset/hold_dedff_tt.txt build/reset/hold_dedff_ss.txt: $(SEARCH_CODE) signoff/pending build/extracted/pipit_dedff_1.spice
+build/reset/hold_dedffrb_tt.txt build/reset/hold_dedffrb_ss.txt build/reset/reset_tt.txt build/reset/reset_ss.txt: \
+	$(SEARCH_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
+build/reset/reset_check.txt: char/reset_check.tcl char/reset_check.sp build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
+
+reset-parts: $(foreach part,$(RESET_PARTS),build/reset/$(part).txt)
+
+reset: build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice
+	$(call run_parts,reset,$(RESET_PARTS),)
+
 # TOPOLOGY STUDY
 # The multi-bit bit is chosen on schematics with the wiring rule. Each part
 # is one tclsh run; the choice reads every part's figures.
@@ -131,7 +157,8 @@ build/study/capture_check.txt: char/capture_check.sp build/study/capture_$(MBDFF
 
 # Each part of a study is one tclsh run with its own ngspice folders, and
 # part names are unique across the studies.
-$(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt) $(foreach part,$(STUDY_PARTS),build/study/$(part).txt): build/%.txt:
+$(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt) $(foreach part,$(STUDY_PARTS),build/study/$(part).txt) \
+$(foreach part,$(RESET_PARTS),build/reset/$(part).txt): build/%.txt:
 	@mkdir -p $(@D)
 	@$(STUDY) $(study_args_$(notdir $*)) build/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
@@ -167,6 +194,7 @@ test:
 	$(MAKE) signoff-central
 	$(if $(RELEASE_CELLS),$(MAKE) signoff-release)
 	$(MAKE) --no-print-directory energy
+	$(MAKE) --no-print-directory reset
 	$(MAKE) --no-print-directory study
 	$(MAKE) unit
 	$(MAKE) --no-print-directory pending
