@@ -25,6 +25,8 @@ At this issue the tree contains:
 - the clock energy method in ``char/`` with its anchor, cross-check and
   reference inverter (``make energy``, described in the clock energy notes),
   signoff's clock_energy bench and the three energy faults
+- the reset and hold benches (``make reset``) on the extracted dual-edge
+  cells, with their check deck ``char/reset_check.sp``
 - the topology study (``make study``): the wiring rule, its controls, the
   two candidate bits in ``char/bits/`` and the schematics of
   pipit_mbdff2_1 and pipit_mbdff4_1 written from the chosen bit.
@@ -152,10 +154,11 @@ Second review
 
 A second review of the plan raised five cases by reading the plan and its
 specification. When the review was taken in, nothing was simulated for any of
-them. Case 1 is now built with the clock energy bench. The other four are not
-built yet, because the characteriser or study they concern does not exist.
-Their rule is the description that part must follow when it is built, and
-each stays on ``signoff/pending`` until then.
+them. Case 1 is now built with the clock energy bench and case 2 with the
+topology study. Case 4 is measured and case 5 is built for the central cells,
+and both wait for the Liberty or the release cells for the rest. Case 3 waits
+for the characteriser. Each rule is the description that its part must
+follow, and what is not built stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +211,10 @@ each stays on ``signoff/pending`` until then.
      - RESET_B to Q delay and slew and the minimum RESET_B low pulse are
        measured at both clock levels and written to Liberty. The build fails if
        a reset cell lacks any of them.
-     - ``release:char:reset_arcs``
+     - Measured for pipit_dedffrb_1 by ``make reset`` at tt and ss, with
+       recovery and removal at both clock edges and a separate check deck at
+       one point of each figure; the Liberty waits under
+       ``release:char:reset_arcs``
    * - 5
      - Only mbdff4_1, mbdff2_1 and dedff_1 are compared with the kit, so one
        of the other six could ship with no benefit.

@@ -99,4 +99,48 @@ The kit has no dual-edge flip-flop. A dual-edge cell at 100 MHz captures as many
 | CLK to Q, slower of rise and fall | 481.5 ps | 387.9 ps | 1.241 |
 | clock energy per captured bit | 27.93 fJ | 49.91 fJ | 0.560 |
 
-Both cells beat the kit on clock energy and lose on area and CLK to Q. At ss_100C_1v60 (`make energy`) the energy ratios are 0.548 and 0.555 and the CLK to Q ratios 1.620 and 1.339. The falling Q is the slower edge of both cells. The comparison counts no setup time yet, which comes with the characteriser.
+Both cells beat the kit on clock energy and lose on area and CLK to Q. At ss_100C_1v60 (`make energy`) the energy ratios are 0.548 and 0.555 and the CLK to Q ratios 1.620 and 1.339. The falling Q is the slower edge of both cells. The comparison counts no setup time yet, which comes with the characteriser. Hold is below, and it is where the dual-edge cells lose most to the kit.
+
+### Reset timing
+
+`make reset` measures pipit_dedffrb_1 on its extracted netlist at tt_025C_1v80 and ss_100C_1v60 (char/reset.tcl), with 5 fF on Q and straight input ramps whose transition is given from 20 to 80%. The searches move one edge of RESET_B by bisection to 2 ps and report the upper end of the final bracket.
+
+| figure | definition |
+|---|---|
+| RESET_B to Q | 50% of RESET_B falling to 50% of Q falling, with a stored 1 |
+| Q fall transition | 80% to 20% of VDD on Q |
+| minimum pulse | the least width of RESET_B low, between its 50% points, after which Q lies within 10% of VDD of 0 and stays there for the next half period |
+| recovery | the least time from RESET_B rising to the clock edge (50% to 50%) at which that edge still stores D = 1, with CLK to Q at most 1.1 times its value with RESET_B released 3 ns before; negative where RESET_B may rise after the edge |
+| removal | the least time from the clock edge to RESET_B rising at which Q stays within 10% of VDD of 0 through the edge |
+
+Recovery and removal are searched at both clock edges over the 3 x 3 grid of clock and RESET_B transitions (0.01, 0.5 and 1.5 ns). The kit's figures in the last column are read from its own Liberty for dfrtp_1 at tt, which comes from another extraction and simulator, so they stand beside ours and are not compared.
+
+| figure | tt | ss | dfrtp_1 Liberty, tt |
+|---|---|---|---|
+| RESET_B to Q, 0.01 ns, CLK low / high | 295.2 / 290.8 ps | 533.8 / 524.8 ps | |
+| Q fall transition, 0.01 ns, CLK low / high | 76.9 / 77.1 ps | 108.6 / 108.9 ps | |
+| RESET_B to Q, 1.5 ns, CLK low / high | 887.4 / 883.4 ps | 1265 / 1257 ps | |
+| minimum pulse, RESET_B at 0.01 / 0.5 / 1.5 ns | 196 / 631 / 1548 ps | 327 / 771 / 1755 ps | 181 / 833 / 2500 ps |
+| recovery, worst over the grid, rising / falling edge | 107.4 / 107.4 ps | 253.9 / 302.7 ps | 169 ps, rising |
+| removal, worst over the grid, rising / falling edge | 433.6 / 742.2 ps | 988.3 / 1041 ps | 937 ps, rising |
+
+Run: `make reset`. The two clock levels differ by less than 2% in every figure. Recovery is negative at fast RESET_B transitions: with 0.01 ns clock and RESET_B edges at tt, RESET_B may rise up to 171.9 ps after the rising edge and the edge still stores D. Removal at the falling edge with 1.5 ns clock edges is the longest window, 742 ps at tt.
+
+char/reset_check.sp is a separate static deck, with its own sources and measures on a 2 ps grid, that takes one point of each figure at tt. RESET_B to Q and the Q transition at CLK high must agree with the bench within 5% or 2 ps. The minimum pulse at CLK low, recovery at the rising edge, removal at the falling edge (all at 0.01 ns) and the standing-race hold of pipit_dedff_1 at the rising edge (1.5 ns clock, 0.01 ns D) must work 5% or 5 ps past the reported value and fail 30% or 10 ps short of it, so a value off by a factor of 2 either way fails. `make reset` fails when they disagree. In its last run the deck read the same 290.8 ps and 77.14 ps as the bench, and every trial went the way the bench predicts.
+
+### Hold on both edges
+
+A dual-edge cell has a hold at each clock edge, and two races matter at each. In the switching race D takes a new value well before the edge, so Q changes, and D returns to the old value a hold time after the edge. It fails where the capture fails, CLK to Q grows by more than 10%, or Q moves back by more than 10% of VDD. In the standing race D at the edge equals the stored Q and changes a hold time after it, so Q must not move. At each edge the opening latch and the multiplexer switch on the same clock phases, so a late D change can reach Q through the opening latch while the multiplexer still selects it. The standing race fails where Q moves by more than 10% of VDD before the next edge.
+
+`make reset` searches both races with D rising and falling, at both edges and over the 3 x 3 grid of clock and D transitions (0.01, 0.5 and 1.5 ns), for both cells at tt and ss (char/hold.tcl). Hold is the least offset from 50% of CLK to 50% of D at which the race passes, negative before the edge, to 2 ps. Q carries 5 fF and is watched for 5.5 ns from the start of the clock ramp.
+
+| cell | corner | rising edge, switching / standing | falling edge, switching / standing | worst |
+|---|---|---|---|---|
+| pipit_dedff_1 | tt_025C_1v80 | 576.2 / 210.9 ps | 773.4 / 752.0 ps | 773.4 ps |
+| pipit_dedff_1 | ss_100C_1v60 | 822.3 / 562.5 ps | 1082 / 1025 ps | 1082 ps |
+| pipit_dedffrb_1 | tt_025C_1v80 | 562.5 / 187.5 ps | 763.7 / 738.3 ps | 763.7 ps |
+| pipit_dedffrb_1 | ss_100C_1v60 | 765.6 / 521.5 ps | 1064 / 1002 ps | 1064 ps |
+
+Run: `make reset`, worst over the grid and both D senses. Every one of the 288 searches found a hold, so no grid point is a miss.
+
+The standing race never needs more hold than the switching race at the same edge, grid point and D sense (0 of 144 pairs), so the multiplexer's overlap is not what limits these cells. The holds themselves are large. The worst points are slow data at fast clock edges on the rising edge (576.2 ps for pipit_dedff_1 at tt with 0.01 ns CLK and 1.5 ns D, D rising after the edge) and slow clock edges on the falling edge (773.4 ps with 1.5 ns CLK and 0.01 ns D). The kit's Liberty gives dfxtp_1 a worst hold of 141 ps over the same grid at tt, so a block that clocks these cells with slow edges, or feeds them slow data, must pad its hold paths more than it would for the kit's flip-flop.
