@@ -282,6 +282,19 @@ proc pipit::search::vector {wave variable} {
     return [format "\[ %g %g %s %.9g %.9g %g %g \]" $from $to $delay $ramp $ramp $never [expr {2 * $never}]]
 }
 
+# The clock waveform of a test edge whose 50% point is at 'time', and the
+# window that opens with its ramp and lasts half a period.
+proc pipit::search::clock_edge {edge slew time vdd} {
+    variable half_period
+    if {$edge ni {rise fall}} {
+        error "a clock edge is rise or fall, not '$edge'"
+    }
+    set ramp [::pipit::capture::ramp $slew]
+    set clock [expr {$edge eq "rise" ? [list 0 $vdd $time $ramp] : [list $vdd 0 $time $ramp]}]
+    set start [expr {$time - $ramp / 2.0}]
+    return [list $clock $start [expr {$start + $half_period}]]
+}
+
 # CONTROL
 proc pipit::search::label {batch step slot} {
     return [format b%02d_k%02d_s%d $batch $step $slot]
@@ -673,17 +686,10 @@ proc pipit::hold::batches {vdd {edges {rise fall}} {slews ""}} {
     if {$slews eq ""} {
         set slews $::pipit::capture::slews
     }
-    set half_period $::pipit::search::half_period
     set batches {}
     foreach clock_edge $edges {
-        if {$clock_edge ni {rise fall}} {
-            error "a clock edge is rise or fall, not '$clock_edge'"
-        }
         foreach clock_slew $slews {
-            set clock_ramp [::pipit::capture::ramp $clock_slew]
-            set clock [expr {$clock_edge eq "rise" ? [list 0 $vdd $edge $clock_ramp] : [list $vdd 0 $edge $clock_ramp]}]
-            set start [expr {$edge - $clock_ramp / 2.0}]
-            set end [expr {$start + $half_period}]
+            lassign [::pipit::search::clock_edge $clock_edge $clock_slew $edge $vdd] clock start end
             foreach data_slew $slews {
                 set data_ramp [::pipit::capture::ramp $data_slew]
                 set point c[::pipit::capture::slew_label $clock_slew]_d[::pipit::capture::slew_label $data_slew]

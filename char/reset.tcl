@@ -56,14 +56,8 @@ proc pipit::reset::batches {vdd {edges {rise fall}} {slews ""}} {
 
     # recovery and removal
     foreach clock_edge $edges {
-        if {$clock_edge ni {rise fall}} {
-            error "a clock edge is rise or fall, not '$clock_edge'"
-        }
         foreach clock_slew $slews {
-            set clock_ramp [::pipit::capture::ramp $clock_slew]
-            set clock [expr {$clock_edge eq "rise" ? [list 0 $vdd $event $clock_ramp] : [list $vdd 0 $event $clock_ramp]}]
-            set start [expr {$event - $clock_ramp / 2.0}]
-            set end [expr {$start + $half_period}]
+            lassign [::pipit::search::clock_edge $clock_edge $clock_slew $event $vdd] clock start end
             foreach reset_slew $slews {
                 set reset_ramp [::pipit::capture::ramp $reset_slew]
                 set point ${clock_edge}_c[::pipit::capture::slew_label $clock_slew]_r[::pipit::capture::slew_label $reset_slew]
