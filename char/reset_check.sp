@@ -59,6 +59,20 @@ Xe2 clk_e d_e2 0 0 vsup vsup q_e2 pipit_dedff_1
 Ce1 q_e1 0 5f
 Ce2 q_e2 0 5f
 
+* HOLD, SWITCHING RACE AT THE FALLING EDGE, pipit_dedff_1
+* CLK rises at 1 ns and stores 0, D rises at 2 ns; CLK falls at te with a 1.5 ns transition,
+* so Q rises, and D falls back a hold time after the edge. The reference keeps D at 1.
+Vclk_f clk_f 0 PWL(0 0 {1n-fast/2} 0 {1n+fast/2} {vdd} {te-slow/2} {vdd} {te+slow/2} 0)
+Vd_f0 d_f0 0 PWL(0 0 {2n-fast/2} 0 {2n+fast/2} {vdd})
+Vd_f1 d_f1 0 PWL(0 0 {2n-fast/2} 0 {2n+fast/2} {vdd} {te+switching_pass-fast/2} {vdd} {te+switching_pass+fast/2} 0)
+Vd_f2 d_f2 0 PWL(0 0 {2n-fast/2} 0 {2n+fast/2} {vdd} {te+switching_fail-fast/2} {vdd} {te+switching_fail+fast/2} 0)
+Xf0 clk_f d_f0 0 0 vsup vsup q_f0 pipit_dedff_1
+Xf1 clk_f d_f1 0 0 vsup vsup q_f1 pipit_dedff_1
+Xf2 clk_f d_f2 0 0 vsup vsup q_f2 pipit_dedff_1
+Cf0 q_f0 0 5f
+Cf1 q_f1 0 5f
+Cf2 q_f2 0 5f
+
 .control
 tran 1p 12n 0 2p
 
@@ -80,6 +94,13 @@ meas tran q_d1_peak max v(q_d1) from=4n to=11.5n
 meas tran q_d2_peak max v(q_d2) from=4n to=11.5n
 meas tran q_e1_low min v(q_e1) from=2n to=11.5n
 meas tran q_e2_low min v(q_e2) from=2n to=11.5n
+meas tran reference_f trig v(clk_f) val=$&half fall=1 targ v(q_f0) val=$&half rise=1 td=3n
+let late_f = 5n + 1.1 * reference_f
+let settled_f = late_f + 200p
+meas tran q_f1_late find v(q_f1) at=$&late_f
+meas tran q_f2_late find v(q_f2) at=$&late_f
+meas tran q_f1_low min v(q_f1) from=$&settled_f to=9.2n
+meas tran q_f2_low min v(q_f2) from=$&settled_f to=9.2n
 
 echo "@ delay = $&delay"
 echo "@ transition = $&transition"
@@ -94,5 +115,10 @@ echo "@ q_d1_peak = $&q_d1_peak"
 echo "@ q_d2_peak = $&q_d2_peak"
 echo "@ q_e1_low = $&q_e1_low"
 echo "@ q_e2_low = $&q_e2_low"
+echo "@ reference_f = $&reference_f"
+echo "@ q_f1_late = $&q_f1_late"
+echo "@ q_f2_late = $&q_f2_late"
+echo "@ q_f1_low = $&q_f1_low"
+echo "@ q_f2_low = $&q_f2_low"
 .endc
 .end

@@ -13,7 +13,7 @@ namespace eval pipit::reset_check {
     variable agree_share 0.05      ;# delay and transition against the bench
     variable agree_least 2e-12
     variable share 0.1             ;# of VDD, for a moved or settled Q
-    variable reach {pulse 2.5e-9 recovery 4e-9 removal 4e-9 hold 2.5e-9}
+    variable reach {pulse 2.5e-9 recovery 4e-9 removal 4e-9 hold 2.5e-9 switching 2.5e-9}
     # the bench figures, in ps, that the deck takes
     variable figures {
         delay      reset_tt_delay_clk_high_r10ps_ps
@@ -22,9 +22,11 @@ namespace eval pipit::reset_check {
         recovery   reset_tt_recovery_rise_c10ps_r10ps_ps
         removal    reset_tt_removal_fall_c10ps_r10ps_ps
         hold       hold_dedff_tt_rise_standing_dfall_c1500ps_d10ps_ps
+        switching  hold_dedff_tt_fall_switching_dfall_c1500ps_d10ps_ps
     }
     variable measures {delay transition q_b1_end q_b2_end q_b1_peak reference
-        q_c1_late q_c2_late q_c1_end q_d1_peak q_d2_peak q_e1_low q_e2_low}
+        q_c1_late q_c2_late q_c1_end q_d1_peak q_d2_peak q_e1_low q_e2_low
+        reference_f q_f1_late q_f2_late q_f1_low q_f2_low}
 }
 
 proc pipit::reset_check::past {value} {
@@ -64,7 +66,7 @@ proc pipit::reset_check::limits {text} {
 
 proc pipit::reset_check::params {limits vdd} {
     set line [format ".param vdd=%g" $vdd]
-    foreach key {pulse recovery removal hold} {
+    foreach key {pulse recovery removal hold switching} {
         set value [dict get $limits $key]
         append line [format " %s_pass=%.6g %s_fail=%.6g" $key [past $value] $key [short $value]]
     }
@@ -113,6 +115,12 @@ proc pipit::reset_check::judge {limits values vdd} {
     }
     if {[dict get $values q_e2_low] > $high} {
         lappend problems "hold: D falling [dict get $fail hold] ps after the edge left Q in place"
+    }
+    if {[dict get $values q_f1_late] < $half || [dict get $values q_f1_low] <= $high} {
+        lappend problems "switching hold: D falling [dict get $pass switching] ps after the edge lost or slowed the capture"
+    }
+    if {[dict get $values q_f2_late] >= $half && [dict get $values q_f2_low] > $high} {
+        lappend problems "switching hold: D falling [dict get $fail switching] ps after the edge still captured in time"
     }
     return $problems
 }

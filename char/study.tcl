@@ -287,7 +287,7 @@ if {[catch {
             foreach key {delay transition} {
                 lappend lines [pipit::spice::figure reset_check_${key}_ps [expr {[dict get $values $key] * 1e12}]]
             }
-            foreach key {pulse recovery removal hold} {
+            foreach key {pulse recovery removal hold switching} {
                 lappend lines [pipit::spice::figure reset_check_${key}_pass_ps [expr {[pipit::reset_check::past [dict get $limits $key]] * 1e12}]]
                 lappend lines [pipit::spice::figure reset_check_${key}_fail_ps [expr {[pipit::reset_check::short [dict get $limits $key]] * 1e12}]]
             }

@@ -23,7 +23,8 @@ proc bench_text {{changes {}}} {
         reset_tt_min_pulse_clk_low_r10ps_ps 200 \
         reset_tt_recovery_rise_c10ps_r10ps_ps -170 \
         reset_tt_removal_fall_c10ps_r10ps_ps 175 \
-        hold_dedff_tt_rise_standing_dfall_c1500ps_d10ps_ps 14]
+        hold_dedff_tt_rise_standing_dfall_c1500ps_d10ps_ps 14 \
+        hold_dedff_tt_fall_switching_dfall_c1500ps_d10ps_ps 770]
     set figures [dict merge $figures $changes]
     set lines {}
     dict for {name value} $figures {
@@ -37,7 +38,8 @@ proc deck_values {{changes {}}} {
     dict merge [dict create delay 290e-12 transition 80e-12 \
         q_b1_end 1e-8 q_b2_end 1.8 q_b1_peak 1e-8 reference 390e-12 \
         q_c1_late 1.0 q_c2_late 0.0 q_c1_end 1.8 \
-        q_d1_peak 0.001 q_d2_peak 1.8 q_e1_low 1.79 q_e2_low 0.0] $changes
+        q_d1_peak 0.001 q_d2_peak 1.8 q_e1_low 1.79 q_e2_low 0.0 \
+        reference_f 930e-12 q_f1_late 1.6 q_f2_late 0.0 q_f1_low 1.79 q_f2_low 0.0] $changes
 }
 
 proc judged {{values {}} {text ""}} {
@@ -71,7 +73,7 @@ test reset-check-negative-limit {a negative limit moves later past it and earlie
 # BENCH FIGURES
 test reset-check-limits {every figure is read in seconds} -body {
     lmap {key value} [pipit::reset_check::limits [bench_text]] {list $key [ps $value]}
-} -result {{delay 290} {transition 80} {pulse 200} {recovery -170} {removal 175} {hold 14}}
+} -result {{delay 290} {transition 80} {pulse 200} {recovery -170} {removal 175} {hold 14} {switching 770}}
 
 test reset-check-limits-missing {a missing bench figure fails} -body {
     pipit::reset_check::limits [join [lrange [split [bench_text] \n] 1 end] \n]
@@ -103,7 +105,7 @@ test reset-check-hold-short-past-reach {a negative hold whose trial short of it 
 
 test reset-check-params {the deck gets each limit just past and short of the bench} -body {
     pipit::reset_check::params [pipit::reset_check::limits [bench_text]] 1.8
-} -result {.param vdd=1.8 pulse_pass=2.1e-10 pulse_fail=1.4e-10 recovery_pass=-1.615e-10 recovery_fail=-2.21e-10 removal_pass=1.8375e-10 removal_fail=1.225e-10 hold_pass=1.9e-11 hold_fail=4e-12}
+} -result {.param vdd=1.8 pulse_pass=2.1e-10 pulse_fail=1.4e-10 recovery_pass=-1.615e-10 recovery_fail=-2.21e-10 removal_pass=1.8375e-10 removal_fail=1.225e-10 hold_pass=1.9e-11 hold_fail=4e-12 switching_pass=8.085e-10 switching_fail=5.39e-10}
 
 # VERDICT
 test reset-check-agrees {a cell that works past every limit and fails short of it passes} -body {
@@ -171,10 +173,34 @@ test reset-check-hold-short-steady {Q steady short of the hold fails} -body {
     judged {q_e2_low 1.621}
 } -result {{hold: D falling 4 ps after the edge left Q in place}}
 
+test reset-check-switching-late {a capture past 1.1 times the reference fails the trial past the switching hold} -body {
+    judged {q_f1_late 0.89}
+} -result {{switching hold: D falling 808.5 ps after the edge lost or slowed the capture}}
+
+test reset-check-switching-lost {Q dipping just under 90% of VDD after the capture fails the trial past the switching hold} -body {
+    judged {q_f1_low 1.619}
+} -result {{switching hold: D falling 808.5 ps after the edge lost or slowed the capture}}
+
+test reset-check-switching-short-late {a capture that is late 30% short of the switching hold is the expected failure} -body {
+    judged {q_f2_late 0.89 q_f2_low 1.79}
+} -result {}
+
+test reset-check-switching-short-dips {a capture that dips 30% short of the switching hold is the expected failure} -body {
+    judged {q_f2_late 1.6 q_f2_low 1.619}
+} -result {}
+
+test reset-check-switching-short-holds {a capture in time and steady 30% short of the switching hold fails} -body {
+    judged {q_f2_late 1.6 q_f2_low 1.621}
+} -result {{switching hold: D falling 539 ps after the edge still captured in time}}
+
+test reset-check-switching-past-reach {a switching hold whose trial past it lands beyond 2.5 ns does not fit} -body {
+    pipit::reset_check::limits [bench_text {hold_dedff_tt_fall_switching_dfall_c1500ps_d10ps_ps 2400}]
+} -returnCodes error -match glob -result {switching of 2400 ps does not fit the check deck*}
+
 # DECK OUTPUT
 test reset-check-output-good {every measure of the deck is read} -body {
     dict size [pipit::spice::parse [case reset_check_good.txt] $pipit::reset_check::measures]
-} -result 13
+} -result 18
 
 test reset-check-output-missing {an output without the hold measures fails} -body {
     pipit::spice::parse [case reset_check_missing.txt] $pipit::reset_check::measures
