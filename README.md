@@ -37,7 +37,18 @@ pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-ph
 
 ## Building
 
-`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full, then the release set once a release cell exists, then the energy study, the reset and hold benches, the topology study and the unit tests, and prints signoff/pending. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`.
+`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full, then the release set once a release cell exists, then the energy study, the reset and hold benches, the topology study and the unit tests, and prints signoff/pending. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`. It must end within 60 minutes on 2 cores. The steps of a `.ci/run` on a fresh clone under `taskset -c 0,1` took:
+
+| step | time |
+|---|---|
+| install and tool check | 9 s |
+| central layouts, extraction and signoff run, with its clock_energy bench (321 s) and six faults (715 s) | about 1040 s, the rest of the test step |
+| `make energy` | 548 s |
+| `make reset` | 336 s |
+| `make study` | 826 s |
+| the whole run | 2779 s |
+
+The reset check deck gained a second hold point after that run, which adds about 30 s to `make reset`.
 
 | path | contents |
 |---|---|
@@ -58,7 +69,7 @@ pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-ph
 
 `make energy` runs the clock energy study: the reference inverter beside its lesson, the anchor, the cross-check, and dfxtp_1, dfrtp_1 and the four cells at tt and ss. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. `make anchor` and `make crosscheck` run those checks alone and fail outside their limits. `make baseline` extracts the kit's dfxtp_1 and dfrtp_1 from their own layouts.
 
-`make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last (328 s under `taskset -c 0,1`). The figures are in doc/cells.md.
+`make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The figures are in doc/cells.md.
 
 `make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make rule-fit` refits the wiring rule into char/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make test` runs `make energy`, `make reset` and `make study` after the central signoff.
 

@@ -278,4 +278,4 @@ Weak points of the choice:
 
 In `.ci/run` under `taskset -c 0,1`, `make study` took 628 s and ran 23 ngspice processes, and the four capture grids are the largest part of that. `taskset -c 0,1 make energy` took 116 s on this machine and ran 10 ngspice processes: the reference, the anchor (no models), two for the cross-check and three for each corner. signoff's clock_energy bench runs only at tt, where its rows are stated. It reads every cell from signoff's own netlist (pipit_dedff_1, both multi-bit cells and the kit's dfxtp_1, extracted from its layout) and runs dfxtp_1 at 100 and 200 MHz.
 
-With the multi-bit cells, `make energy` took 380 s on 8 cores and ran 10 ngspice processes, and the whole central signoff run took 581 s, 370 s of it in the faults check with five faults. With both dual-edge cells and dfrtp_1 added, `make energy` took 559 s on 8 cores beside other runs and still ran 10 ngspice processes, and signoff's clock_energy bench took 281 s of the central run.
+With the multi-bit cells, `make energy` took 380 s on 8 cores and ran 10 ngspice processes, and the whole central signoff run took 581 s, 370 s of it in the faults check with five faults. With both dual-edge cells and dfrtp_1 added, `make energy` still runs 10 ngspice processes, and in a `.ci/run` under `taskset -c 0,1` it took 548 s and signoff's clock_energy bench 321 s of the central run.
