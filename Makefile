@@ -106,8 +106,9 @@ endef
 
 # RESET STUDY
 # Hold on both clock edges of the dual-edge cells, and RESET_B to Q, the
-# minimum RESET_B pulse, recovery and removal of pipit_dedffrb_1. Each part
-# is one tclsh run with one ngspice process.
+# minimum RESET_B pulse, recovery and removal of pipit_dedffrb_1, then a
+# static check deck at one point of each. Each part is one tclsh run with
+# one ngspice process.
 SEARCH_CODE := char/spice.tcl char/energy.tcl char/capture.tcl char/topology.tcl char/hold.tcl char/reset.tcl char/reset_check.tcl char/study.tcl
 RESET_PARTS := hold_dedff_tt hold_dedff_ss hold_dedffrb_tt hold_dedffrb_ss reset_tt reset_ss reset_check
 
