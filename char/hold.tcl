@@ -613,6 +613,22 @@ proc pipit::search::replay {search steps vdd} {
     return $result
 }
 
+# RESULTS
+# Why a search found no boundary, or "" where it found one.
+proc pipit::search::unbounded {result} {
+    if {[dict get $result found]} {
+        return ""
+    }
+    return [expr {[dict get $result near_pass] ? "passes at the near end" : "fails at the far end"}]
+}
+
+proc pipit::search::keep_worst {worst_name key value} {
+    upvar 1 $worst_name worst
+    if {![dict exists $worst $key] || $value > [dict get $worst $key]} {
+        dict set worst $key $value
+    }
+}
+
 # COUNT
 # ngspice prints one row count for each transient it finishes.
 proc pipit::search::transients {output} {
@@ -721,8 +737,8 @@ proc pipit::hold::figures {tag results} {
     set misses {}
     set worst [dict create]
     dict for {name result} $results {
-        if {![dict get $result found]} {
-            set why [expr {[dict get $result near_pass] ? "passes at the near end" : "fails at the far end"}]
+        set why [::pipit::search::unbounded $result]
+        if {$why ne ""} {
             lappend misses [format "%s_%s: no hold in the bracket, %s" $tag $name $why]
             continue
         }
@@ -730,9 +746,7 @@ proc pipit::hold::figures {tag results} {
         dict set figures ${tag}_${name}_ps $hold
         lassign [split $name _] clock_edge race
         foreach key [list ${clock_edge}_$race $race all] {
-            if {![dict exists $worst $key] || $hold > [dict get $worst $key]} {
-                dict set worst $key $hold
-            }
+            ::pipit::search::keep_worst worst $key $hold
         }
     }
     foreach clock_edge {rise fall} {

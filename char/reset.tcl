@@ -103,19 +103,16 @@ proc pipit::reset::figures {tag results} {
             dict set figures ${tag}_fall_transition_${point}_ps [expr {([dict get $result t20] - [dict get $result t80]) * 1e12}]
             set name min_pulse_$point
         }
-        if {![dict get $result found]} {
-            set why [expr {[dict get $result near_pass] ? "passes at the near end" : "fails at the far end"}]
+        set why [::pipit::search::unbounded $result]
+        if {$why ne ""} {
             lappend misses [format "%s_%s: no boundary in the bracket, %s" $tag $name $why]
             continue
         }
         set value [expr {[dict get $result high] * 1e12}]
         dict set figures ${tag}_${name}_ps $value
-        set group [join [lrange [split $name _] 0 [expr {$kind eq "pulse" ? 3 : 1}]] _]
-        foreach key [list $group [expr {$kind eq "pulse" ? "min_pulse" : ""}]] {
-            if {$key eq ""} continue
-            if {![dict exists $worst $key] || $value > [dict get $worst $key]} {
-                dict set worst $key $value
-            }
+        ::pipit::search::keep_worst worst [join [lrange [split $name _] 0 [expr {$kind eq "pulse" ? 3 : 1}]] _] $value
+        if {$kind eq "pulse"} {
+            ::pipit::search::keep_worst worst min_pulse $value
         }
     }
     foreach key {min_pulse_clk_low min_pulse_clk_high min_pulse recovery_rise recovery_fall removal_rise removal_fall} {
