@@ -19,7 +19,7 @@ ENERGY_PARTS := reference anchor crosscheck
 CORNER_PARTS := clock_tt clock_ss
 
 .PHONY: all central release signoff-central signoff-release unit pending test lef clean
-.PHONY: cluster-trial kit-compare verilog characterise characterise-parts liberty liberty-central taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck
+.PHONY: cluster-trial kit-compare verilog characterise characterise-parts liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck
 .PHONY: study study-parts rule-fit schematics check-schematics
 .PHONY: reset reset-parts
 .DELETE_ON_ERROR:
@@ -70,8 +70,8 @@ build/taps/taps.txt: layout/taps.tcl layout/tap_rows.tcl $(foreach cell,$(CENTRA
 # build/lib/central/ holds the central set's own copies for signoff.
 CHAR_CELLS := pipit_mbdff2_1 pipit_mbdff4_1
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
-CHAR_FAMILIES := delay constraint pulse capacitance
-CHAR_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
+CHAR_FAMILIES := delay constraint pulse capacitance leakage power
+CHAR_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/clock_energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
 CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach family,$(CHAR_FAMILIES),build/char/$(cell)/$(corner)/$(family).txt)))
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/char/$(cell)/%,$(CHAR_PARTS)): build/extracted/$(cell).spice))
@@ -80,9 +80,49 @@ $(CHAR_PARTS): build/char/%.txt: $(CHAR_CODE)
 	@mkdir -p $(@D)
 	@tclsh char/char.tcl family $(subst /, ,$*) build/char/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
-	@echo "$*: $$(grep -h '^transients\|^wall_s' $@ | tr '\n' ' ')"
+	@echo "$*: $$(grep -h '^transients\|^sweeps\|^wall_s' $@ | tr '\n' ' ')"
 
-characterise-parts: $(CHAR_PARTS)
+# The separate DC run reaches every leakage state at tt by clocking it in,
+# written apart from the leakage deck (char/leak_check.tcl); a part is one
+# ngspice process over every PARTS-th state.
+DC_CODE := char/spice.tcl char/cells.tcl char/leak_check.tcl char/char.tcl
+DC_PARTS := build/dc/pipit_mbdff2_1/0_1.txt build/dc/pipit_mbdff4_1/0_2.txt build/dc/pipit_mbdff4_1/1_2.txt
+
+$(foreach cell,$(CHAR_CELLS),$(eval $(filter build/dc/$(cell)/%,$(DC_PARTS)): build/extracted/$(cell).spice))
+
+$(DC_PARTS): build/dc/%.txt: $(DC_CODE)
+	@mkdir -p $(@D)
+	@tclsh char/char.tcl dc_run $(word 1,$(subst /, ,$*)) tt_025C_1v80 $(subst _, ,$(notdir $*)) build/dc/$* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+	@echo "dc $*: $$(grep -h '^transients\|^wall_s' $@ | tr '\n' ' ')"
+
+TT_LEAKAGE := $(foreach cell,$(CHAR_CELLS),build/char/$(cell)/tt_025C_1v80/leakage.txt)
+
+build/dc/compare.txt: $(DC_PARTS) $(TT_LEAKAGE) $(DC_CODE)
+	@tclsh char/char.tcl leakage_compare build/char tt_025C_1v80 $(DC_PARTS) > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+# pipit_mbdff2_1 alone, for the no_gmin fault: a patched leakage deck is
+# run again, the DC run is not.
+build/dc/compare_mbdff2.txt: build/dc/pipit_mbdff2_1/0_1.txt build/char/pipit_mbdff2_1/tt_025C_1v80/leakage.txt $(DC_CODE)
+	@tclsh char/char.tcl leakage_compare build/char tt_025C_1v80 build/dc/pipit_mbdff2_1/0_1.txt > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+leakage-compare: build/dc/compare.txt
+	@cat $<
+
+# The power sum check at each corner and, at tt, the two-deck comparison
+# with the clock energy method, from the Liberty of build/lib/central/.
+build/char/power_check_%.txt: build/lib/central/pipit__%.lib $(CHAR_CODE)
+	@tclsh char/char.tcl power_check $< build/char $* build/char/power_check_$* $(CHAR_CELLS) > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+power-check: $(foreach corner,$(CHAR_CORNERS),build/char/power_check_$(corner).txt)
+	@cat $^
+
+power: leakage-compare power-check
+
+characterise-parts: $(CHAR_PARTS) $(DC_PARTS)
 
 characterise:
 	@start=$$(date +%s); \
@@ -113,7 +153,12 @@ build/char/kit/compare_%.txt: build/lib/pipit__%.lib $(CHAR_CODE)
 	tclsh char/char.tcl compare $< $* $(CHAR_CELLS) > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
-kit-compare: build/char/kit/second_simulation.txt $(foreach corner,$(CHAR_CORNERS),build/char/kit/compare_$(corner).txt)
+build/char/kit/leakage_%.txt: $(DC_CODE) char/leakage.tcl char/libread.tcl $(KIT_DFXTP)
+	@mkdir -p $(@D)
+	tclsh char/char.tcl kit_leakage $* build/char/kit/leakage_$* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+kit-compare: build/char/kit/second_simulation.txt $(foreach corner,$(CHAR_CORNERS),build/char/kit/compare_$(corner).txt build/char/kit/leakage_$(corner).txt)
 	@cat $^
 
 # OpenROAD's flop clustering on eight dfxtp_1 with our cells added; a trial.
@@ -306,6 +351,7 @@ endef
 test:
 	$(call timed,characterise)
 	$(call timed,signoff-central)
+	$(call timed,power)
 	$(if $(RELEASE_CELLS),$(call timed,signoff-release))
 	$(call timed,check-schematics)
 	$(call timed,energy)

@@ -2,14 +2,22 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here tables.tcl]
 source [file join $here liberty.tcl]
 source [file join $here verilog.tcl]
+source [file join $here leakage.tcl]
+source [file join $here power.tcl]
+source [file join $here leak_check.tcl]
+source [file join $here clock_energy.tcl]
 
 set usage "usage: tclsh char/char.tcl family CELL CORNER FAMILY FOLDER
        tclsh char/char.tcl liberty NAME CORNER OUTPUT FOLDER CELL...
        tclsh char/char.tcl verilog LIBERTY CELL OUTPUT
        tclsh char/char.tcl timing
        tclsh char/char.tcl kit CORNER FOLDER
-       tclsh char/char.tcl compare LIBERTY CORNER CELL..."
-set families {delay constraint pulse capacitance}
+       tclsh char/char.tcl compare LIBERTY CORNER CELL...
+       tclsh char/char.tcl kit_leakage CORNER FOLDER
+       tclsh char/char.tcl dc_run CELL CORNER PART PARTS FOLDER
+       tclsh char/char.tcl leakage_compare FIGURES_FOLDER CORNER DC_PART...
+       tclsh char/char.tcl power_check LIBERTY FIGURES_FOLDER CORNER FOLDER CELL..."
+set families {delay constraint pulse capacitance leakage power}
 
 proc netlist {cell} {
     set path [file normalize [file join build extracted $cell.spice]]
@@ -26,6 +34,15 @@ proc run_family {family folder cell corner netlists} {
         constraint { return [pipit::tables::constraint $folder $cell $corner $netlists] }
         pulse { return [pipit::tables::pulse $folder $cell $corner $netlists] }
         capacitance { return [pipit::tables::capacitance $folder $cell $corner $netlists] }
+        leakage {
+            lassign [pipit::tables::corner $corner] vdd header
+            return [pipit::leakage::run $folder $cell $vdd $header $netlists]
+        }
+        power {
+            lassign [pipit::tables::corner $corner] vdd header
+            lassign [pipit::power::grid {*}[pipit::tables::kit_index $corner]] slews loads
+            return [pipit::power::run $folder $cell $vdd $header $netlists $slews $loads]
+        }
         default { error "unknown family '$family'" }
     }
 }
@@ -42,7 +59,8 @@ switch -- $command {
         foreach line [pipit::liberty::figure_lines $figures] {
             puts $line
         }
-        puts [pipit::spice::figure transients $ran %d]
+        # the leakage family runs DC sweeps, every other family transients
+        puts [pipit::spice::figure [expr {$family eq "leakage" ? "sweeps" : "transients"}] $ran %d]
         puts [pipit::spice::figure wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
     }
     liberty {
@@ -128,6 +146,27 @@ switch -- $command {
         puts [pipit::spice::figure kit_transients $ran %d]
         puts [pipit::spice::figure kit_wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
     }
+    kit_leakage {
+        # dfxtp_1's leakage in every state by the separate DC run
+        if {[llength $argv] != 3} {
+            error $usage
+        }
+        lassign $argv - corner folder
+        set cell sky130_fd_sc_hd__dfxtp_1
+        lassign [pipit::tables::corner $corner] vdd header
+        lassign [pipit::leak_check::run [file normalize $folder] $cell $vdd $header [list [netlist $cell]] 0 1] powers ran
+        set groups {}
+        foreach {index power} $powers {
+            lappend groups [pipit::cells::when [lindex [pipit::cells::states $cell] $index]] $power
+        }
+        lassign [pipit::leakage::per_bit $groups 1] mean worst when
+        set kit [pipit::libread::kit_cell $corner $cell]
+        puts [pipit::spice::figure dfxtp1_dc_leakage_mean_pW [expr {$mean * 1e12}]]
+        puts [pipit::spice::figure dfxtp1_dc_leakage_worst_pW [expr {$worst * 1e12}]]
+        puts [pipit::spice::figure dfxtp1_liberty_leakage_mean_pW [expr {[pipit::libread::attribute $kit cell_leakage_power] * 1e3}]]
+        puts [pipit::spice::figure dfxtp1_dc_transients $ran %d]
+        puts "# the DC run's worst state of dfxtp_1: $when"
+    }
     compare {
         if {[llength $argv] < 4} {
             error $usage
@@ -146,6 +185,160 @@ switch -- $command {
                 puts [pipit::spice::figure ${tag}_${name}_ps [expr {$mine * 1e3}] %.1f]
                 puts [pipit::spice::figure ${tag}_dfxtp1_${name}_ps [expr {$theirs * 1e3}] %.1f]
             }
+            # leakage in pW, and internal energy in fJ at the clock energy
+            # method's 50 ps edges (30 ps, 20 to 80%) and 5 fF
+            foreach row [pipit::power::kit_rows $ours $kit [pipit::cells::get $cell bits] [expr {50e-12 * $pipit::capture::ramp_share * 1e9}] 0.005] {
+                lassign $row name mine theirs
+                set unit [expr {[string match leakage* $name] ? "pW" : "fJ"}]
+                set scale [expr {$unit eq "pW" ? 1e12 : 1e15}]
+                puts [pipit::spice::figure ${tag}_${name}_$unit [expr {$mine * $scale}]]
+                puts [pipit::spice::figure ${tag}_dfxtp1_${name}_$unit [expr {$theirs * $scale}]]
+            }
+        }
+    }
+    dc_run {
+        if {[llength $argv] != 6} {
+            error $usage
+        }
+        lassign $argv - cell corner part parts folder
+        set start [clock milliseconds]
+        lassign [pipit::tables::corner $corner] vdd header
+        lassign [pipit::leak_check::run [file normalize $folder] $cell $vdd $header [list [netlist $cell]] $part $parts] powers ran
+        puts "cell = $cell"
+        foreach {index power} $powers {
+            puts [pipit::spice::figure dc_power_$index $power %.6e]
+        }
+        puts [pipit::spice::figure transients $ran %d]
+        puts [pipit::spice::figure wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
+    }
+    leakage_compare {
+        if {[llength $argv] < 4} {
+            error $usage
+        }
+        lassign $argv - folder corner
+        set dc [dict create]
+        foreach path [lrange $argv 3 end] {
+            set text [pipit::spice::slurp $path]
+            if {![regexp -line {^cell = (\S+)$} $text -> cell]} {
+                error "$path names no cell"
+            }
+            set figures [pipit::spice::read_figures [regsub -all -line {^cell = .*$} $text ""]]
+            dict for {name value} $figures {
+                if {[regexp {^dc_power_([0-9]+)$} $name -> index]} {
+                    dict lappend dc $cell $index $value
+                }
+            }
+        }
+        set failed {}
+        set largest -1
+        set count 0
+        dict for {cell powers} $dc {
+            set figures [pipit::liberty::read_figures [file join $folder $cell $corner leakage.txt]]
+            lassign [pipit::leak_check::compare $cell $figures $powers] rows worst past
+            set total [llength [pipit::cells::states $cell]]
+            if {[llength $rows] != $total} {
+                error "$cell: the DC run holds [llength $rows] of $total states"
+            }
+            incr count [llength $rows]
+            set row [lsearch -inline -index 0 $rows $worst]
+            lassign $row index when figure power difference
+            puts [format "%s %s: %d states, largest difference %.4f%% in %s (leakage deck %.4g pW, DC run %.4g pW)" \
+                $cell $corner [llength $rows] [expr {100 * $difference}] $when [expr {$figure * 1e12}] [expr {$power * 1e12}]]
+            set largest [expr {max($largest, abs($difference))}]
+            foreach when $past {
+                lappend failed "$cell $when"
+            }
+        }
+        puts [pipit::spice::figure leakage_states $count %d]
+        puts [pipit::spice::figure leakage_largest_difference_pct [expr {100 * $largest}]]
+        if {[llength $failed]} {
+            puts "leakage comparison failed: [llength $failed] states past [expr {100 * $pipit::leak_check::limit}]%: [join [lrange $failed 0 9] {; }]"
+            exit 1
+        }
+    }
+    power_check {
+        if {[llength $argv] < 6} {
+            error $usage
+        }
+        lassign $argv - path folder corner work
+        set vdd [dict get [pipit::spice::corner $corner] vdd]
+        set library [pipit::libread::parse [pipit::spice::slurp $path]]
+        set failures {}
+        set per_bit [dict create]
+        foreach cell [lrange $argv 5 end] {
+            set figures [pipit::liberty::merge [file join $folder $cell $corner] {leakage power}]
+            lassign [pipit::leakage::groups $cell $figures] - mean
+            set energy [pipit::power::energies $cell $vdd $figures $mean]
+            set ours [pipit::libread::child $library cell $cell]
+            set tag [string map {pipit_ "" _1 ""} $cell]
+            set result [pipit::power::sum_check $cell $ours $energy 1 1]
+            foreach part {rise fall} {
+                dict with result $part {
+                    puts [pipit::spice::figure ${tag}_sum_${part}_liberty_fJ [expr {$liberty * 1e15}]]
+                    puts [pipit::spice::figure ${tag}_sum_${part}_simulated_fJ [expr {$simulated * 1e15}]]
+                    puts [pipit::spice::figure ${tag}_sum_${part}_error_pct [expr {100 * $error}]]
+                    if {!$pass} {
+                        lappend failures "power sum check failed: $cell at $corner, every Q ${part}ing: [format %.2f [expr {100 * $error}]]%"
+                    }
+                }
+            }
+            # Not gated: what a power tool adds for one bit's capture when D
+            # moved while CLK was low, CLK plus Q0 plus D0's !CLK entry,
+            # against the simulated cycle of that bit alone. Q0's entry
+            # already holds the master's flip that D's entry holds too.
+            foreach part {rise fall} {
+                set slew [expr {[lindex [dict get $energy slews] 1] * 1e9}]
+                set load [expr {[lindex [dict get $energy loads] 1] * 1e12}]
+                set clock [pipit::power::power_group [pipit::libread::pin $ours CLK] ""]
+                set q [pipit::power::power_group [pipit::libread::pin $ours [lindex [pipit::cells::outputs $cell] 0]] CLK]
+                set data_group ""
+                foreach group [pipit::libread::children [pipit::libread::pin $ours [lindex [pipit::cells::data $cell] 0]] internal_power] {
+                    if {[dict exists $group attributes when] && [dict get $group attributes when] eq "!CLK"} {
+                        set data_group $group
+                    }
+                }
+                if {$data_group eq ""} {
+                    error "$cell: no internal_power of D when !CLK"
+                }
+                set tool [expr {[pipit::power::liberty_energy $clock rise $slew] + [pipit::power::liberty_energy $clock fall $slew]
+                    + [pipit::power::liberty_energy $q $part $slew $load] + [pipit::power::liberty_energy $data_group $part $slew]}]
+                set quiet [expr {[lindex [dict get $energy clock rise] 1] + [lindex [dict get $energy clock fall] 1]}]
+                set simulated [expr {[lindex [dict get $energy outputs 0 $part] 1 1] + $quiet}]
+                puts [pipit::spice::figure ${tag}_tool_bit_${part}_error_pct [expr {100 * ($tool - $simulated) / $simulated}]]
+            }
+            dict set per_bit $cell [list $ours [pipit::cells::get $cell bits]]
+        }
+        # Two decks at tt: the clock energy method at 50 ps edges and 5 fF.
+        if {[dict get [pipit::spice::corner $corner] process] eq "tt"} {
+            set header [pipit::spice::header tt $vdd [dict get [pipit::spice::corner $corner] temp]]
+            set netlists [lmap cell [dict keys $per_bit] {netlist $cell}]
+            set tags [lmap cell [dict keys $per_bit] {string map {pipit_ "" _1 ""} $cell}]
+            set study [pipit::energy::study [file normalize $work] $header $netlists $vdd {50e-12} $tags 0]
+            dict for {cell entry} $per_bit {
+                lassign $entry ours bits
+                set tag [string map {pipit_ "" _1 ""} $cell]
+                set clock [pipit::power::power_group [pipit::libread::pin $ours CLK] ""]
+                set slew [expr {50e-12 * $pipit::capture::ramp_share * 1e9}]
+                set quiet [expr {([pipit::power::liberty_energy $clock rise $slew] + [pipit::power::liberty_energy $clock fall $slew]) / $bits}]
+                set capacitance [expr {[pipit::libread::attribute [pipit::libread::pin $ours CLK] capacitance] * 1e-12}]
+                set pin [expr {$capacitance * $vdd * $vdd / $bits}]
+                set result [pipit::power::two_decks $quiet [expr {[dict get $study ${tag}_int_50ps_d0_fJ] * 1e-15}] \
+                    $pin [expr {[dict get $study ${tag}_pin_50ps_d0_fJ] * 1e-15}]]
+                foreach kind {internal pin} {
+                    dict with result $kind {
+                        puts [pipit::spice::figure ${tag}_${kind}_per_bit_liberty_fJ [expr {$liberty * 1e15}]]
+                        puts [pipit::spice::figure ${tag}_${kind}_per_bit_method_fJ [expr {$method * 1e15}]]
+                        puts [pipit::spice::figure ${tag}_${kind}_difference_pct [expr {100 * $difference}]]
+                        if {!$pass} {
+                            lappend failures "two-deck comparison failed: $cell $kind energy [format %.2f [expr {100 * $difference}]]%"
+                        }
+                    }
+                }
+            }
+        }
+        if {[llength $failures]} {
+            puts [join $failures \n]
+            exit 1
         }
     }
     default {

@@ -1,4 +1,6 @@
 source [file join [file dirname [info script]] characterise.tcl]
+source [file join [file dirname [info script]] leakage.tcl]
+source [file join [file dirname [info script]] power.tcl]
 
 # Liberty in the kit's units (ns, pF, V, nW) and thresholds (50% delay,
 # 20 to 80% slew, no derating), one file per corner.
@@ -68,7 +70,7 @@ proc pipit::liberty::table {indent type template index_1 index_2 rows scale} {
     set lines [list "$pad$type (\"$template\") \{" \
         "$pad    index_1(\"[numbers $index_1 1e9]\");"]
     if {[llength $index_2]} {
-        lappend lines "$pad    index_2(\"[numbers $index_2 [expr {[string match del* $template] ? 1e12 : 1e9}]]\");"
+        lappend lines "$pad    index_2(\"[numbers $index_2 [expr {[string match del* $template] || [string match power_outputs* $template] ? 1e12 : 1e9}]]\");"
     }
     set texts [lmap row $rows {string cat \" [numbers $row $scale] \"}]
     if {[llength $texts] == 1} {
@@ -153,6 +155,16 @@ proc pipit::liberty::header {name corner} {
         "    lu_table_template (\"constraint_3_0_1\") \{" \
         "        variable_1 : related_pin_transition;" \
         "        index_1 (\"1, 2, 3\");" \
+        "    \}" \
+        "    power_lut_template (\"power_inputs_3\") \{" \
+        "        variable_1 : input_transition_time;" \
+        "        index_1 (\"1, 2, 3\");" \
+        "    \}" \
+        "    power_lut_template (\"power_outputs_3_3\") \{" \
+        "        variable_1 : input_transition_time;" \
+        "        variable_2 : total_output_net_capacitance;" \
+        "        index_1 (\"1, 2, 3\");" \
+        "        index_2 (\"1, 2, 3\");" \
         "    \}"]
 }
 
@@ -180,15 +192,27 @@ proc pipit::liberty::pg_pins {cell} {
 }
 
 # CELL
-# figures: the cell's families at this corner, merged.
-proc pipit::liberty::cell {cell figures lef} {
+# figures: the cell's families at this corner, merged. Energies are in pJ
+# and leakage in nW; internal power holds no load term, which a power tool
+# adds from the pin and wire capacitance.
+proc pipit::liberty::cell {cell corner figures lef} {
     variable max_transition
     if {[::pipit::cells::get $cell edges] ne "rise" || [::pipit::cells::get $cell reset] ne "" || [::pipit::cells::get $cell set] ne ""} {
         error "$cell: the writer models rising-edge cells without reset or set only"
     }
+    set vdd [dict get [::pipit::spice::corner $corner] vdd]
+    lassign [::pipit::leakage::groups $cell $figures] leakage mean
+    set energy [::pipit::power::energies $cell $vdd $figures $mean]
     set bits [::pipit::cells::get $cell bits]
     set lines [list "    cell (\"$cell\") \{" \
-        "        area : [format %.4f [area $lef]];"]
+        "        area : [format %.4f [area $lef]];" \
+        "        cell_leakage_power : [format %.7g [expr {$mean * 1e9}]];"]
+    foreach {when power} $leakage {
+        lappend lines "        leakage_power () \{" \
+            "            when : \"$when\";" \
+            "            value : [format %.7g [expr {$power * 1e9}]];" \
+            "        \}"
+    }
     foreach bit [::pipit::cells::range $bits] {
         set data [lindex [::pipit::cells::data $cell] $bit]
         lappend lines "        ff (\"IQ$bit\", \"IQN$bit\") \{" \
@@ -203,6 +227,13 @@ proc pipit::liberty::cell {cell figures lef} {
     set constraint_clock [list_figure $figures constraint_clock_slews]
     set constraint_data [list_figure $figures constraint_data_slews]
     lappend lines {*}[input_pin $cell CLK $figures 1]
+    set slews [dict get $energy slews]
+    set loads [dict get $energy loads]
+    lappend lines "            internal_power () \{"
+    foreach part {rise fall} {
+        lappend lines {*}[table 16 ${part}_power power_inputs_3 $slews {} [list [dict get $energy clock $part]] 1e12]
+    }
+    lappend lines "            \}"
     lappend lines "            timing () \{" \
         "                related_pin : \"CLK\";" \
         "                timing_type : min_pulse_width;"
@@ -216,6 +247,14 @@ proc pipit::liberty::cell {cell figures lef} {
     foreach bit [::pipit::cells::range $bits] {
         set data [lindex [::pipit::cells::data $cell] $bit]
         lappend lines {*}[input_pin $cell $data $figures 0]
+        foreach level {0 1} when {!CLK CLK} {
+            lappend lines "            internal_power () \{" \
+                "                when : \"$when\";"
+            foreach part {rise fall} {
+                lappend lines {*}[table 16 ${part}_power power_inputs_3 $slews {} [list [dict get $energy data $bit $level $part]] 1e12]
+            }
+            lappend lines "            \}"
+        }
         foreach kind {setup hold} {
             lappend lines "            timing () \{" \
                 "                related_pin : \"CLK\";" \
@@ -256,6 +295,12 @@ proc pipit::liberty::cell {cell figures lef} {
             set rows [grid $figures delay_${output}_$kind [llength $index_1] [llength $index_2]]
             lappend lines {*}[table 16 $kind del_1_7_7 $index_1 $index_2 $rows 1e9]
         }
+        lappend lines "            \}" \
+            "            internal_power () \{" \
+            "                related_pin : \"CLK\";"
+        foreach part {rise fall} {
+            lappend lines {*}[table 16 ${part}_power power_outputs_3_3 $slews $loads [dict get $energy outputs $bit $part] 1e12]
+        }
         lappend lines "            \}" "        \}"
     }
     lappend lines "    \}"
@@ -287,7 +332,7 @@ proc pipit::liberty::library {name corner cells writer} {
     set lines [list "/* Written by $writer from ngspice runs on the netlists of signoff extract. */"]
     lappend lines {*}[header $name $corner]
     dict for {cell entry} $cells {
-        lappend lines {*}[cell $cell [dict get $entry figures] [dict get $entry lef]]
+        lappend lines {*}[cell $cell $corner [dict get $entry figures] [dict get $entry lef]]
     }
     lappend lines "\}"
     return [join $lines \n]

@@ -66,13 +66,17 @@ proc pipit::spice::run {folder deck} {
     incr processes
     set here [pwd]
     cd $folder
-    set code [catch {exec ngspice -b deck.sp > ngspice.txt 2>@1} message]
+    # stderr to a file of its own: written unbuffered into the same file as
+    # the buffered stdout, it could land inside a figure line
+    set code [catch {exec ngspice -b deck.sp > ngspice.txt 2> ngspice.err} message]
     cd $here
 
     set output ""
-    set log [file join $folder ngspice.txt]
-    if {[file isfile $log]} {
-        set output [slurp $log]
+    foreach name {ngspice.txt ngspice.err} {
+        set log [file join $folder $name]
+        if {[file isfile $log]} {
+            append output [slurp $log] \n
+        }
     }
     if {$code} {
         error "ngspice failed in $folder: [string trim $message]"

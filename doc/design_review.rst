@@ -41,9 +41,13 @@ At this issue the tree contains:
   the Liberty and Verilog writers, which make ``lib/pipit__CORNER.lib`` for
   pipit_mbdff2_1 and pipit_mbdff4_1 at tt and ss and their specify blocks,
   with the timing bench of the locked row mbdff4_d_to_q and the second
-  simulation of dfxtp_1 (``make kit-compare``).
+  simulation of dfxtp_1 (``make kit-compare``)
+- internal power and leakage in that Liberty (``char/power.tcl``,
+  ``char/leakage.tcl``), with the separate DC run of every leakage state
+  (``char/leak_check.tcl``), the power sum check and the two-deck comparison
+  (``make power``) and the fault ``leakage_no_gmin``.
 
-The Liberty of the dual-edge cells, power and leakage in the Liberty, the
+The Liberty of the dual-edge cells, the
 routed block pipe64 and the other cells are not built. Rows on
 ``signoff/pending`` carry what the central run cannot judge yet: the liberty
 and arcs items of the dual-edge cells, the routed check (no block) and the
@@ -219,7 +223,13 @@ follow, and what is not built stays on ``signoff/pending``.
        which that bit alone switches, less the quiet cycle. The summed Liberty
        energies are compared with one simulated cycle in which every bit
        switches.
-     - ``release:char:internal_power_split``
+     - Built for pipit_mbdff2_1 and pipit_mbdff4_1: ``make power`` reads
+       the written Liberty back and compares CLK plus every Q with the
+       simulated cycles in which every bit rises and falls, at the middle
+       grid point of each corner, within 5%, and the test
+       ``power-sum-check-quiet-again`` holds a Q entry that keeps the quiet
+       cycle; the dual-edge cells wait under
+       ``release:char:dual_edge_liberty``
    * - 4
      - The reset cells have no RESET_B to Q arc and no minimum RESET_B pulse,
        so a short reset pulse and a late reset path go untimed.
@@ -351,7 +361,12 @@ U5. The figures in the failing cases are the review's own.
      - Every storage node is set. A state fails when a storage node is not
        within 10% of a rail or the cell draws over 1 nA a bit, and the
        separate DC run reaches each state by clocking it in.
-     - ``release:study:leakage``
+     - Built for the multi-bit cells: the leakage deck (``char/leakage.tcl``)
+       clamps every storage net and releases it, judges each net against
+       the rail of its state, and ``make power`` compares all 544 states at
+       tt with the separate DC run (``char/leak_check.tcl``) within 2%; the
+       fault ``leakage_no_gmin`` plants the missing gmin. The dual-edge
+       cells wait under ``release:study:leakage``
    * - U2
      - The central signoff took 8.3 minutes and ``make energy`` 7.4 before any
        Liberty, block or release cell. With the characteriser's measured
@@ -374,7 +389,8 @@ U5. The figures in the failing cases are the review's own.
      - medium
      - The Liberty's quiet-cycle energy is compared with the internal
        figure, and its CLK capacitance times VDD² with the pin figure.
-     - ``release:char:internal_power_split``
+     - ``make power`` at tt: 22.48 fJ against 22.42 fJ internal and
+       1.742 fJ against 1.752 fJ pin for pipit_mbdff4_1, within 3%
    * - U4
      - 2^10 states for the 4-bit reset cell include 480 with RESET_B low and
        some Q high, which the cell forces low, so a leakage run that fails
@@ -383,7 +399,9 @@ U5. The figures in the failing cases are the review's own.
      - medium
      - States are listed from the function: 544 for the 4-bit reset cell, 40
        for the 2-bit one and 12 for pipit_dedffrb_1.
-     - ``release:study:leakage``
+     - ``pipit::cells::states`` lists them, and the test
+       ``cells-states-reset`` holds 12 for pipit_dedffrb_1; no deck
+       simulates a reset cell yet (``release:study:leakage``)
    * - U5
      - pipit_mbdff4_1 at tt with 10 ps edges and 5 fF: CLK to Q 293.9 ps at
        800 ps setup, 367.6 ps at 300 ps and no capture at 250 ps, so setup
@@ -420,6 +438,9 @@ characterise the block's kit cells there with our own characteriser, in
 ``build/`` only. That belongs to the next release and has no row in this one.
 
 The review also found the gmin fault easy to catch, because the default gmin
-adds about 24 pA at tt to states that leak 6 to 11 pA. That fault and the
-leakage comparison wait on ``release:fault:no_gmin`` and
-``release:study:leakage``.
+adds about 24 pA at tt to states that leak 6 to 11 pA. The fault
+``leakage_no_gmin`` removes the gmin line from the leakage deck. In the
+faults check of ``signoff run signoff/pipit.toml -D set=central`` the
+patched copy's largest difference from the separate DC run, on
+pipit_mbdff2_1 at tt, is 438%, against 0.03% without the patch
+(``make power``).

@@ -382,7 +382,7 @@ test liberty-area-no-size {a LEF without SIZE fails} -body {
 } -returnCodes error -match glob -result {*has no SIZE}
 
 test liberty-dual-edge-refused {the writer refuses a cell it cannot model} -body {
-    pipit::liberty::cell pipit_dedff_1 {} lef/pipit_dedff_1.lef
+    pipit::liberty::cell pipit_dedff_1 tt_025C_1v80 {} lef/pipit_dedff_1.lef
 } -returnCodes error -result {pipit_dedff_1: the writer models rising-edge cells without reset or set only}
 
 # A full set of figures for one 2-bit cell, every value 1 ns or 1 pF.
@@ -420,6 +420,28 @@ proc fake_cell_figures {} {
                 foreach j {0 1} {
                     dict set figures delay_${output}_${kind}_${i}_$j 3e-10
                 }
+            }
+        }
+    }
+    # leakage: 30 pW in each of the 32 states; power: a grid of one point,
+    # 10 fC in each half of the quiet cycle and 50 fC in the others
+    dict set figures leakage_states 32
+    for {set k 0} {$k < 32} {incr k} {
+        dict set figures leakage_power_$k 3e-11
+    }
+    dict set figures power_index_1_0 1e-11
+    dict set figures power_index_2_0 5e-16
+    dict set figures power_half_0_0 3e-9
+    for {set cycle 1} {$cycle < 8} {incr cycle} {
+        foreach half {rise fall} {
+            dict set figures power_charge_0_0_c${cycle}_$half [expr {$cycle == 1 ? 1e-14 : 5e-14}]
+        }
+    }
+    foreach bit {0 1} {
+        foreach level {0 1} {
+            foreach sense {rise fall} {
+                dict set figures power_data_0_b${bit}_l${level}_${sense}_charge 1e-14
+                dict set figures power_data_0_b${bit}_l${level}_${sense}_window 1.5e-9
             }
         }
     }

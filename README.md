@@ -26,7 +26,7 @@ pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multipl
 
 pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-phase flip-flop that the topology study chose, with three clocked transistors a bit and no clock inverter, on one shared clock driver. Their clock energy per bit is 0.642 and 0.496 of dfxtp_1's at tt with 50 ps edges, and pipit_mbdff4_1 meets the locked bounds of 0.75 on energy and 1.10 on CLK to Q (1.047). The energy and CLK to Q figures of all four cells come from the same clock_energy bench at tt_025C_1v80, worse data value. The multi-bit cells, their layout generator and their comparison with the kit are in doc/cells.md, and the study in doc/power.md.
 
-The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib, with timing, setup, hold, pulse width and pin capacitance from our own ngspice runs on the extracted netlists, and Verilog models whose specify blocks come from the tt Liberty. Power and leakage are not in the Liberty yet, and the dual-edge cells have no Liberty yet. The single-phase bit needs a long setup: setup plus CLK to Q of pipit_mbdff4_1 is 1.741 times dfxtp_1's at tt (signoff's timing bench), against a locked bound of 1.25, so the cells trade delay for clock energy. The figures are in doc/cells.md.
+The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib, with timing, setup, hold, pulse width, pin capacitance, internal power and leakage in every reachable state from our own ngspice runs on the extracted netlists, and Verilog models whose specify blocks come from the tt Liberty. The dual-edge cells have no Liberty yet. The clock costs 0.55 to 0.70 of dfxtp_1's a bit in the Liberty, but a captured transition about four times dfxtp_1's, so at tt pipit_mbdff4_1 spends less energy only while a bit changes in fewer than about 31% of cycles (`make kit-compare`). The single-phase bit needs a long setup: setup plus CLK to Q of pipit_mbdff4_1 is 1.741 times dfxtp_1's at tt (signoff's timing bench), against a locked bound of 1.25, so the cells trade delay for clock energy. The figures are in doc/cells.md.
 
 | pin | direction | |
 |---|---|---|
@@ -39,7 +39,7 @@ The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt
 
 ## Building
 
-`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full (its clock_energy bench gives the clock energy at tt), then the release set once a release cell exists. It then checks the committed multi-bit schematics against the topology study's report, runs the checks of the clock energy method, the reset and hold benches, the tap fit and the unit tests, and prints signoff/pending. The topology study and the clock energy at ss run outside `make test`. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`. It must end within 60 minutes on 2 cores. `make test` prints the wall time of each step. A `.ci/run` on a fresh clone of bb0138a under `taskset -c 0,1` took:
+`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full (its clock_energy bench gives the clock energy at tt), then `make power` (the leakage comparison, the power sum check and the two-deck comparison), then the release set once a release cell exists. It then checks the committed multi-bit schematics against the topology study's report, runs the checks of the clock energy method, the reset and hold benches, the tap fit and the unit tests, and prints signoff/pending. The topology study and the clock energy at ss run outside `make test`. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`. It must end within 60 minutes on 2 cores. `make test` prints the wall time of each step. A `.ci/run` on a fresh clone of bb0138a under `taskset -c 0,1` took:
 
 | step | time |
 |---|---|
@@ -86,8 +86,10 @@ The characterisation is the step over: about 81 of the 126 minutes, against 14 f
 | verilog/CELL.v | the functional model; for the multi-bit cells written by `make verilog`, with a specify block from the tt Liberty |
 | lib/pipit__CORNER.lib | the Liberty of the multi-bit cells, written by `make liberty` and committed |
 | char/ | what `make test` runs: the clock energy method with its anchor, cross-check and reference inverter, signoff's clock_energy bench, the reset and hold benches and the schematics check, in Tcl driving ngspice (entry point char/run.tcl) |
-| char/cells.tcl | the description of every cell: pins, bits, edges, reset, body pins and storage nodes |
-| char/char.tcl | the characteriser's entry point: families, Liberty, Verilog, the timing bench and the kit comparison |
+| char/cells.tcl | the description of every cell: pins, bits, edges, reset, body pins, storage nodes and their open latch, and the reachable states |
+| char/char.tcl | the characteriser's entry point: families, Liberty, Verilog, the timing bench, the power checks and the kit comparison |
+| char/power.tcl, char/leakage.tcl | the internal power and leakage decks, the energies of the Liberty, the power sum check and the two-deck comparison |
+| char/leak_check.tcl | the separate DC run of every leakage state and its comparison with the leakage deck |
 | block/cluster_trial.tcl | OpenROAD's flop clustering on eight dfxtp_1 with our cells added (`make cluster-trial`) |
 | study/ | the topology study of the multi-bit bit and its wiring rule (entry point study/study.tcl) |
 | study/bits/ | the candidate bits of the multi-bit cells, each with its shared clock driver |
@@ -96,7 +98,7 @@ The characterisation is the step over: about 81 of the 126 minutes, against 14 f
 | tests/ | tcltest unit tests (`make unit`), their inputs in tests/cases/, and planted faults |
 | doc/ | design notes |
 
-`make characterise` runs the characteriser on the extracted multi-bit cells at tt and ss, four families a cell and corner (delay, constraint, pulse and capacitance), two processes at a time, and prints each family's transients and wall time. `make liberty` writes lib/ from those runs, and `make verilog` writes the multi-bit models from lib/pipit__tt_025C_1v80.lib. `make test` runs the characterisation first and writes build/lib/ and build/lib/central/, which signoff reads, and signoff's rebuilt check compares lib/ with build/lib/. `make kit-compare` runs the extracted dfxtp_1 through the same code at one point of each family beside the kit's Liberty, and prints our Liberty beside the kit's at each corner. `make cluster-trial` runs OpenROAD's flop clustering with our cells added; it is a trial, not a check.
+`make characterise` runs the characteriser on the extracted multi-bit cells at tt and ss, six families a cell and corner (delay, constraint, pulse, capacitance, leakage and power), and the separate DC run of every leakage state at tt in three parts, two processes at a time, and prints each part's transients or DC sweeps and wall time. `make liberty` writes lib/ from those runs, and `make verilog` writes the multi-bit models from lib/pipit__tt_025C_1v80.lib. `make test` runs the characterisation first and writes build/lib/ and build/lib/central/, which signoff reads, and signoff's rebuilt check compares lib/ with build/lib/. `make power` compares the leakage of all 544 states at tt with the separate DC run (within 2%), reads the written Liberty back for the power sum check at each corner (within 5%), and at tt sets the Liberty's clock energy and pin energy against the clock energy method (within 3%). `make kit-compare` runs the extracted dfxtp_1 through the same code at one point of each family beside the kit's Liberty, runs the separate DC run on it at both corners, and prints our Liberty beside the kit's at each corner, leakage and energy included. `make cluster-trial` runs OpenROAD's flop clustering with our cells added; it is a trial, not a check.
 
 `make build/gds/CELL.gds` stops before extraction, so a planted layout fault reaches the checks instead of stopping the build.
 
@@ -104,7 +106,7 @@ The characterisation is the step over: about 81 of the 126 minutes, against 14 f
 
 `make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The figures are in doc/cells.md.
 
-`make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise` before the central signoff, and `make check-schematics`, `make energy`, `make reset`, `make taps` and `make kit-compare` after it.
+`make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps` and `make kit-compare` after it.
 
 ## Tools
 

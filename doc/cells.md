@@ -79,7 +79,56 @@ Each cell is written flat: pins D0 to Dn-1 and Q0 to Qn-1 as in the LEF, the Ver
 
 Only the flat form is read the same way by every tool. Note that cluster_flops pairs each slot's D and Q by the order of the ff groups against the order of the Q pins, not by name, so the writer emits both in bit order. A trial with the ff groups reversed read cleanly everywhere and paired d[2] with q[0].
 
-Power and leakage are not in the Liberty yet (release:char:internal_power_split and release:study:leakage), so signoff's arcs check has no energy or leakage item for these cells.
+### Power and leakage
+
+The Liberty carries internal power on CLK, every D and every Q, leakage_power in every reachable state and cell_leakage_power, the mean over the states. Energies are in pJ and leakage in nW, as in the kit. char/power.tcl and char/leakage.tcl write the decks, char/leak_check.tcl the separate DC run, and `make power` runs the power sum check, the two-deck comparison and the leakage comparison.
+
+**Internal power.** Energy is supply charge over whole clock cycles times VDD, as the clock energy method counts it (doc/power.md), with leakage removed: the mean leakage power times the window. One transient a point of CLK slew by Q load, every Q loaded alike, on a 3 x 3 grid: the first, middle and last of the kit's dfxtp_1 index at that corner (tt: 0.01, 0.122 and 1.5 ns by 0.5, 9.0 and 162 fF; ss: 0.01, 0.224 and 5 ns by 0.5, 13.2 and 346 fF). The grid spans the timing tables' range but is coarser than their 7 x 7, to keep CI within its budget.
+
+- CLK: the quiet cycle (every D held, every Q steady at 0), its rising half as rise_power and its falling half as fall_power, the mean over the three loads. The quiet cycle goes to CLK alone.
+- Q: the cycle in which that bit alone switches, less the quiet cycle, less the load's C·VDD² where Q rises. D moves while CLK is low in that cycle, so the entry holds the master's flip.
+- D: one D toggle with CLK held, in a window of its ramp and 1.5 ns. The issue asks for the worse of the two clock levels, but the levels differ fourfold, so the writer gives two groups, `when : "!CLK"` (the master is open and flips, 37 to 40 fJ a move at tt on pipit_mbdff2_1) and `when : "CLK"` (1.7 to 13.8 fJ). A single group at the worse level would read 3 to 21 times high for the states with CLK high, and signoff's arcs check compares a group without a `when` with every state it samples.
+
+**Counted once.** The power sum check reads the written Liberty back and compares CLK plus every Q's entry with the simulated cycles in which every bit rises and every bit falls, at the middle grid point of each corner, within 5% (`make power`):
+
+| cell | tt, every Q rising / falling | ss, every Q rising / falling |
+|---|---|---|
+| pipit_mbdff2_1 | -0.02% / +0.06% | -0.10% / +0.03% |
+| pipit_mbdff4_1 | -0.26% / -0.08% | -0.17% / -0.01% |
+
+A Q entry that still held the quiet cycle would read about n times the clock too high; the unit test power-sum-check-quiet-again holds that case. The clock is counted once for the outputs, but not for D: a power tool that adds D's `!CLK` entry for a D that moved while CLK was low, and Q's entry for the capture, counts the master's flip twice. `make power` prints that sum for one bit against its simulated cycle, not as a gate: 22 to 32% high at tt and ss (study:power:data_counted_twice). signoff's arcs check measures Q's energy with the master's flip in it, as our entry does.
+
+**Two decks.** At tt, 50 ps clock edges (30 ps, 20 to 80%) and 5 fF, `make power` sets the Liberty against the clock energy method run on the same extracted cells:
+
+| cell | Liberty quiet cycle a bit | method's internal energy a bit | Liberty CLK capacitance x VDD² a bit | method's pin energy a bit |
+|---|---|---|---|---|
+| pipit_mbdff2_1 | 27.98 fJ | 27.76 fJ (+0.79%) | 3.484 fJ | 3.492 fJ (-0.23%) |
+| pipit_mbdff4_1 | 22.48 fJ | 22.42 fJ (+0.28%) | 1.742 fJ | 1.752 fJ (-0.60%) |
+
+Each pair must agree within 3%. The clock energy a bit that `make energy` and the clock_energy bench print is internal plus pin; the Liberty's internal power holds no pin term, because a power tool adds C·VDD² from the pin capacitance itself.
+
+**Leakage.** Every reachable state is listed from the function in char/cells.tcl: CLK, each D and each stored bit, 32 states for pipit_mbdff2_1 and 512 for pipit_mbdff4_1 (a reset cell drops the states that its asserted reset forbids, so pipit_dedffrb_1 has 12). Each state is an operating point with `.options gmin=1e-18`, four copies of the cell a deck, each on its own supply source, every state in one ngspice process a cell and corner. Every storage node of every bit is set: master and master_n follow D where CLK is low and Q where it is high, slave and slave_n follow Q. A clamp holds each storage node at its level and a DC sweep releases it in four steps, each point starting from the one before, so the last point is the cell's own operating point with no clamp current. A state fails when a storage node or a Q ends more than 10% of VDD from the rail its state gives it, or the supply draws more than 1 nA a bit. The power is what the supply and every input source at VDD deliver.
+
+The separate DC run (char/leak_check.tcl) reaches each state another way: no clamp, no `.nodeset`, no `.ic`. The cell is clocked once with every D at the stored bit, takes the state's CLK and D, and after a quiet 1 ms (gear integration) the supply current at the end is the state's leakage. Over all 544 states at tt the largest difference is 0.044% (pipit_mbdff4_1, CLK&!D0&D1&!D2&!D3&Q0&!Q1&Q2&Q3, 39.64 against 39.66 pW), against a limit of 2% (`make power`). The fault leakage_no_gmin removes the gmin line from the leakage deck, and signoff's faults check expects the comparison to fail: in `signoff run signoff/pipit.toml -D set=central` the patched copy's largest difference on pipit_mbdff2_1 at tt is 438% (96.73 against 17.97 pW). signoff's own arcs check, in the same run, put three leakage states of each cell and corner within 0.5% of the Liberty at its gmin of 1e-15 (for example 33.14 pW against 33.29 pW for pipit_mbdff4_1 at tt).
+
+**Against the kit.** From the Liberty files, leakage a bit, the mean and the worst state, and internal energy at 30 ps and 5 fF, a bit for the clock and a transition for Q (`make kit-compare`):
+
+| corner, figure | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1, kit's Liberty | dfxtp_1, our DC run |
+|---|---|---|---|---|
+| tt, leakage mean a bit | 14.64 pW | 13.93 pW | 8.439 pW | 15.24 pW |
+| tt, leakage worst state a bit | 19.23 pW | 18.50 pW | 9.23 pW | 20.46 pW |
+| tt, clock energy a bit | 27.98 fJ | 22.48 fJ | 40.17 fJ | - |
+| tt, Q energy a transition | 76.55 fJ | 76.82 fJ | 19.45 fJ | - |
+| ss, leakage mean a bit | 34.61 pW | 32.38 pW | 14650 pW | 28.06 pW |
+| ss, leakage worst state a bit | 39.10 pW | 37.24 pW | 17670 pW | 30.29 pW |
+| ss, clock energy a bit | 22.15 fJ | 17.67 fJ | 31.95 fJ | - |
+| ss, Q energy a transition | 65.35 fJ | 65.51 fJ | 15.75 fJ | - |
+
+The last column is the separate DC run on the extracted dfxtp_1 (`make kit-compare`), which needs no storage nodes. Against it our leakage a bit is about equal at tt (0.91 to 0.96 of it) and 1.15 to 1.23 times at ss. Against the kit's Liberty it is 1.65 to 1.73 times at tt and 1/450 to 1/420 at ss, where the kit's figure is about 520 times our DC run on its extracted layout.
+
+The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but a captured transition costs about four times as much, because the single-phase bit's master flips with D and its entry holds that flip, where dfxtp_1's Q entry does not hold its D's. At tt, by these Liberty figures, pipit_mbdff4_1 spends less than dfxtp_1 only while a bit changes in fewer than about 31% of cycles, and pipit_mbdff2_1 fewer than about 21% ((40.17 - 22.48) / (76.82 - 19.45) and (40.17 - 27.98) / (76.55 - 19.45)). dfxtp_1's own D entry (up to 6.4 fJ) is left out of that estimate.
+
+With these Liberty files cluster_flops will price our cells by the leakage a bit against dfxtp_1's Liberty, 1.65 to 1.73 times at tt, above the 0.8 where the placeholder runs began to map (Flop clustering, below).
 
 ### Characterisation
 
