@@ -71,7 +71,7 @@ build/taps/taps.txt: layout/taps.tcl layout/tap_rows.tcl $(foreach cell,$(CENTRA
 CHAR_CELLS := pipit_mbdff2_1 pipit_mbdff4_1
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR_FAMILIES := delay constraint pulse capacitance leakage power
-CHAR_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/clock_energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
+CHAR_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/clock_energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
 CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach family,$(CHAR_FAMILIES),build/char/$(cell)/$(corner)/$(family).txt)))
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/char/$(cell)/%,$(CHAR_PARTS)): build/extracted/$(cell).spice))
@@ -113,7 +113,7 @@ leakage-compare: build/dc/compare.txt
 
 # The power sum check at each corner and, at tt, the two-deck comparison
 # with the clock energy method, from the Liberty of build/lib/central/.
-build/char/power_check_%.txt: build/lib/central/pipit__%.lib $(CHAR_CODE)
+build/char/power_check_%.txt: build/lib/central/pipit__%.lib $(CHAR_CODE) signoff/pending
 	@tclsh char/char.tcl power_check $< build/char $* build/char/power_check_$* $(CHAR_CELLS) > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 

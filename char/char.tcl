@@ -6,6 +6,7 @@ source [file join $here leakage.tcl]
 source [file join $here power.tcl]
 source [file join $here leak_check.tcl]
 source [file join $here clock_energy.tcl]
+source [file join $here pending.tcl]
 
 set usage "usage: tclsh char/char.tcl family CELL CORNER FAMILY FOLDER
        tclsh char/char.tcl liberty NAME CORNER OUTPUT FOLDER CELL...
@@ -264,6 +265,7 @@ switch -- $command {
         set vdd [dict get [pipit::spice::corner $corner] vdd]
         set library [pipit::libread::parse [pipit::spice::slurp $path]]
         set failures {}
+        set data_rows [dict create]
         set per_bit [dict create]
         foreach cell [lrange $argv 5 end] {
             set figures [pipit::liberty::merge [file join $folder $cell $corner] {leakage power}]
@@ -278,7 +280,7 @@ switch -- $command {
                     puts [pipit::spice::figure ${tag}_sum_${part}_simulated_fJ [expr {$simulated * 1e15}]]
                     puts [pipit::spice::figure ${tag}_sum_${part}_error_pct [expr {100 * $error}]]
                     if {!$pass} {
-                        lappend failures "power sum check failed: $cell at $corner, every Q ${part}ing: [format %.2f [expr {100 * $error}]]%"
+                        lappend failures "power sum check failed: $cell at $corner, every Q [dict get {rise rising fall falling} $part]: [format %.2f [expr {100 * $error}]]%"
                     }
                 }
             }
@@ -304,9 +306,26 @@ switch -- $command {
                     + [pipit::power::liberty_energy $q $part $slew $load] + [pipit::power::liberty_energy $data_group $part $slew]}]
                 set quiet [expr {[lindex [dict get $energy clock rise] 1] + [lindex [dict get $energy clock fall] 1]}]
                 set simulated [expr {[lindex [dict get $energy outputs 0 $part] 1 1] + $quiet}]
-                puts [pipit::spice::figure ${tag}_tool_bit_${part}_error_pct [expr {100 * ($tool - $simulated) / $simulated}]]
+                set over [expr {($tool - $simulated) / $simulated}]
+                puts [pipit::spice::figure ${tag}_tool_bit_${part}_error_pct [expr {100 * $over}]]
+                if {abs($over) > $pipit::power::sum_limit} {
+                    dict lappend data_rows study:power:data_counted_twice [format "%s at %s, Q %s: %+.1f%%" $cell $corner [dict get {rise rising fall falling} $part] [expr {100 * $over}]]
+                }
             }
             dict set per_bit $cell [list $ours [pipit::cells::get $cell bits]]
+        }
+        # The one-bit sum with D is a study row: a listed miss while it is
+        # past the sum check's limit, and the row must go once it is not.
+        set misses [dict create]
+        dict for {key lines} $data_rows {
+            dict set misses $key [join $lines {; }]
+        }
+        lassign [pipit::pending::judge {study:power:data_counted_twice} $misses [pipit::pending::keys signoff/pending]] listed unlisted
+        foreach line $listed {
+            puts "# $line"
+        }
+        foreach line $unlisted {
+            lappend failures "power study: $line"
         }
         # Two decks at tt: the clock energy method at 50 ps edges and 5 fF.
         if {[dict get [pipit::spice::corner $corner] process] eq "tt"} {

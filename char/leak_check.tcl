@@ -17,7 +17,7 @@ namespace eval pipit::leak_check {
     variable quiet 1e-3            ;# s, from the last move to the reading
     variable limit 0.02
     variable share 0.1
-    variable options {gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-9 method=gear}
+    variable options {gmin=1e-18 abstol=1e-16 reltol=1e-4 vntol=1e-9 method=gear}
 }
 
 proc pipit::leak_check::pulse {from to delay width} {

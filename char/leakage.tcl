@@ -201,7 +201,11 @@ proc pipit::leakage::judge {cell vdd states values} {
         incr index
     }
     if {[llength $problems]} {
-        error "leakage of $cell: [llength $problems] problems\n[join $problems \n]"
+        set heading "leakage of $cell: [llength $problems] problems"
+        if {[llength $problems] > 20} {
+            append heading ", the first 20 listed"
+        }
+        error "$heading\n[join [lrange $problems 0 19] \n]"
     }
     return $powers
 }

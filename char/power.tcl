@@ -498,7 +498,7 @@ proc pipit::power::sum_check {cell liberty_cell energy i j} {
         }
         set simulated [lindex [dict get $energy all $part] $i $j]
         if {$simulated <= 0} {
-            error "$cell: the simulated cycle with every Q ${part}ing has $simulated J, not above zero"
+            error "$cell: the simulated cycle with every Q [dict get {rise rising fall falling} $part] has $simulated J, not above zero"
         }
         set error [expr {($sum - $simulated) / $simulated}]
         dict set result $part [dict create liberty $sum simulated $simulated error $error pass [expr {abs($error) <= $sum_limit}]]

@@ -107,6 +107,20 @@ test leakage-judge-power {the power adds VDD times the current of every input at
     lmap power [pipit::leakage::judge pipit_mbdff2_1 1.8 $judged $values] {format %.5g $power}
 } -result {1.809e-09 1.8126e-09}
 
+test leakage-judge-listing-just-past {21 problems list the first 20 and say so} -body {
+    set states [lrange [pipit::cells::states pipit_mbdff2_1] 0 20]
+    catch {pipit::leakage::judge pipit_mbdff2_1 1.8 $states [leak_values pipit_mbdff2_1 1.8 $states 3e-9]} message
+    set lines [split $message \n]
+    list [lindex $lines 0] [llength $lines]
+} -result {{leakage of pipit_mbdff2_1: 21 problems, the first 20 listed} 21}
+
+test leakage-judge-listing-at-limit {20 problems list every one} -body {
+    set states [lrange [pipit::cells::states pipit_mbdff2_1] 0 19]
+    catch {pipit::leakage::judge pipit_mbdff2_1 1.8 $states [leak_values pipit_mbdff2_1 1.8 $states 3e-9]} message
+    set lines [split $message \n]
+    list [lindex $lines 0] [llength $lines]
+} -result {{leakage of pipit_mbdff2_1: 20 problems} 21}
+
 test leakage-judge-q-flipped {a Q at the other rail fails} -body {
     set values [leak_values pipit_mbdff2_1 1.8 $judged]
     dict set values s000_q0 0.0
@@ -707,7 +721,7 @@ test leak-check-deck-free {the DC deck sets no node, no initial condition and no
     list [llength [deck_lines {(?i)^\.nodeset} $deck]] [llength [deck_lines {(?i)^\.ic} $deck]] \
         [llength [deck_lines {(?i)^b} $deck]] [llength [deck_lines {v\(rel\)} $deck]] \
         [deck_lines {^\.options } $deck] [llength [deck_lines {^tran } $deck]]
-} -result {0 0 0 0 {{.options gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-9 method=gear}} 32}
+} -result {0 0 0 0 {{.options gmin=1e-18 abstol=1e-16 reltol=1e-4 vntol=1e-9 method=gear}} 32}
 
 test leak-check-deck-reset {the DC deck refuses a cell with reset} -body {
     pipit::leak_check::deck pipit_dedffrb_1 1.8 "* header" {/cells/a.spice} [pipit::leak_check::part_states pipit_dedffrb_1 0 1]

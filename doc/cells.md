@@ -128,7 +128,7 @@ The last column is the separate DC run on the extracted dfxtp_1 (`make kit-compa
 
 The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but a captured transition costs about four times as much, because the single-phase bit's master flips with D and its entry holds that flip, where dfxtp_1's Q entry does not hold its D's. At tt, by these Liberty figures, pipit_mbdff4_1 spends less than dfxtp_1 only while a bit changes in fewer than about 31% of cycles, and pipit_mbdff2_1 fewer than about 21% ((40.17 - 22.48) / (76.82 - 19.45) and (40.17 - 27.98) / (76.55 - 19.45)). dfxtp_1's own D entry (up to 6.4 fJ) is left out of that estimate.
 
-With these Liberty files cluster_flops will price our cells by the leakage a bit against dfxtp_1's Liberty, 1.65 to 1.73 times at tt, above the 0.8 where the placeholder runs began to map (Flop clustering, below).
+cluster_flops prices our cells by the leakage a bit against dfxtp_1's Liberty, 1.65 to 1.73 times at tt, above the 0.8 where the placeholder runs began to map, and with these Liberty files it maps nothing (Flop clustering, below).
 
 ### Characterisation
 
@@ -191,7 +191,7 @@ verilog/pipit_mbdff2_1.v and verilog/pipit_mbdff4_1.v are written by `make veril
 
 ### Flop clustering
 
-block/cluster_trial.tcl places eight sky130_fd_sc_hd__dfxtp_1 on one clock in OpenROAD with the sky130hd platform, adds our LEF and Liberty, and runs `cluster_flops`. With lib/pipit__tt_025C_1v80.lib it warned GPL-0327 (no leakage found) for both cells, priced them at zero leakage, and mapped the eight flip-flops onto four pipit_mbdff2_1 and two pipit_mbdff4_1, four of the six trays holding a single bit. Every slot paired its D and Q correctly. cluster_flops prices a tray by its leakage per bit against the single flip-flop's, not by area, so this choice says nothing until the Liberty carries leakage. With placeholder Liberty files (dfxtp_1's tables, leakage per bit scaled) it mapped nothing at 0.9 of dfxtp_1's leakage per bit, half the flip-flops at 0.8, and all eight onto four pipit_mbdff2_1 at 0.7. Run: `make cluster-trial`, not part of `make test`.
+block/cluster_trial.tcl places eight sky130_fd_sc_hd__dfxtp_1 on one clock in OpenROAD with the sky130hd platform, adds our LEF and Liberty, and runs `cluster_flops`. With the Liberty before leakage was written (commit 596ec41) it warned GPL-0327 (no leakage found) for both cells, priced them at zero leakage, and mapped the eight flip-flops onto four pipit_mbdff2_1 and two pipit_mbdff4_1, four of the six trays holding a single bit. Every slot paired its D and Q correctly. cluster_flops prices a tray by its leakage per bit against the single flip-flop's, not by area, so that choice said nothing. With placeholder Liberty files (dfxtp_1's tables, leakage per bit scaled) it mapped nothing at 0.9 of dfxtp_1's leakage per bit, half the flip-flops at 0.8, and all eight onto four pipit_mbdff2_1 at 0.7. Run: `make cluster-trial`, not part of `make test`. With the Liberty that now carries leakage (lib/pipit__tt_025C_1v80.lib, 29.28 pW for pipit_mbdff2_1 and 55.71 pW for pipit_mbdff4_1) the same trial found both trays, priced them at those figures, and kept all eight dfxtp_1 ("Sizes used: 1-bit: 8"). The kit's Liberty gives dfxtp_1 8.439 pW, where our DC run on its extracted layout gives 15.24 pW at tt (Power and leakage, above), so the tool weighs our trays against a figure about half its layout's.
 
 ## Dual-edge flip-flops
 
