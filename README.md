@@ -39,40 +39,46 @@ The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt
 
 ## Building
 
-`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full (its clock_energy bench gives the clock energy at tt), then `make power` (the leakage comparison, the power sum check and the two-deck comparison), then the release set once a release cell exists. It then checks the committed multi-bit schematics against the topology study's report, runs the checks of the clock energy method, the reset and hold benches, the tap fit and the unit tests, and prints signoff/pending. The topology study and the clock energy at ss run outside `make test`. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`. It must end within 60 minutes on 2 cores. `make test` prints the wall time of each step. A `.ci/run` on a fresh clone of bb0138a under `taskset -c 0,1` took:
+`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full (its clock_energy bench gives the clock energy at tt), then `make power` (the leakage comparison, the power sum check and the two-deck comparison), then the release set once a release cell exists. It then checks the committed multi-bit schematics against the topology study's report, runs the checks of the clock energy method, the reset and hold benches, the tap fit and the unit tests, and prints signoff/pending. The topology study and the clock energy at ss run outside `make test`. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`. It must end within 60 minutes on 2 cores. `make test` prints the wall time of each step. A `.ci/run` on a fresh clone of b73f1f9 under `taskset -c 0,1`, with nothing else running on the machine, took:
 
 | step | time |
 |---|---|
-| install and tool check | 7 s |
-| `make characterise`: pipit_mbdff2_1 and pipit_mbdff4_1 at tt and ss, 16 ngspice processes, two at a time (family times below) | 953 s |
-| central signoff run, with its clock_energy and timing benches (spec 259 s), liberty and arcs (260 s), logic (350 s) and six faults (657 s) | 1019 s |
-| `make energy`: reference inverter, anchor and cross-check | 141 s |
-| `make reset` | 319 s |
+| install and tool check | 6 s |
+| `make characterise`: pipit_mbdff2_1 and pipit_mbdff4_1 at tt and ss, 27 ngspice processes, two at a time (family times below) | 1302 s |
+| central signoff run, with its clock_energy and timing benches (spec 364 s), liberty and arcs (468 s), logic (458 s) and seven faults (704 s) | 1187 s |
+| `make power`: leakage comparison, power sum check, two-deck comparison | 35 s |
+| `make energy`: reference inverter, anchor and cross-check | 223 s |
+| `make reset` | 322 s |
 | `make taps`, `make check-schematics` | under 1 s |
-| `make kit-compare` | 37 s |
+| `make kit-compare` | 63 s |
 | unit tests | 6 s |
-| the whole run | 2482 s |
+| the whole run | 3143 s |
 
 | family, wall time in that run | pipit_mbdff2_1 tt / ss | pipit_mbdff4_1 tt / ss |
 |---|---|---|
-| delay, 49 transients | 48 / 60 s | 98 / 121 s |
-| constraint, 126 transients | 136 / 133 s | 378 / 386 s |
-| pulse, 14 transients | 47 / 45 s | 112 / 108 s |
-| capacitance, 1 transient | 9 / 10 s | 13 / 11 s |
+| delay, 49 transients | 51 / 63 s | 100 / 129 s |
+| constraint, 126 transients | 134 / 152 s | 375 / 399 s |
+| pulse, 14 transients | 43 / 51 s | 93 / 111 s |
+| capacitance, 1 transient | 8 / 14 s | 13 / 12 s |
+| leakage, 8 and 128 DC sweeps | 10 / 14 s | 101 / 95 s |
+| power, 12 transients | 48 / 66 s | 143 / 163 s |
+| separate DC run at tt, one transient a state | 13 s | 69 and 72 s in two processes |
+
+That leaves about 8 minutes of the 60. The same run with other simulations on the machine took 3729 s (commit 653b5c6, where the DC run took three times as long).
 
 The whole release does not fit in 60 minutes on 2 cores. The estimate below scales the measured families by bits, capturing edges and reset arcs (a reset cell adds recovery and removal, which cost about what setup and hold cost, and a dual-edge cell doubles delay and constraints). It is an estimate, not a measurement, and stands under release:test:ci_budget.
 
 | step | 2 cores |
 |---|---|
-| install, tools, energy checks, reset benches, kit comparison, unit tests | 8 min, measured |
-| central characterisation, four cells at two corners | about 33 min: 16 measured for the multi-bit cells, about 17 for pipit_dedff_1 and pipit_dedffrb_1 |
-| central signoff run with its faults | about 19 min: 17 measured with two cells in the Liberty |
-| release characterisation, five cells at two corners | about 48 min |
+| install, tools, power checks, energy checks, reset benches, kit comparison, unit tests | 11 min, measured |
+| central characterisation, four cells at two corners | about 45 min: 22 measured for the multi-bit cells, about 23 for pipit_dedff_1 and pipit_dedffrb_1 |
+| central signoff run with its faults | about 22 min: 20 measured with two cells in the Liberty |
+| release characterisation, five cells at two corners | about 66 min |
 | two routed blocks and their own checks | about 8 min, from the 134 s ORFS run of pipe64 in *pipit-flops architecture*, section CI |
 | release signoff run | about 10 min |
-| whole release | about 126 min |
+| whole release | about 162 min |
 
-The characterisation is the step over: about 81 of the 126 minutes, against 14 for the central cells in the budget of *pipit-flops architecture*, section CI. The 60-minute limit is passed by about 66 minutes, so the release needs fewer search steps (a secant search started from the neighbouring grid point, as *pipit-flops architecture* asks in its section Characterisation), coarser grids where the tables are flat, or a CI that characterises only what changed.
+The characterisation is the step over: about 111 of the 162 minutes, against 14 for the central cells in the budget of *pipit-flops architecture*, section CI. Leakage and power raised the measured multi-bit characterisation from 16 to 22 minutes, and the dual-edge and release estimates scale by the same 1.37. The 60-minute limit is passed by about 102 minutes, so the release needs fewer search steps (a secant search started from the neighbouring grid point, as *pipit-flops architecture* asks in its section Characterisation), coarser grids where the tables are flat, or a CI that characterises only what changed.
 
 | path | contents |
 |---|---|

@@ -109,7 +109,7 @@ Each pair must agree within 3%. The clock energy a bit that `make energy` and th
 
 **Leakage.** Every reachable state is listed from the function in char/cells.tcl: CLK, each D and each stored bit, 32 states for pipit_mbdff2_1 and 512 for pipit_mbdff4_1 (a reset cell drops the states that its asserted reset forbids, so pipit_dedffrb_1 has 12). Each state is an operating point with `.options gmin=1e-18`, four copies of the cell a deck, each on its own supply source, every state in one ngspice process a cell and corner. Every storage node of every bit is set: master and master_n follow D where CLK is low and Q where it is high, slave and slave_n follow Q. A clamp holds each storage node at its level and a DC sweep releases it in four steps, each point starting from the one before, so the last point is the cell's own operating point with no clamp current. A state fails when a storage node or a Q ends more than 10% of VDD from the rail its state gives it, or the supply draws more than 1 nA a bit. The power is what the supply and every input source at VDD deliver.
 
-The separate DC run (char/leak_check.tcl) reaches each state another way: no clamp, no `.nodeset`, no `.ic`. The cell is clocked once with every D at the stored bit, takes the state's CLK and D, and after a quiet 1 ms (gear integration) the supply current at the end is the state's leakage. Over all 544 states at tt the largest difference is 0.044% (pipit_mbdff4_1, CLK&!D0&D1&!D2&!D3&Q0&!Q1&Q2&Q3, 39.64 against 39.66 pW), against a limit of 2% (`make power`). The fault leakage_no_gmin removes the gmin line from the leakage deck, and signoff's faults check expects the comparison to fail: in `signoff run signoff/pipit.toml -D set=central` the patched copy's largest difference on pipit_mbdff2_1 at tt is 438% (96.73 against 17.97 pW). signoff's own arcs check, in the same run, put three leakage states of each cell and corner within 0.5% of the Liberty at its gmin of 1e-15 (for example 33.14 pW against 33.29 pW for pipit_mbdff4_1 at tt).
+The separate DC run (char/leak_check.tcl) reaches each state another way: no clamp, no `.nodeset`, no `.ic`. The cell is clocked once with every D at the stored bit, takes the state's CLK and D, and after a quiet 1 ms (gear integration) the supply current at the end is the state's leakage. Over all 544 states at tt the largest difference is 0.038% (pipit_mbdff4_1, !CLK&!D0&!D1&!D2&!D3&Q0&Q1&Q2&Q3, 48.02 against 48.00 pW), against a limit of 2% (`make power` in the `.ci/run` of b73f1f9). The fault leakage_no_gmin removes the gmin line from the leakage deck, and signoff's faults check expects the comparison to fail: in `signoff run signoff/pipit.toml -D set=central` the patched copy's largest difference on pipit_mbdff2_1 at tt is 438% (96.73 against 17.97 pW). signoff's own arcs check, in the same run, put three leakage states of each cell and corner within 0.5% of the Liberty at its gmin of 1e-15 (for example 33.14 pW against 33.29 pW for pipit_mbdff4_1 at tt).
 
 **Against the kit.** From the Liberty files, leakage a bit, the mean and the worst state, and internal energy at 30 ps and 5 fF, a bit for the clock and a transition for Q (`make kit-compare`):
 
