@@ -87,7 +87,7 @@ The Liberty carries internal power on CLK, every D and every Q, leakage_power in
 
 - CLK: the quiet cycle (every D held, every Q steady at 0), its rising half as rise_power and its falling half as fall_power, the mean over the three loads. The quiet cycle goes to CLK alone.
 - Q: the cycle in which that bit alone switches, less the quiet cycle, less the load's C·VDD² where Q rises. D moves while CLK is low in that cycle, so the entry holds the master's flip.
-- D: one D toggle with CLK held, in a window of its ramp and 1.5 ns. The issue asks for the worse of the two clock levels, but the levels differ fourfold, so the writer gives two groups, `when : "!CLK"` (the master is open and flips, 37 to 40 fJ a move at tt on pipit_mbdff2_1) and `when : "CLK"` (1.7 to 13.8 fJ). A single group at the worse level would read 3 to 21 times high for the states with CLK high, and signoff's arcs check compares a group without a `when` with every state it samples.
+- D: one D toggle with CLK held, in a window of its ramp and 1.5 ns. The two clock levels differ 3 to 21 times, so the writer gives two groups rather than the worse of them, `when : "!CLK"` (the master is open and flips, 37 to 40 fJ a move at tt on pipit_mbdff2_1) and `when : "CLK"` (1.7 to 13.8 fJ). A single group at the worse level would read that much too high for the states with CLK high, and signoff's arcs check compares a group without a `when` with every state it samples.
 
 **Counted once.** The power sum check reads the written Liberty back and compares CLK plus every Q's entry with the simulated cycles in which every bit rises and every bit falls, at the middle grid point of each corner, within 5% (`make power`):
 
@@ -96,7 +96,7 @@ The Liberty carries internal power on CLK, every D and every Q, leakage_power in
 | pipit_mbdff2_1 | -0.02% / +0.06% | -0.10% / +0.03% |
 | pipit_mbdff4_1 | -0.26% / -0.08% | -0.17% / -0.01% |
 
-A Q entry that still held the quiet cycle would read about n times the clock too high; the unit test power-sum-check-quiet-again holds that case. The clock is counted once for the outputs, but not for D: a power tool that adds D's `!CLK` entry for a D that moved while CLK was low, and Q's entry for the capture, counts the master's flip twice. `make power` prints that sum for one bit against its simulated cycle, not as a gate: 22 to 32% high at tt and ss (study:power:data_counted_twice). signoff's arcs check measures Q's energy with the master's flip in it, as our entry does.
+A Q entry that still held the quiet cycle would read about n times the clock too high; the unit test power-sum-check-quiet-again holds that case. The clock is counted once for the outputs, but not for D: a power tool that adds D's `!CLK` entry for a D that moved while CLK was low, and Q's entry for the capture, counts the master's flip twice. `make power` prints that sum for one bit against its simulated cycle and holds it as a listed miss under study:power:data_counted_twice: 22 to 32% high at tt and ss. signoff's arcs check measures Q's energy with the master's flip in it, as our entry does.
 
 **Two decks.** At tt, 50 ps clock edges (30 ps, 20 to 80%) and 5 fF, `make power` sets the Liberty against the clock energy method run on the same extracted cells:
 
@@ -126,7 +126,7 @@ The separate DC run (char/leak_check.tcl) reaches each state another way: no cla
 
 The last column is the separate DC run on the extracted dfxtp_1 (`make kit-compare`), which needs no storage nodes. Against it our leakage a bit is about equal at tt (0.91 to 0.96 of it) and 1.15 to 1.23 times at ss. Against the kit's Liberty it is 1.65 to 1.73 times at tt and 1/450 to 1/420 at ss, where the kit's figure is about 520 times our DC run on its extracted layout.
 
-The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but a captured transition costs about four times as much, because the single-phase bit's master flips with D and its entry holds that flip, where dfxtp_1's Q entry does not hold its D's. At tt, by these Liberty figures, pipit_mbdff4_1 spends less than dfxtp_1 only while a bit changes in fewer than about 31% of cycles, and pipit_mbdff2_1 fewer than about 21% ((40.17 - 22.48) / (76.82 - 19.45) and (40.17 - 27.98) / (76.55 - 19.45)). dfxtp_1's own D entry (up to 6.4 fJ) is left out of that estimate.
+The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but a captured transition costs about four times as much, because the single-phase bit's master flips with D and its Q entry holds that flip. At tt, by these Liberty figures, pipit_mbdff4_1 spends less than dfxtp_1 only while a bit changes in fewer than about 31% of cycles, and pipit_mbdff2_1 fewer than about 21% ((40.17 - 22.48) / (76.82 - 19.45) and (40.17 - 27.98) / (76.55 - 19.45)). dfxtp_1's own D entry (up to 6.4 fJ) is left out of that estimate.
 
 cluster_flops prices our cells by the leakage a bit against dfxtp_1's Liberty, 1.65 to 1.73 times at tt, above the 0.8 where the placeholder runs began to map, and with these Liberty files it maps nothing (Flop clustering, below).
 
