@@ -193,12 +193,7 @@ proc pipit::cells::when {state} {
 # follows Q, each in its own sense. An asserted reset or set leaves some
 # latches open and others forced, which this rule does not describe.
 proc pipit::cells::storage_levels {name state} {
-    foreach pin [inputs $name] {
-        if {![dict exists $state $pin] || [dict get $state $pin] ni {0 1}} {
-            error "cell '$name': the state has no level 0 or 1 for $pin"
-        }
-    }
-    foreach pin [outputs $name] {
+    foreach pin [concat [inputs $name] [outputs $name]] {
         if {![dict exists $state $pin] || [dict get $state $pin] ni {0 1}} {
             error "cell '$name': the state has no level 0 or 1 for $pin"
         }

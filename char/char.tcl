@@ -284,29 +284,9 @@ switch -- $command {
                     }
                 }
             }
-            # Not gated: what a power tool adds for one bit's capture when D
-            # moved while CLK was low, CLK plus Q0 plus D0's !CLK entry,
-            # against the simulated cycle of that bit alone. Q0's entry
-            # already holds the master's flip that D's entry holds too.
+            # one bit with D, judged below under its study row
             foreach part {rise fall} {
-                set slew [expr {[lindex [dict get $energy slews] 1] * 1e9}]
-                set load [expr {[lindex [dict get $energy loads] 1] * 1e12}]
-                set clock [pipit::power::power_group [pipit::libread::pin $ours CLK] ""]
-                set q [pipit::power::power_group [pipit::libread::pin $ours [lindex [pipit::cells::outputs $cell] 0]] CLK]
-                set data_group ""
-                foreach group [pipit::libread::children [pipit::libread::pin $ours [lindex [pipit::cells::data $cell] 0]] internal_power] {
-                    if {[dict exists $group attributes when] && [dict get $group attributes when] eq "!CLK"} {
-                        set data_group $group
-                    }
-                }
-                if {$data_group eq ""} {
-                    error "$cell: no internal_power of D when !CLK"
-                }
-                set tool [expr {[pipit::power::liberty_energy $clock rise $slew] + [pipit::power::liberty_energy $clock fall $slew]
-                    + [pipit::power::liberty_energy $q $part $slew $load] + [pipit::power::liberty_energy $data_group $part $slew]}]
-                set quiet [expr {[lindex [dict get $energy clock rise] 1] + [lindex [dict get $energy clock fall] 1]}]
-                set simulated [expr {[lindex [dict get $energy outputs 0 $part] 1 1] + $quiet}]
-                set over [expr {($tool - $simulated) / $simulated}]
+                set over [pipit::power::tool_bit $cell $ours $energy 1 1 $part]
                 puts [pipit::spice::figure ${tag}_tool_bit_${part}_error_pct [expr {100 * $over}]]
                 if {abs($over) > $pipit::power::sum_limit} {
                     dict lappend data_rows study:power:data_counted_twice [format "%s at %s, Q %s: %+.1f%%" $cell $corner [dict get {rise rising fall falling} $part] [expr {100 * $over}]]

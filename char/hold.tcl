@@ -632,7 +632,7 @@ proc pipit::search::keep_worst {worst_name key value} {
 # COUNT
 # ngspice prints one row count for each transient it finishes.
 proc pipit::search::transients {output} {
-    return [regexp -all -line {^No\. of Data Rows} $output]
+    return [::pipit::spice::analyses $output]
 }
 
 # RUN

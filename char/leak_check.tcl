@@ -199,7 +199,7 @@ proc pipit::leak_check::run {folder cell vdd header netlists part parts} {
     set states [part_states $cell $part $parts]
     set output [::pipit::spice::run $folder [deck $cell $vdd $header $netlists $states]]
     set values [::pipit::spice::parse $output [names $cell $states]]
-    set ran [regexp -all -line {^\s*No\. of Data Rows\s*:} $output]
+    set ran [::pipit::spice::analyses $output]
     if {$ran != [llength $states] / 2} {
         error "DC run: ngspice ran $ran transients, not [expr {[llength $states] / 2}]"
     }

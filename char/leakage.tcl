@@ -216,15 +216,11 @@ proc pipit::leakage::figures {states powers} {
     return [dict create states [llength $states] power $powers]
 }
 
-proc pipit::leakage::sweeps_run {output} {
-    return [regexp -all -line {^\s*No\. of Data Rows\s*:} $output]
-}
-
 proc pipit::leakage::run {folder cell vdd header netlists} {
     set states [::pipit::cells::states $cell]
     set output [::pipit::spice::run $folder [deck $cell $vdd $header $netlists $states]]
     set values [::pipit::spice::parse $output [names $cell $states]]
-    set ran [sweeps_run $output]
+    set ran [::pipit::spice::analyses $output]
     if {$ran != [sweeps [llength $states]]} {
         error "leakage: ngspice ran $ran sweeps, not [sweeps [llength $states]]"
     }

@@ -321,7 +321,7 @@ proc pipit::power::run {folder cell vdd header netlists slews loads} {
     set deck [join [list {*}$lines .control {*}$control .endc .end] \n]
     set output [::pipit::spice::run $folder $deck]
     set values [::pipit::spice::parse $output $names]
-    set ran [analyses $output]
+    set ran [::pipit::spice::analyses $output]
     set want [expr {[llength $slews] * ([llength $loads] + 1)}]
     if {$ran != $want} {
         error "power: ngspice ran $ran transients, not $want"
@@ -345,10 +345,6 @@ proc pipit::power::run {folder cell vdd header netlists slews loads} {
         }
     }
     return [list $figures $ran]
-}
-
-proc pipit::power::analyses {output} {
-    return [regexp -all -line {^\s*No\. of Data Rows\s*:} $output]
 }
 
 # The power grid at a corner: the first, middle and last of the kit's
@@ -465,20 +461,21 @@ proc pipit::power::liberty_energy {group part x {y ""}} {
     return [expr {[::pipit::libread::lookup $table $x $y] * 1e-12}]
 }
 
-# The internal_power group of a pin with no 'when' and the given related
-# pin ("" for none).
-proc pipit::power::power_group {pin related} {
+# The internal_power group of a pin with the given related pin and 'when'
+# ("" for none).
+proc pipit::power::power_group {pin related {when ""}} {
     set found {}
     foreach group [::pipit::libread::children $pin internal_power] {
         set attributes [dict get $group attributes]
-        if {[dict exists $attributes when]} continue
+        set has_when [expr {[dict exists $attributes when] ? [dict get $attributes when] : ""}]
         set has [expr {[dict exists $attributes related_pin] ? [dict get $attributes related_pin] : ""}]
-        if {$has eq $related} {
+        if {$has eq $related && $has_when eq $when} {
             lappend found $group
         }
     }
     if {[llength $found] != 1} {
-        error "Liberty: pin [lindex [dict get $pin name] 0] has [llength $found] internal_power groups from '$related', not one"
+        set condition [expr {$when eq "" ? "" : " when '$when'"}]
+        error "Liberty: pin [lindex [dict get $pin name] 0] has [llength $found] internal_power groups from '$related'$condition, not one"
     }
     return [lindex $found 0]
 }
@@ -504,6 +501,25 @@ proc pipit::power::sum_check {cell liberty_cell energy i j} {
         dict set result $part [dict create liberty $sum simulated $simulated error $error pass [expr {abs($error) <= $sum_limit}]]
     }
     return $result
+}
+
+# ONE BIT WITH D
+# What a power tool adds for the capture of bit 0 when its D moved while
+# CLK was low: CLK, Q0 and D0's !CLK entry, read from the written
+# Liberty at grid point i, j. Returns that sum over the simulated cycle of
+# bit 0 alone, less one. Q0's entry already holds the master's flip that
+# D0's entry holds too.
+proc pipit::power::tool_bit {cell liberty_cell energy i j part} {
+    set slew [expr {[lindex [dict get $energy slews] $i] * 1e9}]
+    set load [expr {[lindex [dict get $energy loads] $j] * 1e12}]
+    set clock [power_group [::pipit::libread::pin $liberty_cell CLK] ""]
+    set q [power_group [::pipit::libread::pin $liberty_cell [lindex [::pipit::cells::outputs $cell] 0]] CLK]
+    set data [power_group [::pipit::libread::pin $liberty_cell [lindex [::pipit::cells::data $cell] 0]] "" !CLK]
+    set tool [expr {[liberty_energy $clock rise $slew] + [liberty_energy $clock fall $slew]
+        + [liberty_energy $q $part $slew $load] + [liberty_energy $data $part $slew]}]
+    set quiet [expr {[lindex [dict get $energy clock rise] $i] + [lindex [dict get $energy clock fall] $i]}]
+    set simulated [expr {[lindex [dict get $energy outputs 0 $part] $i $j] + $quiet}]
+    return [expr {($tool - $simulated) / $simulated}]
 }
 
 # TWO DECKS

@@ -84,6 +84,11 @@ proc pipit::spice::run {folder deck} {
     return $output
 }
 
+# ngspice prints one row count for each analysis it finishes.
+proc pipit::spice::analyses {output} {
+    return [regexp -all -line {^No\. of Data Rows} $output]
+}
+
 # Each measure followed by the echo that the reader looks for.
 proc pipit::spice::echoed {commands} {
     set lines {}
