@@ -33,7 +33,14 @@ proc run_family {family folder cell corner netlists} {
     switch -- $family {
         delay { return [pipit::tables::delay $folder $cell $corner $netlists] }
         constraint { return [pipit::tables::constraint $folder $cell $corner $netlists] }
+        constraint_setup_rise - constraint_setup_fall - constraint_hold_rise - constraint_hold_fall {
+            lassign [split $family _] - kind sense
+            return [pipit::tables::constraint $folder $cell $corner $netlists "" "" [list [list $kind $sense]]]
+        }
         pulse { return [pipit::tables::pulse $folder $cell $corner $netlists] }
+        pulse_high - pulse_low {
+            return [pipit::tables::pulse $folder $cell $corner $netlists "" [list [lindex [split $family _] 1]]]
+        }
         capacitance { return [pipit::tables::capacitance $folder $cell $corner $netlists] }
         leakage {
             lassign [pipit::tables::corner $corner] vdd header
@@ -72,7 +79,7 @@ switch -- $command {
         set cells [dict create]
         foreach cell [lrange $argv 5 end] {
             dict set cells $cell [dict create \
-                figures [pipit::liberty::merge [file join $folder $cell $corner] $families] \
+                figures [pipit::liberty::merge [file join $folder $cell $corner] $families $pipit::tables::parts] \
                 lef [file join lef $cell.lef]]
         }
         file mkdir [file dirname $output]

@@ -1,45 +1,47 @@
 source [file join [file dirname [info script]] hold.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 
-# A deck holds copies of one cell. Each copy has its own clock, the sum of
-# two steps in series (a and b), so that a pulse narrower than its ramps
-# keeps its width at 50%, and every bit has its own D source and load. A
-# search owns one source of one copy and judges some of that copy's bits.
-# The control block runs each batch of searches for a fixed count of steps:
-#   step 0       reference: the searched source takes its reference wave
-#   step 1, 2    the near and the far end of the bracket
-#   step 3 on    bisection between them
-# Every step echoes its offset and the raw measures and verdict of each
-# judged bit, and the reader replays the search from them. The waves,
-# bisection and counts are those of the hold searches (pipit::search).
+# A search deck holds one copy of a cell. The copy has its own clock, the
+# sum of two steps in series (a and b), so that a pulse narrower than its
+# ramps keeps its width at 50%, and every bit has its own D source and load.
+# A search owns one source of the copy and judges some of its bits. The
+# points of a table run in order in one ngspice process, a step at a time
+# through a pipe, and every search of a point moves in the same transients:
+#   reference    the searched source takes its reference wave, once for
+#                each reference key
+#   first point  both ends of the bracket, then halves
+#   later points the limit predicted from the neighbouring points, then
+#                steps away from it that double until the verdict changes,
+#                then halves
+# Every step echoes its offset, its window and the raw measures and
+# verdict of each judged bit, and the reader replays the search from them.
 namespace eval pipit::char {
     variable share 0.1            ;# of the swing, for a settled Q
     variable growth 0.1           ;# CLK to Q over the reference
-    variable bisections 11
     variable lead 0.1e-9          ;# quiet after the operating point
-    variable settle 0.5e-9        ;# quiet before the window closes
+    variable tail 2e-9            ;# last transition to the window's end
     variable guard 1e-12
     variable never 1e-6           ;# delay of a source that stays put
     variable load 5e-15           ;# on every Q of a search deck
     variable step 10e-12
     variable largest 60e-12
     variable options {reltol=1e-4}
+    variable search_options {klu}   ;# KLU, on the search decks only
     variable time_tolerance 1e-13
     variable volt_tolerance 1e-4
+    variable divisions 2048       ;# a bracket's span over its resolution
+    variable first_step 16        ;# resolutions, the first step from a prediction
+    variable widenings 7
 }
 
 proc pipit::char::label_time {value} {
     return [string map {. p - m} [format %.4g [expr {$value * 1e9}]]]
 }
 
-proc pipit::char::vector {wave {variable ""}} {
+proc pipit::char::vector {wave {offset 0}} {
     variable never
     lassign $wave from to middle ramp
-    if {$variable ne ""} {
-        set delay "\$&$variable"
-    } else {
-        set delay [format %.9g [expr {[::pipit::search::middle_at $middle 0] - $ramp / 2.0}]]
-    }
+    set delay [format %.9g [expr {[::pipit::search::middle_at $middle $offset] - $ramp / 2.0}]]
     return [format "\[ %g %g %s %.9g %.9g %g %g \]" $from $to $delay $ramp $ramp $never [expr {2 * $never}]]
 }
 
@@ -50,7 +52,7 @@ proc pipit::char::pulse {wave} {
 # COPIES
 # Copy c of the cell: clock c_clk from sources vc_a and vc_b, D of bit b on
 # c_d<b> from vd_<b>, Q on c_q<b> with its load, and aux nodes that follow Q
-# until a ramp after the last window, so every 'when' finds a crossing.
+# until a ramp after the window, so every 'when' finds a crossing.
 proc pipit::char::nodes {cell copy} {
     set map [dict create]
     set bits [::pipit::cells::get $cell bits]
@@ -108,7 +110,8 @@ proc pipit::char::copy_lines {cell copy vdd clock data stored load} {
     return $lines
 }
 
-proc pipit::char::deck {title header netlists body vdd stop control} {
+# A deck with a control block, or without one ("") for a session.
+proc pipit::char::deck {title header netlists body vdd stop control {extra {}}} {
     variable never
     set late [expr {$stop + 0.1e-9}]
     set lines [list "* $title" $header]
@@ -119,7 +122,11 @@ proc pipit::char::deck {title header netlists body vdd stop control} {
         [format "vlate_up late_up 0 PULSE(0 %g %.9g 0.1n 0.1n %g %g)" $vdd $late $never [expr {2 * $never}]] \
         [format "vlate_down late_down 0 PULSE(%g 0 %.9g 0.1n 0.1n %g %g)" $vdd $late $never [expr {2 * $never}]]
     lappend lines {*}$body
-    lappend lines ".option $::pipit::char::options" .control {*}$control .endc .end
+    lappend lines ".option [concat $::pipit::char::options $extra]"
+    if {$control ne ""} {
+        lappend lines .control {*}$control .endc
+    }
+    lappend lines .end
     return [join $lines \n]
 }
 
@@ -139,16 +146,19 @@ proc pipit::char::check_ports {netlist cell} {
 }
 
 # SEARCH
-# A search drives the sources of one copy (clock a, clock b and d<bit>),
+# A search drives sources of one copy (clock a, clock b and d<bit>),
 # exactly one of them searched, and judges the listed bits: each Q must go
 # to 'value' from the window's start, reach 10% of the swing of it and
 # stay there to the window's end, and cross 50% no later than (1 + growth)
 # times its reference CLK to Q after 'time'. time is {base sign}: the clock
-# edge moves with the offset where sign is not 0.
-proc pipit::char::search {name copy bits value start end time reference_time near far sources reference} {
-    foreach {key number} [list start $start end $end reference_time $reference_time near $near far $far] {
+# edge moves with the offset where sign is not 0. The bracket runs from
+# near, where the search fails, to far, where it passes, and the limit is
+# the least passing offset. grid {i j} places the search in its table, and
+# key names the searches whose limits predict one another.
+proc pipit::char::search {name copy bits value start time reference_time near far sources reference {grid {0 0}} {key ""}} {
+    foreach {field number} [list start $start reference_time $reference_time near $near far $far] {
         if {![string is double -strict $number]} {
-            error "$name: $key '$number' is not a number"
+            error "$name: $field '$number' is not a number"
         }
     }
     if {$value ni {0 1}} {
@@ -160,11 +170,11 @@ proc pipit::char::search {name copy bits value start end time reference_time nea
     if {$far <= $near} {
         error "$name: the bracket must rise from its near end, not $near to $far"
     }
-    if {$end <= $start} {
-        error "$name: the window closes before it opens"
-    }
     if {![llength $bits]} {
         error "$name: no bit is judged"
+    }
+    if {[llength $grid] != 2 || ![string is integer -strict [lindex $grid 0]] || ![string is integer -strict [lindex $grid 1]]} {
+        error "$name: grid is {i j}, not '$grid'"
     }
     set searched 0
     dict for {source wave} $sources {
@@ -183,20 +193,18 @@ proc pipit::char::search {name copy bits value start end time reference_time nea
             error "$name: the reference drives '$source', which the search does not"
         }
     }
-    set search [dict create name $name copy $copy bits $bits value $value start $start end $end \
-        time $time reference_time $reference_time near $near far $far sources $sources reference $reference]
+    set search [dict create name $name copy $copy bits $bits value $value start $start \
+        time $time reference_time $reference_time near $near far $far sources $sources reference $reference \
+        grid $grid key [expr {$key eq "" ? $name : $key}] centre ""]
     fits $search
     return $search
 }
 
 # Every transition at the bracket's ends and in the reference must start
-# after the lead and end a settling time before the window closes.
+# after the lead.
 proc pipit::char::fits {search} {
     variable lead
-    variable settle
     variable never
-    set name [dict get $search name]
-    set end [dict get $search end]
     set waves {}
     dict for {source wave} [dict get $search sources] {
         foreach offset [list [dict get $search near] [dict get $search far]] {
@@ -210,16 +218,140 @@ proc pipit::char::fits {search} {
     foreach {source wave} $waves {
         lassign $wave from to middle ramp
         if {$middle >= $never || $from == $to} continue
-        if {$middle - $ramp / 2.0 < $lead || $middle + $ramp / 2.0 > $end - $settle} {
-            error [format "%s: the %s transition at %.4g ns (ramp %.4g ns) does not fit the window, which closes at %.4g ns" \
-                [dict get $search name] $source [expr {$middle * 1e9}] [expr {$ramp * 1e9}] [expr {$end * 1e9}]]
+        if {$middle - $ramp / 2.0 < $lead} {
+            error [format "%s: the %s transition at %.4g ns (ramp %.4g ns) starts before the lead" \
+                [dict get $search name] $source [expr {$middle * 1e9}] [expr {$ramp * 1e9}]]
         }
     }
 }
 
-proc pipit::char::steps {} {
-    variable bisections
-    return [expr {3 + $bisections}]
+proc pipit::char::resolution {search} {
+    variable divisions
+    return [expr {([dict get $search far] - [dict get $search near]) / double($divisions)}]
+}
+
+# The next step of a search from its verdicts so far, in order: {probe
+# OFFSET}, {done LOW HIGH} or {unbounded WHY}. A search without a centre
+# tries both ends of its bracket and halves it. One with a centre tries
+# it, then steps away from it, against its verdict, by first_step
+# resolutions and doubling, clamped to the bracket, until the verdict
+# changes; then it halves the last step down to the resolution.
+proc pipit::char::probe {search verdicts} {
+    variable first_step
+    variable widenings
+    set near [dict get $search near]
+    set far [dict get $search far]
+    set resolution [resolution $search]
+    set centre [dict get $search centre]
+    set count [llength $verdicts]
+    set index 0
+    if {$centre eq ""} {
+        foreach end [list $near $far] {
+            if {$index == $count} {
+                return [list probe $end]
+            }
+            incr index
+        }
+        lassign $verdicts near_pass far_pass
+        if {$near_pass} {
+            return [list unbounded "passes at the near end"]
+        }
+        if {!$far_pass} {
+            return [list unbounded "fails at the far end"]
+        }
+        set low $near
+        set high $far
+    } else {
+        set centre [expr {min($far, max($near, double($centre)))}]
+        if {$count == 0} {
+            return [list probe $centre]
+        }
+        set first [lindex $verdicts 0]
+        set index 1
+        set direction [expr {$first ? -1 : 1}]
+        set limit [expr {$first ? $near : $far}]
+        set last $centre
+        set previous $centre
+        set stride [expr {$first_step * $resolution}]
+        set widening 0
+        while 1 {
+            if {$last == $limit} {
+                return [list unbounded [expr {$first ? "passes at the near end" : "fails at the far end"}]]
+            }
+            if {$widening == $widenings} {
+                return [list unbounded [format "no change of verdict within %d steps of %.4g ns" $widenings [expr {$centre * 1e9}]]]
+            }
+            set next [expr {$last + $direction * $stride}]
+            if {$direction * ($next - $limit) > 0} {
+                set next $limit
+            }
+            if {$index == $count} {
+                return [list probe $next]
+            }
+            set pass [lindex $verdicts $index]
+            incr index
+            incr widening
+            set previous $last
+            set last $next
+            set stride [expr {2 * $stride}]
+            if {$pass != $first} break
+        }
+        lassign [lsort -real [list $previous $last]] low high
+    }
+    while {$high - $low > $resolution * (1 + 1e-9)} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$index == $count} {
+            return [list probe $middle]
+        }
+        if {[lindex $verdicts $index]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+        incr index
+    }
+    if {$index != $count} {
+        error "[dict get $search name]: [expr {$count - $index}] verdicts after the search was done"
+    }
+    return [list done $low $high]
+}
+
+# The limit predicted at grid point {i j} from the limits found at its
+# neighbours with the same key: the one before it in its row or column,
+# or, inside the table, the neighbour in the row plus the change between
+# the neighbours in the column before.
+proc pipit::char::predict {limits key grid} {
+    lassign $grid i j
+    if {$i == 0 && $j == 0} {
+        return ""
+    }
+    set need {}
+    if {$i == 0} {
+        set need [list [list 0 [expr {$j - 1}] 1]]
+    } elseif {$j == 0} {
+        set need [list [list [expr {$i - 1}] 0 1]]
+    } else {
+        set need [list [list $i [expr {$j - 1}] 1] [list [expr {$i - 1}] $j 1] [list [expr {$i - 1}] [expr {$j - 1}] -1]]
+    }
+    set centre 0.0
+    foreach term $need {
+        lassign $term row column sign
+        if {![dict exists $limits $key $row,$column]} {
+            error "$key: no limit at point $row $column to start point $i $j from"
+        }
+        set centre [expr {$centre + $sign * [dict get $limits $key $row,$column]}]
+    }
+    return $centre
+}
+
+# The clock time of a step: the reference time for the reference, else the
+# base moved by the offset.
+proc pipit::char::step_time {search offset} {
+    if {$offset eq ""} {
+        return [dict get $search reference_time]
+    }
+    lassign [dict get $search time] base sign
+    return [expr {$base + $sign * $offset}]
 }
 
 proc pipit::char::source_name {copy source} {
@@ -230,106 +362,89 @@ proc pipit::char::source_name {copy source} {
     }
 }
 
-proc pipit::char::label {batch step search} {
-    return [format b%02d_k%02d_%s $batch $step $search]
-}
-
-# CONTROL
-# searches: a batch of searches, each on its own copy. idle: for every
-# copy, the waves its sources take where no search drives them.
-proc pipit::char::batch_control {index batch vdd stop idle} {
-    variable step
-    variable largest
-    set lines [list "* BATCH $index"]
-    for {set k 0} {$k < [steps]} {incr k} {
-        lappend lines "* batch $index step $k"
-        dict for {copy waves} $idle {
-            dict for {source wave} $waves {
-                lappend lines "alter @[source_name $copy $source]\[pulse\] = [vector $wave]"
-            }
-        }
-        set number 0
-        foreach search $batch {
-            lappend lines {*}[step_setup s$number $search $k]
-            incr number
-        }
-        lappend lines [format "tran %g %.9g 0 %g" $step $stop $largest]
-        set number 0
-        foreach search $batch {
-            lappend lines {*}[step_measures $index $k s$number $search $vdd]
-            incr number
-        }
-        lappend lines "destroy all"
-    }
-    return $lines
-}
-
-proc pipit::char::step_setup {prefix search k} {
-    variable never
-    set copy [dict get $search copy]
-    set lines {}
-    if {$k == 1} {
-        lappend lines [format "let %s_o = %.9g" $prefix [dict get $search near]]
-    } elseif {$k == 2} {
-        lappend lines [format "let %s_o = %.9g" $prefix [dict get $search far]]
-    } elseif {$k == 3} {
-        lappend lines [format "set %s_low = \"%.9g\"" $prefix [dict get $search near]] \
-            [format "set %s_high = \"%.9g\"" $prefix [dict get $search far]]
-    }
-    if {$k >= 3} {
-        lappend lines "let ${prefix}_o = ( \$${prefix}_low + \$${prefix}_high ) / 2"
-    }
-    dict for {source wave} [dict get $search sources] {
-        if {$k == 0 && [dict exists $search reference $source]} {
-            set wave [dict get $search reference $source]
-        }
-        lassign $wave from to middle ramp
-        set variable ""
-        if {[::pipit::search::dynamic $middle]} {
-            if {$k == 0} {
-                set wave [list $from $to $never $ramp]
+# The waves of a step: the copy's idle waves, each search's sources at its
+# offset, or its reference waves where the offset is "".
+proc pipit::char::step_waves {idle searches offsets} {
+    set waves $idle
+    foreach search $searches offset $offsets {
+        dict for {source wave} [dict get $search sources] {
+            if {$offset eq ""} {
+                if {[dict exists $search reference $source]} {
+                    set wave [dict get $search reference $source]
+                }
+                lassign $wave from to middle ramp
+                if {[::pipit::search::dynamic $middle]} {
+                    set wave [list $from $from $::pipit::char::never $ramp]
+                }
             } else {
-                lassign $middle - base sign
-                set variable ${prefix}_td_$source
-                lappend lines [format "let %s = %.9g + %g * %s_o" $variable [expr {$base - $ramp / 2.0}] $sign $prefix]
+                lassign $wave from to middle ramp
+                set wave [list $from $to [::pipit::search::middle_at $middle $offset] $ramp]
             }
+            dict set waves $source $wave
         }
-        lappend lines "alter @[source_name $copy $source]\[pulse\] = [vector $wave $variable]"
     }
+    return $waves
+}
+
+# The window closes a tail after the last transition of the step.
+proc pipit::char::window_end {waves} {
+    variable tail
+    variable never
+    set last 0
+    dict for {source wave} $waves {
+        lassign $wave from to middle ramp
+        if {$middle >= $never || $from == $to} continue
+        set last [expr {max($last, $middle + $ramp / 2.0)}]
+    }
+    return [expr {$last + $tail}]
+}
+
+proc pipit::char::label {step search} {
+    return [format k%03d_%s $step [dict get $search name]]
+}
+
+# STEP
+# Commands of one step: every source, the late ramps, the transient, and
+# the measures of each search's bits against its references ("" in the
+# reference step).
+proc pipit::char::step_commands {step copy vdd waves end searches offsets references} {
+    variable largest
+    variable never
+    set lines [list "* step $step"]
+    dict for {source wave} $waves {
+        lappend lines "alter @[source_name $copy $source]\[pulse\] = [vector $wave]"
+    }
+    set late [expr {$end + 0.1e-9}]
+    lappend lines [format "alter @vlate_up\[pulse\] = \[ 0 %g %.9g 1e-10 1e-10 %g %g \]" $vdd $late $never [expr {2 * $never}]] \
+        [format "alter @vlate_down\[pulse\] = \[ %g 0 %.9g 1e-10 1e-10 %g %g \]" $vdd $late $never [expr {2 * $never}]] \
+        [format "tran %g %.9g 0 %g" $::pipit::char::step [expr {$late + 0.2e-9}] $largest]
+    set number 0
+    foreach search $searches offset $offsets {
+        set label [label $step $search]
+        lappend lines "echo \"@ ${label}_end = [format %.9g $end]\""
+        if {$offset ne ""} {
+            lappend lines "echo \"@ ${label}_offset = [format %.9g $offset]\""
+        }
+        set reference [expr {$offset eq "" ? "" : [dict get $references [dict get $search name]]}]
+        lappend lines {*}[measures $label s$number $search $vdd $end [step_time $search $offset] $reference]
+        incr number
+    }
+    lappend lines "destroy all"
     return $lines
 }
 
-# The clock time of a step: the reference time at step 0, else the base
-# moved by the offset.
-proc pipit::char::step_time {search k offset} {
-    if {$k == 0} {
-        return [dict get $search reference_time]
-    }
-    lassign [dict get $search time] base sign
-    return [expr {$base + $sign * $offset}]
-}
-
-proc pipit::char::step_measures {index k prefix search vdd} {
+# references: CLK to Q of each judged bit, or "" in the reference step.
+proc pipit::char::measures {label prefix search vdd end time references} {
     variable share
     variable growth
     variable guard
     set copy [dict get $search copy]
     set value [dict get $search value]
     set start [format %.9g [dict get $search start]]
-    set end [dict get $search end]
     set last [format %.9g [expr {$end - 2 * $guard}]]
     set level [expr {$value ? (1 - $share) * $vdd : $share * $vdd}]
     lassign [expr {$value ? {u rise} : {w fall}}] aux sense
-    set label [label $index $k [dict get $search name]]
     set lines {}
-    if {$k > 0} {
-        lappend lines "echo \"@ ${label}_offset = \$&${prefix}_o\""
-        lassign [dict get $search time] base sign
-        lappend lines [format "let %s_time = %.9g + %g * %s_o" $prefix $base $sign $prefix]
-    } else {
-        lappend lines [format "let %s_time = %.9g" $prefix [dict get $search reference_time]]
-    }
-    set passes {}
     foreach bit [dict get $search bits] {
         set p ${prefix}_$bit
         set q c${copy}_q$bit
@@ -344,11 +459,12 @@ proc pipit::char::step_measures {index k prefix search vdd} {
             [format "let %s_mband = %s" $p [expr {$value ? [format "%.9g - %s_band" $level $p] : [format "%s_band - %.9g" $p $level]}]]
         set echoes {state t50 reach band mreach mband}
         set pass "(${p}_mreach le 0) * (${p}_mband le 0)"
-        if {$k == 0} {
-            lappend lines "let ${p}_cq = ${p}_t50 - ${prefix}_time" "set ${p}_reference = \"\$&${p}_cq\""
+        if {$references eq ""} {
+            lappend lines [format "let %s_cq = %s_t50 - %.9g" $p $p $time]
             lappend echoes cq
         } else {
-            lappend lines "let ${p}_mdelay = ${p}_t50 - ${prefix}_time - [expr {1 + $growth}] * \$${p}_reference"
+            lappend lines [format "let %s_mdelay = %s_t50 - %.9g - %.9g" $p $p $time \
+                [expr {(1 + $growth) * [dict get $references $bit]}]]
             lappend echoes mdelay
             append pass " * (${p}_mdelay le 0)"
         }
@@ -357,51 +473,50 @@ proc pipit::char::step_measures {index k prefix search vdd} {
         foreach echo $echoes {
             lappend lines "echo \"@ ${label}_${bit}_$echo = \$&${p}_$echo\""
         }
-        lappend passes ${p}_pass
-    }
-    lappend lines "let ${prefix}_pass = [join $passes { * }]" \
-        "echo \"@ ${label}_pass = \$&${prefix}_pass\""
-    if {$k >= 3} {
-        lappend lines \
-            "let ${prefix}_next_low = ${prefix}_pass * \$${prefix}_low + (1 - ${prefix}_pass) * ${prefix}_o" \
-            "let ${prefix}_next_high = ${prefix}_pass * ${prefix}_o + (1 - ${prefix}_pass) * \$${prefix}_high" \
-            "set ${prefix}_low = \"\$&${prefix}_next_low\"" \
-            "set ${prefix}_high = \"\$&${prefix}_next_high\""
     }
     return $lines
 }
 
-# READER
-proc pipit::char::bit_fields {k} {
-    return [list state t50 reach band mreach mband [expr {$k == 0 ? "cq" : "mdelay"}] pass]
+proc pipit::char::bit_fields {reference} {
+    return [list state t50 reach band mreach mband [expr {$reference ? "cq" : "mdelay"}] pass]
 }
 
-proc pipit::char::names {batches} {
-    set names {}
-    set index 0
-    foreach batch $batches {
-        foreach search $batch {
-            for {set k 0} {$k < [steps]} {incr k} {
-                set label [label $index $k [dict get $search name]]
-                if {$k > 0} {
-                    lappend names ${label}_offset
-                }
-                foreach bit [dict get $search bits] {
-                    foreach field [bit_fields $k] {
-                        lappend names ${label}_${bit}_$field
-                    }
-                }
-                lappend names ${label}_pass
-            }
+proc pipit::char::step_names {step search reference} {
+    set label [label $step $search]
+    set names [list ${label}_end]
+    if {!$reference} {
+        lappend names ${label}_offset
+    }
+    foreach bit [dict get $search bits] {
+        foreach field [bit_fields $reference] {
+            lappend names ${label}_${bit}_$field
         }
-        incr index
     }
     return $names
 }
 
-# Replays one search from its echoed steps. Each step holds offset (from
-# step 1), pass, and per bit the fields of bit_fields.
-proc pipit::char::replay {search steps vdd} {
+# A step's record of one search from the echoed values: offset ("" in
+# the reference), end, and the fields of each bit.
+proc pipit::char::record {values step search reference} {
+    set label [label $step $search]
+    set record [dict create end [dict get $values ${label}_end] offset ""]
+    if {!$reference} {
+        dict set record offset [dict get $values ${label}_offset]
+    }
+    foreach bit [dict get $search bits] {
+        foreach field [bit_fields $reference] {
+            dict set record bits $bit $field [dict get $values ${label}_${bit}_$field]
+        }
+    }
+    return $record
+}
+
+# JUDGE
+# The verdict of one step from its record: the state at the window's
+# start, each margin against its values and each bit's verdict against its
+# margins. references: CLK to Q of each bit, "" for the reference step,
+# which must pass and gives them. Returns {pass references}.
+proc pipit::char::judge {search record vdd references} {
     variable share
     variable growth
     variable guard
@@ -410,124 +525,229 @@ proc pipit::char::replay {search steps vdd} {
     set name [dict get $search name]
     set value [dict get $search value]
     set old [expr {1 - $value}]
-    set end [dict get $search end]
     set level [expr {$value ? (1 - $share) * $vdd : $share * $vdd}]
-    set references [dict create]
+    set offset [dict get $record offset]
+    set end [dict get $record end]
+    set time [step_time $search $offset]
+    set where [expr {$offset eq "" ? "$name, reference" : [format "%s, offset %.4g ns" $name [expr {$offset * 1e9}]]}]
+    set found [dict create]
+    set pass 1
+    foreach bit [dict get $search bits] {
+        set fields [dict get $record bits $bit]
+        set state [dict get $fields state]
+        if {abs($state - $old * $vdd) >= $share * $vdd} {
+            error [format "%s, bit %s: Q was %.3f V when the window opened, not %g V" $where $bit $state [expr {$old * $vdd}]]
+        }
+        set margins [dict create \
+            mreach [expr {[dict get $fields reach] - ($end - 2 * $guard)}] \
+            mband [expr {$value ? $level - [dict get $fields band] : [dict get $fields band] - $level}]]
+        if {$references ne ""} {
+            dict set margins mdelay [expr {[dict get $fields t50] - $time - (1 + $growth) * [dict get $references $bit]}]
+        }
+        set bit_pass 1
+        dict for {margin number} $margins {
+            set tolerance [expr {$margin eq "mband" ? $volt_tolerance : $time_tolerance}]
+            if {![::pipit::search::close_to $number [dict get $fields $margin] $tolerance]} {
+                error [format "%s, bit %s: %s echoed as %g, but its values give %g" $where $bit $margin [dict get $fields $margin] $number]
+            }
+            if {[dict get $fields $margin] > 0} {
+                set bit_pass 0
+            }
+        }
+        if {[dict get $fields pass] != $bit_pass} {
+            error [format "%s, bit %s: ngspice judged %g, the margins give %d" $where $bit [dict get $fields pass] $bit_pass]
+        }
+        if {$references eq ""} {
+            set cq [dict get $fields cq]
+            if {![::pipit::search::close_to $cq [expr {[dict get $fields t50] - $time}] $time_tolerance]} {
+                error "$where, bit $bit: cq echoed as $cq, but its crossing gives [expr {[dict get $fields t50] - $time}]"
+            }
+            if {$cq <= 0} {
+                error "$where, bit $bit: the reference CLK to Q is not positive ($cq)"
+            }
+            dict set found $bit $cq
+        }
+        set pass [expr {$pass && $bit_pass}]
+    }
+    if {$references eq ""} {
+        if {!$pass} {
+            error "$where: the reference run failed"
+        }
+        return [list 1 $found]
+    }
+    return [list $pass $references]
+}
+
+# REPLAY
+# A search from its reference record and its step records: each offset
+# must be the one the search gives after the verdicts before it, each
+# window must close a tail after the search's own transitions, and the
+# search must be done after the last step.
+proc pipit::char::replay {search reference steps vdd} {
+    variable time_tolerance
+    variable tail
+    set name [dict get $search name]
+    lassign [judge $search $reference $vdd ""] - references
     set verdicts {}
-    set result [dict create name $name]
-    if {[llength $steps] != [steps]} {
-        error "$name: [llength $steps] steps, not [steps]"
+    foreach record $steps {
+        lassign [probe $search $verdicts] state offset
+        if {$state ne "probe"} {
+            error "$name: a step after the search was $state"
+        }
+        if {![::pipit::search::close_to [dict get $record offset] $offset $time_tolerance]} {
+            error [format "%s: offset %g, but the search gives %g" $name [dict get $record offset] $offset]
+        }
+        set own [window_end [step_waves {} [list $search] [list $offset]]]
+        if {[dict get $record end] < $own - $time_tolerance} {
+            error [format "%s: the window closes at %.4g ns, before the tail of its own transitions (%.4g ns)" \
+                $name [expr {[dict get $record end] * 1e9}] [expr {$own * 1e9}]]
+        }
+        lappend verdicts [lindex [judge $search $record $vdd $references] 0]
     }
-    set k 0
-    foreach step $steps {
-        set where "$name, step $k"
-        set offset 0
-        if {$k > 0} {
-            set offset [dict get $step offset]
+    set outcome [probe $search $verdicts]
+    set result [dict create name $name references $references steps [llength $steps] why ""]
+    switch -- [lindex $outcome 0] {
+        done {
+            dict set result low [lindex $outcome 1]
+            dict set result high [lindex $outcome 2]
         }
-        set time [step_time $search $k $offset]
-        set pass 1
-        foreach bit [dict get $search bits] {
-            set fields [dict get $step bits $bit]
-            set state [dict get $fields state]
-            if {abs($state - $old * $vdd) >= $share * $vdd} {
-                error [format "%s, bit %s: Q was %.3f V when the window opened, not %g V" $where $bit $state [expr {$old * $vdd}]]
-            }
-            set margins [dict create \
-                mreach [expr {[dict get $fields reach] - ($end - 2 * $guard)}] \
-                mband [expr {$value ? $level - [dict get $fields band] : [dict get $fields band] - $level}]]
-            if {$k > 0} {
-                dict set margins mdelay [expr {[dict get $fields t50] - $time - (1 + $growth) * [dict get $references $bit]}]
-            }
-            set bit_pass 1
-            dict for {margin number} $margins {
-                set tolerance [expr {$margin eq "mband" ? $volt_tolerance : $time_tolerance}]
-                if {![::pipit::search::close_to $number [dict get $fields $margin] $tolerance]} {
-                    error [format "%s, bit %s: %s echoed as %g, but its values give %g" $where $bit $margin [dict get $fields $margin] $number]
-                }
-                if {[dict get $fields $margin] > 0} {
-                    set bit_pass 0
-                }
-            }
-            if {[dict get $fields pass] != $bit_pass} {
-                error [format "%s, bit %s: ngspice judged %g, the margins give %d" $where $bit [dict get $fields pass] $bit_pass]
-            }
-            if {$k == 0} {
-                set cq [dict get $fields cq]
-                if {![::pipit::search::close_to $cq [expr {[dict get $fields t50] - $time}] $time_tolerance]} {
-                    error "$where, bit $bit: cq echoed as $cq, but its crossing gives [expr {[dict get $fields t50] - $time}]"
-                }
-                if {$cq <= 0} {
-                    error "$where, bit $bit: the reference CLK to Q is not positive ($cq)"
-                }
-                dict set references $bit $cq
-            }
-            set pass [expr {$pass && $bit_pass}]
+        unbounded {
+            dict set result why [lindex $outcome 1]
         }
-        if {[dict get $step pass] != $pass} {
-            error [format "%s: ngspice judged %g, the bits give %d" $where [dict get $step pass] $pass]
+        default {
+            error "$name: the steps end before the search is done"
         }
-        switch -- $k {
-            0 {
-                if {!$pass} {
-                    error "$where: the reference run failed"
-                }
-            }
-            1 - 2 {
-                set want [dict get $search [expr {$k == 1 ? "near" : "far"}]]
-                if {![::pipit::search::close_to $offset $want $time_tolerance]} {
-                    error [format "%s: offset %g, not the bracket's end %g" $where $offset $want]
-                }
-                dict set result [expr {$k == 1 ? "near_pass" : "far_pass"}] $pass
-            }
-            default {
-                lassign [::pipit::search::bisect [dict get $search near] [dict get $search far] $verdicts] low high
-                set want [expr {($low + $high) / 2.0}]
-                if {![::pipit::search::close_to $offset $want $time_tolerance]} {
-                    error [format "%s: offset %g, but the bracket gives %g" $where $offset $want]
-                }
-                lappend verdicts $pass
-            }
-        }
-        incr k
     }
-    lassign [::pipit::search::bisect [dict get $search near] [dict get $search far] $verdicts] low high
-    dict set result low $low
-    dict set result high $high
-    dict set result references $references
-    dict set result found [expr {![dict get $result near_pass] && [dict get $result far_pass]}]
     return $result
 }
 
-# Every echoed figure of a run, grouped by search and step.
-proc pipit::char::read {output batches vdd} {
-    set values [::pipit::spice::parse $output [names $batches]]
-    set want [expr {[llength $batches] * [steps]}]
-    set ran [::pipit::search::transients $output]
-    if {$ran != $want} {
-        error "ngspice ran $ran transients, not $want"
-    }
+# RUN
+# The points of one copy in order, a step at a time; each point carries the
+# copy's idle waves and its reference key. simulate takes {step
+# waves end searches offsets references} and returns the echoed values, so
+# a test can stand in for ngspice. Every search of a point moves in the
+# same steps; a search that is done waits at its limit. Returns the result
+# of each search by name and the count of steps.
+proc pipit::char::run_points {points vdd simulate} {
+    set limits [dict create]
+    set references [dict create]
     set results [dict create]
-    set index 0
-    foreach batch $batches {
-        foreach search $batch {
-            set steps {}
-            for {set k 0} {$k < [steps]} {incr k} {
-                set label [label $index $k [dict get $search name]]
-                set step [dict create pass [dict get $values ${label}_pass]]
-                if {$k > 0} {
-                    dict set step offset [dict get $values ${label}_offset]
-                }
-                foreach bit [dict get $search bits] {
-                    foreach field [bit_fields $k] {
-                        dict set step bits $bit $field [dict get $values ${label}_${bit}_$field]
+    set step 0
+    foreach point $points {
+        set searches {}
+        foreach search [dict get $point searches] {
+            dict set search centre [predict $limits [dict get $search key] [dict get $search grid]]
+            lappend searches $search
+        }
+
+        set idle [dict get $point idle]
+        set key [dict get $point reference]
+        if {![dict exists $references $key]} {
+            set offsets [lrepeat [llength $searches] ""]
+            set waves [step_waves $idle $searches $offsets]
+            set end [window_end $waves]
+            set values [{*}$simulate $step $waves $end $searches $offsets {}]
+            dict set references $key [lmap search $searches {record $values $step $search 1}]
+            incr step
+        }
+        set records [dict create]
+        set cq [dict create]
+        foreach search $searches record [dict get $references $key] {
+            set name [dict get $search name]
+            dict set records $name reference $record
+            dict set records $name steps {}
+            dict set cq $name [lindex [judge $search $record $vdd ""] 1]
+        }
+
+        while 1 {
+            set offsets {}
+            set moving {}
+            foreach search $searches {
+                set name [dict get $search name]
+                set verdicts [lmap record [dict get $records $name steps] {dict get $record pass}]
+                lassign [probe $search $verdicts] state first second
+                switch -- $state {
+                    probe {
+                        lappend offsets $first
+                        lappend moving 1
+                    }
+                    done {
+                        lappend offsets $second
+                        lappend moving 0
+                    }
+                    default {
+                        lappend offsets [dict get $search far]
+                        lappend moving 0
                     }
                 }
-                lappend steps $step
             }
-            dict set results [dict get $search name] [replay $search $steps $vdd]
+            if {1 ni $moving} break
+            set waves [step_waves $idle $searches $offsets]
+            set end [window_end $waves]
+            set values [{*}$simulate $step $waves $end $searches $offsets $cq]
+            foreach search $searches offset $offsets still $moving {
+                if {!$still} continue
+                set name [dict get $search name]
+                set record [record $values $step $search 0]
+                dict set record pass [lindex [judge $search $record $vdd [dict get $cq $name]] 0]
+                dict set records $name steps [list {*}[dict get $records $name steps] $record]
+            }
+            incr step
         }
-        incr index
+
+        foreach search $searches {
+            set name [dict get $search name]
+            set result [replay $search [dict get $records $name reference] [dict get $records $name steps] $vdd]
+            if {[dict get $result why] eq ""} {
+                dict set limits [dict get $search key] [join [dict get $search grid] ,] [dict get $result high]
+            }
+            dict set results $name $result
+        }
+    }
+    return [list $results $step]
+}
+
+# One ngspice session for the points of one copy.
+namespace eval pipit::char {
+    variable live {}
+}
+
+proc pipit::char::session_run {folder title header netlists body vdd points} {
+    variable live
+    set deck [deck $title $header $netlists $body $vdd 10e-9 "" $::pipit::char::search_options]
+    set live [::pipit::spice::open_session $folder $deck]
+    set code [catch {
+        set copy [dict get [lindex [dict get [lindex $points 0] searches] 0] copy]
+        set saves {}
+        dict for {source wave} [dict get [lindex $points 0] idle] {
+            if {[regexp {^d([0-9]+)$} $source -> bit]} {
+                lappend saves v(c${copy}_q$bit) v(c${copy}_u$bit) v(c${copy}_w$bit)
+            }
+        }
+        ::pipit::spice::command ::pipit::char::live [list "save [join $saves]"]
+        run_points $points $vdd [list ::pipit::char::simulate_step $copy $vdd]
+    } outcome options]
+    set closing [catch {::pipit::spice::close_session $live} message]
+    if {$code} {
+        return -options $options $outcome
+    }
+    if {$closing} {
+        error $message
+    }
+    lassign $outcome results steps
+    set ran [::pipit::search::transients [::pipit::spice::slurp [file join $folder ngspice.txt]]]
+    if {$ran != $steps} {
+        error "ngspice ran $ran transients, not $steps"
     }
     return [list $results $ran]
+}
+
+proc pipit::char::simulate_step {copy vdd step waves end searches offsets references} {
+    set names {}
+    foreach search $searches offset $offsets {
+        lappend names {*}[step_names $step $search [expr {$offset eq ""}]]
+    }
+    set output [::pipit::spice::command ::pipit::char::live \
+        [step_commands $step $copy $vdd $waves $end $searches $offsets $references]]
+    return [::pipit::spice::parse $output $names]
 }

@@ -11,12 +11,12 @@ source [file join [file dirname [info script]] cells.tcl]
 # own operating point with no clamp current at all. gmin is 1e-18, and the
 # tolerances are tight enough for currents of a few picoamperes.
 namespace eval pipit::leakage {
-    variable copies 4
+    variable copies 1
     variable clamp 1e-3            ;# S, on every storage net while rel is 0
     variable release_step 0.25
     variable share 0.1             ;# of VDD, for a net at its rail
     variable most_per_bit 1e-9     ;# A
-    variable tolerances {abstol=1e-16 reltol=1e-6 vntol=1e-9}
+    variable tolerances {abstol=1e-15 reltol=1e-5 vntol=1e-8}
 }
 
 proc pipit::leakage::node {copy pin} {

@@ -339,10 +339,28 @@ proc pipit::liberty::library {name corner cells writer} {
 }
 
 # A cell's families at one corner, each file's names prefixed with its family.
-proc pipit::liberty::merge {folder families} {
+# A family split into parts (parts: family to its part names) is read from
+# FAMILY_PART.txt, each part's figures once; the counts add up.
+proc pipit::liberty::merge {folder families {parts {}}} {
     set merged [dict create]
     foreach family $families {
-        dict for {name value} [read_figures [file join $folder $family.txt]] {
+        set files [list [file join $folder $family.txt]]
+        if {[dict exists $parts $family]} {
+            set files [lmap part [dict get $parts $family] {file join $folder ${family}_$part.txt}]
+        }
+        set figures [dict create]
+        foreach path $files {
+            dict for {name value} [read_figures $path] {
+                if {$name in {transients sweeps wall_s} && [dict exists $figures $name]} {
+                    dict set figures $name [expr {[dict get $figures $name] + $value}]
+                } elseif {[dict exists $figures $name] && [dict get $figures $name] ne $value} {
+                    error "$path: $name differs from the family's other parts"
+                } else {
+                    dict set figures $name $value
+                }
+            }
+        }
+        dict for {name value} $figures {
             dict set merged ${family}_$name $value
         }
     }

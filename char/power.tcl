@@ -25,7 +25,7 @@ namespace eval pipit::power {
     variable data_settle 1.5e-9    ;# after D's ramp, for D's own energy
     variable share 0.1             ;# of VDD, for a settled Q
     variable step_share 0.1        ;# largest step, of the CLK ramp
-    variable smallest_step 5e-12
+    variable smallest_step 10e-12
     variable largest_step 50e-12
 }
 

@@ -84,6 +84,90 @@ proc pipit::spice::run {folder deck} {
     return $output
 }
 
+# SESSION
+# One ngspice process on a deck without a control block, driven a step at a
+# time through a pipe, so that each step can follow the verdicts before it.
+# Everything ngspice prints goes to ngspice.txt in the folder.
+proc pipit::spice::open_session {folder deck} {
+    variable processes
+    file mkdir $folder
+    spill [file join $folder deck.sp] $deck
+    spill [file join $folder .spiceinit] "set num_threads=1"
+
+    incr processes
+    set here [pwd]
+    cd $folder
+    set code [catch {open "|ngspice -p deck.sp 2> ngspice.err" r+} channel]
+    cd $here
+    if {$code} {
+        error "ngspice did not start in $folder: $channel"
+    }
+    fconfigure $channel -buffering line -translation lf
+    set log [open [file join $folder ngspice.txt] w]
+    return [dict create channel $channel log $log folder $folder count 0 checked 0]
+}
+
+# Sends a step's commands and returns what ngspice printed for them, up to
+# an echoed mark. An ngspice that ends early, or an error on its stderr,
+# fails the step.
+proc pipit::spice::command {session_name lines} {
+    upvar 1 $session_name session
+    dict incr session count
+    set mark "@@end[dict get $session count]"
+    set channel [dict get $session channel]
+    foreach line $lines {
+        puts $channel $line
+    }
+    puts $channel "echo $mark"
+    flush $channel
+
+    set output {}
+    set done 0
+    while {[gets $channel line] >= 0} {
+        puts [dict get $session log] $line
+        if {$line eq $mark} {
+            set done 1
+            break
+        }
+        lappend output $line
+    }
+    flush [dict get $session log]
+    set errors [file join [dict get $session folder] ngspice.err]
+    set problems {}
+    if {[file isfile $errors]} {
+        set text [slurp $errors]
+        set fresh [string range $text [dict get $session checked] end]
+        dict set session checked [string length $text]
+        foreach line [split $fresh \n] {
+            if {[regexp {^\s*Error\M} $line] || [regexp -nocase {simulation\(s\) aborted|timestep too small|singular matrix} $line]} {
+                lappend problems "ngspice: [string trim $line]"
+            }
+        }
+    }
+    if {!$done} {
+        lappend problems "ngspice ended before step [dict get $session count] was done in [dict get $session folder]"
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return [join $output \n]
+}
+
+proc pipit::spice::close_session {session} {
+    set channel [dict get $session channel]
+    catch {
+        puts $channel quit
+        flush $channel
+    }
+    while {[gets $channel line] >= 0} {
+        puts [dict get $session log] $line
+    }
+    close [dict get $session log]
+    if {[catch {close $channel} message]} {
+        error "ngspice failed in [dict get $session folder]: [string trim $message]"
+    }
+}
+
 # ngspice prints one row count for each analysis it finishes.
 proc pipit::spice::analyses {output} {
     return [regexp -all -line {^No\. of Data Rows} $output]

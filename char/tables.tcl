@@ -7,7 +7,6 @@ source [file join [file dirname [info script]] libread.tcl]
 namespace eval pipit::tables {
     variable constraint_slews {0.01e-9 0.5e-9 1.5e-9}   ;# 20 to 80%
     variable capacitance_slew 0.0231e-9
-    variable search_bisections 11
     variable constraint_near -1.5e-9
     variable constraint_far 2e-9
     variable constraint_edge 3.5e-9
@@ -49,7 +48,7 @@ proc pipit::tables::idle {cell vdd {clock_high 0}} {
 # load gets a short transient on a fine grid.
 namespace eval pipit::tables {
     variable delay_lead 1e-9      ;# the stored nodes settle after .ic lets go
-    variable delay_margin 2e-9    ;# D to the next edge, either way
+    variable delay_margin 1e-9    ;# D to the next edge, either way
     variable delay_span 2e-9      ;# settling at no load
     variable delay_span_per_pf 30e-9
 }
@@ -198,126 +197,89 @@ proc pipit::tables::delay {folder cell corner netlists {slews ""} {loads ""}} {
 }
 
 # CONSTRAINTS
-# Setup and hold at every pair of CLK and D slews. A batch is one pair and
-# four copies, every bit of a copy searched on its own D in the same
-# transient:
-#   copy 0  setup, D rising: Q stored 0, D rises a setup time before CLK
-#   copy 1  setup, D falling
-#   copy 2  hold, D rising: Q stored 1, D is 0 at CLK and rises a hold time after
-#   copy 3  hold, D falling
+# Setup and hold at every pair of CLK and D slews. Each kind and D sense is
+# one ngspice process on one copy, and every bit is searched on its own D in
+# the same transients:
+#   setup rise  Q stored 0, D rises a setup time before CLK
+#   setup fall  Q stored 1, D falls a setup time before CLK
+#   hold rise   Q stored 1, D is 0 at CLK and rises a hold time after
+#   hold fall   Q stored 0, D is 1 at CLK and falls a hold time after
 # Offsets run from 50% of D to 50% of CLK for setup and from 50% of CLK to
 # 50% of D for hold. A search passes where Q takes the value of D with CLK
 # to Q at most 1.1 times its value with D settled long before, and the
-# constraint is the least passing offset, to the bracket's resolution.
+# constraint is the least passing offset, to the bracket's resolution. The
+# points run along each row of data slews, one clock slew after another,
+# and the reference depends on the clock slew alone.
 namespace eval pipit::tables {
     variable constraint_copies {
-        0 setup rise 0 1
-        1 setup fall 1 0
-        2 hold rise 1 0
-        3 hold fall 0 1
+        setup rise 0 1
+        setup fall 1 0
+        hold rise 1 0
+        hold fall 0 1
+    }
+    variable parts {
+        constraint {setup_rise setup_fall hold_rise hold_fall}
+        pulse {high low}
     }
 }
 
-proc pipit::tables::constraint_batches {cell vdd clock_slews data_slews {copies ""}} {
+proc pipit::tables::constraint_copy {kind sense} {
     variable constraint_copies
-    if {$copies eq ""} {
-        set copies $constraint_copies
+    foreach {copy_kind copy_sense stored value} $constraint_copies {
+        if {$copy_kind eq $kind && $copy_sense eq $sense} {
+            return [list $stored $value]
+        }
     }
+    error "no constraint copy for $kind $sense"
+}
+
+proc pipit::tables::constraint_points {cell vdd kind sense clock_slews data_slews} {
     variable constraint_near
     variable constraint_far
     variable constraint_edge
-    variable constraint_half
+    lassign [constraint_copy $kind $sense] stored value
     set bits [::pipit::cells::get $cell bits]
-    set batches {}
+    set before [expr {$sense eq "rise" ? 0 : $vdd}]
+    set after [expr {$vdd - $before}]
+    set points {}
+    set i 0
     foreach clock_slew $clock_slews {
         set clock_ramp [::pipit::capture::ramp $clock_slew]
         set start [expr {$constraint_edge - $clock_ramp / 2.0}]
-        set end [expr {$start + $constraint_half}]
+        set idle [idle $cell $vdd]
+        dict set idle clk_a [list 0 $vdd $constraint_edge $clock_ramp]
+        set j 0
         foreach data_slew $data_slews {
             set data_ramp [::pipit::capture::ramp $data_slew]
             set point c[::pipit::char::label_time $clock_slew]_d[::pipit::char::label_time $data_slew]
             set searches {}
-            set idle [dict create]
-            foreach {copy kind sense stored value} $copies {
-                set clock [list 0 $vdd $constraint_edge $clock_ramp]
-                set waves [idle $cell $vdd]
-                dict set waves clk_a $clock
-                dict set idle $copy $waves
-                set before [expr {$sense eq "rise" ? 0 : $vdd}]
-                set after [expr {$vdd - $before}]
-                foreach bit [::pipit::cells::range $bits] {
-                    if {$kind eq "setup"} {
-                        set wave [list $before $after [list offset $constraint_edge -1] $data_ramp]
-                        set reference [list $after $after $constraint_edge $data_ramp]
-                    } else {
-                        set wave [list $before $after [list offset $constraint_edge 1] $data_ramp]
-                        set reference [list $before $before $constraint_edge $data_ramp]
-                    }
-                    lappend searches [::pipit::char::search ${kind}_${sense}_${point}_b$bit $copy [list $bit] $value \
-                        $start $end [list $constraint_edge 0] $constraint_edge $constraint_near $constraint_far \
-                        [dict create d$bit $wave] [dict create d$bit $reference]]
-                }
-            }
-            lappend batches [dict create point $point searches $searches idle $idle]
-        }
-    }
-    return $batches
-}
-
-proc pipit::tables::stored {cell table} {
-    set bits [::pipit::cells::get $cell bits]
-    set out {}
-    foreach {copy kind sense stored value} $table {
-        lappend out [lrepeat $bits $stored]
-    }
-    return $out
-}
-
-# Runs batches of searches on copies of one cell in one ngspice process.
-proc pipit::tables::search_run {folder title cell vdd header netlists stored batches} {
-    variable search_bisections
-    set saved $::pipit::char::bisections
-    set ::pipit::char::bisections $search_bisections
-    set code [catch {
-        set body {}
-        set copy 0
-        set bits [::pipit::cells::get $cell bits]
-        foreach values $stored {
-            set data [lrepeat $bits [list 0 0 $::pipit::char::never 1e-11]]
-            set zero [list 0 0 $::pipit::char::never 1e-11]
-            lappend body {*}[::pipit::char::copy_lines $cell $copy $vdd [list $zero $zero] $data $values $::pipit::char::load]
-            incr copy
-        }
-        set stop 0
-        foreach batch $batches {
-            foreach search [dict get $batch searches] {
-                set stop [expr {max($stop, [dict get $search end])}]
-            }
-        }
-        set late [expr {$stop + 0.1e-9}]
-        set saves {}
-        foreach copy [::pipit::cells::range [llength $stored]] {
             foreach bit [::pipit::cells::range $bits] {
-                lappend saves v(c${copy}_q$bit) v(c${copy}_u$bit) v(c${copy}_w$bit)
+                if {$kind eq "setup"} {
+                    set wave [list $before $after [list offset $constraint_edge -1] $data_ramp]
+                    set reference [list $after $after $constraint_edge $data_ramp]
+                } else {
+                    set wave [list $before $after [list offset $constraint_edge 1] $data_ramp]
+                    set reference [list $before $before $constraint_edge $data_ramp]
+                }
+                lappend searches [::pipit::char::search ${kind}_${sense}_${point}_b$bit 0 [list $bit] $value \
+                    $start [list $constraint_edge 0] $constraint_edge $constraint_near $constraint_far \
+                    [dict create d$bit $wave] [dict create d$bit $reference] [list $i $j] ${kind}_${sense}_b$bit]
             }
+            lappend points [dict create point $point searches $searches idle $idle \
+                reference c[::pipit::char::label_time $clock_slew]]
+            incr j
         }
-        set control [list "save [join $saves]"]
-        set index 0
-        foreach batch $batches {
-            lappend control {*}[::pipit::char::batch_control $index [dict get $batch searches] $vdd \
-                [expr {$late + 0.2e-9}] [dict get $batch idle]]
-            incr index
-        }
-        set deck [::pipit::char::deck $title $header $netlists $body $vdd $stop $control]
-        set output [::pipit::spice::run $folder $deck]
-        set searches [lmap batch $batches {dict get $batch searches}]
-        set result [::pipit::char::read $output $searches $vdd]
-    } message options]
-    set ::pipit::char::bisections $saved
-    if {$code} {
-        return -options $options $message
+        incr i
     }
-    return $result
+    return [list $points [lrepeat $bits $stored]]
+}
+
+# Runs the points of one copy in one ngspice session.
+proc pipit::tables::search_run {folder title cell vdd header netlists stored points} {
+    set bits [::pipit::cells::get $cell bits]
+    set zero [list 0 0 $::pipit::char::never 1e-11]
+    set body [::pipit::char::copy_lines $cell 0 $vdd [list $zero $zero] [lrepeat $bits $zero] $stored $::pipit::char::load]
+    return [::pipit::char::session_run $folder $title $header $netlists $body $vdd $points]
 }
 
 # Constraint figures: the least passing offset of each search by name,
@@ -327,9 +289,8 @@ proc pipit::tables::search_run {folder title cell vdd header netlists stored bat
 proc pipit::tables::search_figures {results} {
     set figures [dict create]
     dict for {name result} $results {
-        set why [::pipit::search::unbounded $result]
-        if {$why ne ""} {
-            error "$name: no boundary in the bracket, $why"
+        if {[dict get $result why] ne ""} {
+            error "$name: no boundary in the bracket, [dict get $result why]"
         }
         dict set figures $name [dict get $result high]
         dict for {bit cq} [dict get $result references] {
@@ -339,25 +300,36 @@ proc pipit::tables::search_figures {results} {
     return $figures
 }
 
-proc pipit::tables::constraint {folder cell corner netlists {clock_slews ""} {data_slews ""}} {
-    variable constraint_slews
-    variable constraint_copies
+# kinds: {kind sense} pairs, each its own session in a folder of its own.
+proc pipit::tables::constraint {folder cell corner netlists {clock_slews ""} {data_slews ""} {kinds ""}} {
     lassign [corner $corner] vdd header
-    return [constraint_run $folder $cell $vdd $header $netlists $clock_slews $data_slews $constraint_copies]
+    return [constraint_run $folder $cell $vdd $header $netlists $clock_slews $data_slews $kinds]
 }
 
-proc pipit::tables::constraint_run {folder cell vdd header netlists clock_slews data_slews copies} {
+proc pipit::tables::constraint_run {folder cell vdd header netlists clock_slews data_slews kinds} {
     variable constraint_slews
+    variable constraint_copies
     if {$clock_slews eq ""} {
         set clock_slews $constraint_slews
     }
     if {$data_slews eq ""} {
         set data_slews $constraint_slews
     }
-    set batches [constraint_batches $cell $vdd $clock_slews $data_slews $copies]
-    set stored [stored $cell $copies]
-    lassign [search_run $folder "constraints, $cell" $cell $vdd $header $netlists $stored $batches] results ran
-    set figures [search_figures $results]
+    if {$kinds eq ""} {
+        foreach {kind sense stored value} $constraint_copies {
+            lappend kinds [list $kind $sense]
+        }
+    }
+    set figures [dict create]
+    set ran 0
+    foreach pair $kinds {
+        lassign $pair kind sense
+        lassign [constraint_points $cell $vdd $kind $sense $clock_slews $data_slews] points stored
+        lassign [search_run [file join $folder ${kind}_$sense] "constraints, $kind $sense, $cell" $cell $vdd $header $netlists \
+            $stored $points] results count
+        set figures [dict merge $figures [search_figures $results]]
+        incr ran $count
+    }
     dict set figures clock_slews $clock_slews
     dict set figures data_slews $data_slews
     return [list $figures $ran]
@@ -365,64 +337,66 @@ proc pipit::tables::constraint_run {folder cell vdd header netlists clock_slews 
 
 # PULSE WIDTH
 # The least CLK high and low pulse, 50% to 50%, after which every bit holds
-# the D it took, with CLK to Q at most 1.1 times that of a wide pulse. One
-# copy for each phase and slew, all in one batch:
+# the D it took, with CLK to Q at most 1.1 times that of a wide pulse. Each
+# phase is one process on one copy, its slews in order:
 #   high: CLK rises at the edge and falls a width later; Q stored 0, D 1
 #   low: CLK falls at the edge and rises a width later; Q stored 0, D 1
 # A pulse narrower than its ramps does not reach the rail, and one under
-# half a ramp never crosses 50%, so the bracket starts there.
-proc pipit::tables::pulse_batches {cell vdd slews} {
+# half a ramp never crosses 50%, so the bracket starts there. Its end
+# follows the first slew's ramp, so every slew shares one resolution.
+proc pipit::tables::pulse_points {cell vdd phase slews} {
     variable pulse_span
     variable pulse_edge
     set bits [::pipit::cells::get $cell bits]
-    set searches {}
-    set idle [dict create]
-    set copy 0
-    set copies {}
-    foreach phase {high low} {
-        foreach slew $slews {
-            set ramp [::pipit::capture::ramp $slew]
-            set near [expr {0.5 * $ramp + 1e-12}]
-            set far [expr {$near + $pulse_span}]
-            set waves [idle $cell $vdd [expr {$phase eq "low"}]]
-            foreach bit [::pipit::cells::range $bits] {
-                dict set waves d$bit [list $vdd $vdd $::pipit::char::never 1e-11]
-            }
-            set start [expr {$pulse_edge - $ramp / 2.0}]
-            if {$phase eq "high"} {
-                dict set waves clk_a [list 0 $vdd $pulse_edge $ramp]
-                set wave [list 0 [expr {-$vdd}] [list offset $pulse_edge 1] $ramp]
-                set reference [list 0 0 $pulse_edge $ramp]
-                set time [list $pulse_edge 0]
-                set reference_time $pulse_edge
-            } else {
-                dict set waves clk_a [list $vdd 0 $pulse_edge $ramp]
-                set wave [list 0 $vdd [list offset $pulse_edge 1] $ramp]
-                set reference [list 0 $vdd [expr {$pulse_edge + $far}] $ramp]
-                set time [list $pulse_edge 1]
-                set reference_time [expr {$pulse_edge + $far}]
-            }
-            set end [expr {$pulse_edge + $far + $ramp / 2.0 + 3e-9}]
-            dict set idle $copy $waves
-            lappend searches [::pipit::char::search ${phase}_[::pipit::char::label_time $slew] $copy \
-                [::pipit::cells::range $bits] 1 $start $end $time $reference_time $near $far \
-                [dict create clk_b $wave] [dict create clk_b $reference]]
-            lappend copies [lrepeat $bits 0]
-            incr copy
+    set points {}
+    set i 0
+    foreach slew $slews {
+        set ramp [::pipit::capture::ramp $slew]
+        set near [expr {0.5 * $ramp + 1e-12}]
+        set far [expr {$near + $pulse_span}]
+        set waves [idle $cell $vdd [expr {$phase eq "low"}]]
+        foreach bit [::pipit::cells::range $bits] {
+            dict set waves d$bit [list $vdd $vdd $::pipit::char::never 1e-11]
         }
+        set start [expr {$pulse_edge - $ramp / 2.0}]
+        if {$phase eq "high"} {
+            dict set waves clk_a [list 0 $vdd $pulse_edge $ramp]
+            set wave [list 0 [expr {-$vdd}] [list offset $pulse_edge 1] $ramp]
+            set reference [list 0 0 $pulse_edge $ramp]
+            set time [list $pulse_edge 0]
+            set reference_time $pulse_edge
+        } else {
+            dict set waves clk_a [list $vdd 0 $pulse_edge $ramp]
+            set wave [list 0 $vdd [list offset $pulse_edge 1] $ramp]
+            set reference [list 0 $vdd [expr {$pulse_edge + $far}] $ramp]
+            set time [list $pulse_edge 1]
+            set reference_time [expr {$pulse_edge + $far}]
+        }
+        set name ${phase}_[::pipit::char::label_time $slew]
+        set search [::pipit::char::search $name 0 [::pipit::cells::range $bits] 1 $start $time $reference_time $near $far \
+            [dict create clk_b $wave] [dict create clk_b $reference] [list $i 0] $phase]
+        lappend points [dict create point $name searches [list $search] idle $waves reference $name]
+        incr i
     }
-    return [list [list [dict create point pulse searches $searches idle $idle]] $copies]
+    return [list $points [lrepeat $bits 0]]
 }
 
-proc pipit::tables::pulse {folder cell corner netlists {slews ""}} {
+# phases: high, low or both, each its own session in a folder of its own.
+proc pipit::tables::pulse {folder cell corner netlists {slews ""} {phases {high low}}} {
     variable constraint_slews
     lassign [corner $corner] vdd header
     if {$slews eq ""} {
         set slews $constraint_slews
     }
-    lassign [pulse_batches $cell $vdd $slews] batches stored
-    lassign [search_run $folder "pulse width, $cell" $cell $vdd $header $netlists $stored $batches] results ran
-    set figures [search_figures $results]
+    set figures [dict create]
+    set ran 0
+    foreach phase $phases {
+        lassign [pulse_points $cell $vdd $phase $slews] points stored
+        lassign [search_run [file join $folder $phase] "pulse width, $phase, $cell" $cell $vdd $header $netlists \
+            $stored $points] results count
+        set figures [dict merge $figures [search_figures $results]]
+        incr ran $count
+    }
     dict set figures slews $slews
     return [list $figures $ran]
 }
@@ -553,10 +527,6 @@ proc pipit::tables::capacitance {folder cell corner netlists} {
 # setup where CLK to Q grows by 10%, CLK to Q with D settled long before.
 namespace eval pipit::tables {
     variable bench_slew 0.01e-9
-    variable setup_copies {
-        0 setup rise 0 1
-        1 setup fall 1 0
-    }
 }
 
 proc pipit::tables::d_to_q {cell figures clock_slew data_slew} {
@@ -597,8 +567,7 @@ proc pipit::tables::d_to_q_ratio {ours theirs} {
 }
 
 proc pipit::tables::setup_point {folder cell vdd header netlists clock_slew data_slew} {
-    variable setup_copies
-    lassign [constraint_run $folder $cell $vdd $header $netlists [list $clock_slew] [list $data_slew] $setup_copies] figures ran
+    lassign [constraint_run $folder $cell $vdd $header $netlists [list $clock_slew] [list $data_slew] {{setup rise} {setup fall}}] figures ran
     return [list [d_to_q $cell $figures $clock_slew $data_slew] $figures $ran]
 }
 

@@ -46,61 +46,164 @@ test cells-storage-single {a cell of one bit keeps its nets' names} -body {
 } -result {a 1 an 0 b 1 bn 0 m 0}
 
 # WAVES AND SEARCHES
-proc setup_search {{near -1.5e-9} {far 3.5e-9}} {
-    pipit::char::search setup_rise_x 0 {0 1} 1 4.99e-9 11.49e-9 {5e-9 0} 5e-9 $near $far \
-        [dict create d0 [list 0 1.8 {offset 5e-9 -1} 1.667e-11]] [dict create d0 [list 1.8 1.8 5e-9 1.667e-11]]
+proc setup_search {{near -1.5e-9} {far 3.5e-9} {grid {0 0}}} {
+    pipit::char::search setup_rise_x 0 {0 1} 1 4.99e-9 {5e-9 0} 5e-9 $near $far \
+        [dict create d0 [list 0 1.8 {offset 5e-9 -1} 1.667e-11]] [dict create d0 [list 1.8 1.8 5e-9 1.667e-11]] $grid setup_x
 }
 
 test char-search-made {a search keeps its bracket and sources} -body {
     set search [setup_search]
-    list [dict get $search near] [dict get $search far] [dict keys [dict get $search sources]]
-} -result {-1.5e-9 3.5e-9 d0}
+    list [dict get $search near] [dict get $search far] [dict keys [dict get $search sources]] [dict get $search key]
+} -result {-1.5e-9 3.5e-9 d0 setup_x}
 
 test char-search-reversed {a bracket that falls from its near end fails} -body {
     setup_search 1e-9 -1e-9
 } -returnCodes error -match glob -result {*the bracket must rise*}
 
-test char-search-past-window {a far end whose D ramp starts before the lead fails} -body {
+test char-search-past-lead {a far end whose D ramp starts before the lead fails} -body {
     setup_search -1.5e-9 4.9e-9
-} -returnCodes error -match glob -result {*does not fit the window*}
+} -returnCodes error -match glob -result {*starts before the lead}
 
 test char-search-two-searched {two searched sources fail} -body {
-    pipit::char::search x 0 {0} 1 4.99e-9 11.49e-9 {5e-9 0} 5e-9 -1e-9 1e-9 \
+    pipit::char::search x 0 {0} 1 4.99e-9 {5e-9 0} 5e-9 -1e-9 1e-9 \
         [dict create d0 [list 0 1.8 {offset 5e-9 -1} 1e-11] clk_b [list 0 1.8 {offset 5e-9 1} 1e-11]] {}
 } -returnCodes error -match glob -result {*exactly one source must be searched, not 2}
 
 test char-search-no-bits {a search that judges no bit fails} -body {
-    pipit::char::search x 0 {} 1 4.99e-9 11.49e-9 {5e-9 0} 5e-9 -1e-9 1e-9 \
+    pipit::char::search x 0 {} 1 4.99e-9 {5e-9 0} 5e-9 -1e-9 1e-9 \
         [dict create d0 [list 0 1.8 {offset 5e-9 -1} 1e-11]] {}
 } -returnCodes error -match glob -result {*no bit is judged}
 
-# REPLAY
-# Steps of a search whose bits pass from 'boundary' on, each with CLK to Q
-# 'cq' in the reference, and 'late' times that past the boundary.
-proc fake_steps {search boundary {cq 3e-10} {late 1.05} {vdd 1.8}} {
-    set steps {}
+test char-search-bad-grid {a grid point that is not two integers fails} -body {
+    setup_search -1.5e-9 3.5e-9 {0 x}
+} -returnCodes error -match glob -result {*grid is {i j}*}
+
+# PROBE
+# The steps a search takes against a cell that passes from 'boundary' up.
+proc probe_walk {search boundary} {
     set verdicts {}
-    set end [dict get $search end]
-    set near [dict get $search near]
-    set far [dict get $search far]
-    for {set k 0} {$k < [pipit::char::steps]} {incr k} {
-        switch -- $k {
-            0 { set offset "" }
-            1 { set offset $near }
-            2 { set offset $far }
-            default {
-                lassign [pipit::search::bisect $near $far $verdicts] low high
-                set offset [expr {($low + $high) / 2.0}]
-            }
+    set offsets {}
+    while 1 {
+        lassign [pipit::char::probe $search $verdicts] state first second
+        if {$state ne "probe"} {
+            return [list $state $first $second $offsets]
         }
-        set time [pipit::char::step_time $search $k [expr {$offset eq "" ? 0 : $offset}]]
-        set pass [expr {$k == 0 || $offset >= $boundary}]
-        set step [dict create pass $pass]
-        if {$k > 0} {
-            dict set step offset $offset
+        lappend offsets $first
+        lappend verdicts [expr {$first >= $boundary}]
+    }
+}
+
+proc centred {search centre} {
+    dict set search centre $centre
+    return $search
+}
+
+test char-probe-resolution {a whole bracket halves eleven times to 1/2048 of its span} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [probe_walk $search 3.7e-10] state low high offsets
+    list $state [llength $offsets] [format %.4g [expr {($high - $low) * 1e12}]] \
+        [expr {$high >= 3.7e-10 && $high - 3.7e-10 < 1.71e-12}]
+} -result {done 13 1.709 1}
+
+test char-probe-first-ends {a whole bracket tries its near end, then its far end} -body {
+    lrange [lindex [probe_walk [setup_search -1.5e-9 2e-9] 3.7e-10] 3] 0 1
+} -result {-1.5e-9 2e-9}
+
+test char-probe-near-passes {a boundary just below the near end has no limit} -body {
+    lrange [probe_walk [setup_search -1.5e-9 2e-9] -1.5001e-9] 0 1
+} -result {unbounded {passes at the near end}}
+
+test char-probe-far-fails {a boundary just past the far end has no limit} -body {
+    lrange [probe_walk [setup_search -1.5e-9 2e-9] 2.0001e-9] 0 1
+} -result {unbounded {fails at the far end}}
+
+test char-probe-centred {a limit within the first step of its prediction takes six steps} -body {
+    set search [centred [setup_search -1.5e-9 2e-9] 3.6e-10]
+    lassign [probe_walk $search 3.7e-10] state low high offsets
+    list $state [llength $offsets] [expr {$high >= 3.7e-10 && $high - 3.7e-10 < 1.71e-12}]
+} -result {done 6 1}
+
+test char-probe-centred-below {a limit below its prediction is found the same way} -body {
+    set search [centred [setup_search -1.5e-9 2e-9] 3.8e-10]
+    lassign [probe_walk $search 3.7e-10] state low high offsets
+    list $state [llength $offsets] [expr {$high >= 3.7e-10 && $high - 3.7e-10 < 1.71e-12}] [expr {[lindex $offsets 1] < 3.8e-10}]
+} -result {done 6 1 1}
+
+test char-probe-first-step-just-past {a limit just past the first step widens once} -body {
+    set step [expr {16 * 3.5e-9 / 2048}]
+    set search [centred [setup_search -1.5e-9 2e-9] 0]
+    lassign [probe_walk $search [expr {$step * 1.001}]] state low high offsets
+    list $state [llength $offsets] [format %.4g [expr {[lindex $offsets 2] / $step}]]
+} -result {done 8 3}
+
+test char-probe-widening {a limit 390 ps from its prediction is still found to the resolution} -body {
+    set search [centred [setup_search -1.5e-9 2e-9] 0]
+    lassign [probe_walk $search 3.9e-10] state low high offsets
+    list $state [llength $offsets] [expr {$high >= 3.9e-10 && $high - 3.9e-10 < 1.71e-12}]
+} -result {done 12 1}
+
+test char-probe-clamped {a widening stops at the bracket's end and finds a limit just inside it} -body {
+    set search [centred [setup_search -1.5e-9 2e-9] 0]
+    lassign [probe_walk $search 1.999e-9] state low high offsets
+    list $state [expr {2e-9 in $offsets}] [expr {$high >= 1.999e-9}]
+} -result {done 1 1}
+
+test char-probe-clamped-past {a limit past the clamped end has none} -body {
+    lrange [probe_walk [centred [setup_search -1.5e-9 2e-9] 0] 2.0001e-9] 0 1
+} -result {unbounded {fails at the far end}}
+
+test char-probe-widenings-counted {a search stops after its fixed count of widenings} -body {
+    set saved $pipit::char::widenings
+    set pipit::char::widenings 2
+    set result [lrange [probe_walk [centred [setup_search -1.5e-9 2e-9] 0] 1.5e-9] 0 1]
+    set pipit::char::widenings $saved
+    set result
+} -match glob -result {unbounded {no change of verdict within 2 steps of 0 ns}}
+
+test char-probe-too-many {a verdict after the search is done fails} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [probe_walk $search 3.7e-10] state low high offsets
+    pipit::char::probe $search [concat [lmap offset $offsets {expr {$offset >= 3.7e-10}}] 1]
+} -returnCodes error -match glob -result {*1 verdicts after the search was done}
+
+# PREDICTION
+test char-predict-first {the first point has no prediction} -body {
+    pipit::char::predict {} k {0 0}
+} -result {}
+
+test char-predict-row {a point of the first row starts from the one before it} -body {
+    pipit::char::predict [dict create k [dict create 0,0 1e-10 0,1 3e-10]] k {0 2}
+} -result 3e-10
+
+test char-predict-column {a point of the first column starts from the one above it} -body {
+    pipit::char::predict [dict create k [dict create 0,0 1e-10 1,0 2e-10]] k {2 0}
+} -result 2e-10
+
+test char-predict-inside {an inner point adds the change of the row before} -body {
+    format %.4g [pipit::char::predict [dict create k [dict create 0,0 1e-10 0,1 3e-10 1,0 2e-10]] k {1 1}]
+} -result 4e-10
+
+test char-predict-missing {a neighbour without a limit fails} -body {
+    pipit::char::predict [dict create k [dict create 0,0 1e-10]] k {1 1}
+} -returnCodes error -match glob -result {k: no limit at point 1 0*}
+
+# RUN AND REPLAY
+# A cell whose bits pass from 'boundary' on, each with CLK to Q 'cq' in
+# the reference and 'late' times that past the boundary, standing in for
+# ngspice in run_points.
+proc fake_simulate {boundary cq late vdd step waves end searches offsets references} {
+    set values [dict create]
+    foreach search $searches offset $offsets {
+        set label [pipit::char::label $step $search]
+        set reference [expr {$offset eq ""}]
+        dict set values ${label}_end $end
+        if {!$reference} {
+            dict set values ${label}_offset $offset
         }
+        set time [pipit::char::step_time $search $offset]
+        set pass [expr {$reference || $offset >= $boundary}]
         foreach bit [dict get $search bits] {
-            set t50 [expr {$time + $cq * ($k == 0 ? 1 : $late)}]
+            set t50 [expr {$time + $cq * ($reference ? 1 : $late)}]
             if {$pass} {
                 set reach [expr {$t50 + 5e-11}]
                 set band 1.79
@@ -108,117 +211,177 @@ proc fake_steps {search boundary {cq 3e-10} {late 1.05} {vdd 1.8}} {
                 set reach [expr {$end + 1e-10}]
                 set band 0.0
             }
-            set fields [dict create state 0.0 t50 $t50 reach $reach band $band \
-                mreach [expr {$reach - ($end - 2e-12)}] mband [expr {0.9 * $vdd - $band}] pass $pass]
-            if {$k == 0} {
-                dict set fields cq $cq
+            set p ${label}_$bit
+            dict set values ${p}_state 0.0
+            dict set values ${p}_t50 $t50
+            dict set values ${p}_reach $reach
+            dict set values ${p}_band $band
+            dict set values ${p}_mreach [expr {$reach - ($end - 2e-12)}]
+            dict set values ${p}_mband [expr {0.9 * $vdd - $band}]
+            set bit_pass $pass
+            if {$reference} {
+                dict set values ${p}_cq $cq
             } else {
-                dict set fields mdelay [expr {$t50 - $time - 1.1 * $cq}]
+                set mdelay [expr {$t50 - $time - 1.1 * $cq}]
+                dict set values ${p}_mdelay $mdelay
+                set bit_pass [expr {$pass && $mdelay <= 0}]
             }
-            dict set step bits $bit $fields
-        }
-        lappend steps $step
-        if {$k >= 3} {
-            lappend verdicts $pass
+            dict set values ${p}_pass $bit_pass
         }
     }
-    return $steps
+    return $values
 }
 
-test char-replay-boundary {a search ends within the resolution above its boundary} -body {
-    set search [setup_search]
-    set result [pipit::char::replay $search [fake_steps $search 3.7e-10] 1.8]
-    list [dict get $result found] [expr {[dict get $result high] >= 3.7e-10}] \
-        [expr {[dict get $result high] - 3.7e-10 < 2e-12}] [dict get $result references]
-} -result {1 1 1 {0 3e-10 1 3e-10}}
+proc fake_points {count} {
+    set points {}
+    set idle [dict create clk_a {0 1.8 5e-9 1.667e-11} clk_b {0 0 1e-6 1e-11} d0 {0 0 1e-6 1e-11} d1 {0 0 1e-6 1e-11}]
+    foreach j [pipit::cells::range $count] {
+        set search [setup_search -1.5e-9 2e-9 [list 0 $j]]
+        dict set search name setup_rise_p$j
+        lappend points [dict create point p$j searches [list $search] idle $idle reference c0]
+    }
+    return $points
+}
 
-test char-replay-resolution {twelve bisections of 5 ns reach 1.22 ps} -body {
-    set saved $pipit::char::bisections
-    set pipit::char::bisections 12
-    set search [setup_search]
-    set result [pipit::char::replay $search [fake_steps $search 3.7e-10] 1.8]
-    set pipit::char::bisections $saved
-    format %.3g [expr {[dict get $result high] - [dict get $result low]}]
-} -result 1.22e-12
+test char-run-points {later points start from the first and share its reference} -body {
+    lassign [pipit::char::run_points [fake_points 3] 1.8 {fake_simulate 3.7e-10 3e-10 1.05 1.8}] results steps
+    list $steps [lmap name {setup_rise_p0 setup_rise_p1 setup_rise_p2} {dict get $results $name steps}] \
+        [expr {[dict get $results setup_rise_p2 high] - 3.7e-10 < 1.71e-12}] [dict get $results setup_rise_p1 references]
+} -result {26 {13 6 6} 1 {0 3e-10 1 3e-10}}
 
-test char-replay-past-near {a boundary just below the near end passes there and has no figure} -body {
-    set search [setup_search]
-    set result [pipit::char::replay $search [fake_steps $search -1.5001e-9] 1.8]
-    pipit::tables::search_figures [dict create setup_rise_x $result]
-} -returnCodes error -result {setup_rise_x: no boundary in the bracket, passes at the near end}
+test char-run-unbounded {a point without a boundary leaves its reason and stops the next point} -body {
+    pipit::char::run_points [fake_points 2] 1.8 {fake_simulate 3e-9 3e-10 1.05 1.8}
+} -returnCodes error -match glob -result {setup_x: no limit at point 0 0 to start point 0 1 from}
 
-test char-replay-past-far {a boundary just past the far end fails there and has no figure} -body {
-    set search [setup_search]
-    set result [pipit::char::replay $search [fake_steps $search 3.5001e-9] 1.8]
+# Records of one search, run alone against the fake cell.
+proc fake_records {search boundary {late 1.05}} {
+    set idle [dict create clk_a {0 1.8 5e-9 1.667e-11}]
+    set reference ""
+    set records {}
+    set verdicts {}
+    set step 0
+    set values [fake_simulate $boundary 3e-10 $late 1.8 $step $idle 8e-9 [list $search] [list ""] {}]
+    set reference [pipit::char::record $values $step $search 1]
+    while 1 {
+        lassign [pipit::char::probe $search $verdicts] state offset
+        if {$state ne "probe"} break
+        incr step
+        set waves [pipit::char::step_waves $idle [list $search] [list $offset]]
+        set end [pipit::char::window_end $waves]
+        set values [fake_simulate $boundary 3e-10 $late 1.8 $step $waves $end [list $search] [list $offset] {}]
+        set record [pipit::char::record $values $step $search 0]
+        lappend verdicts [lindex [pipit::char::judge $search $record 1.8 {0 3e-10 1 3e-10}] 0]
+        lappend records $record
+    }
+    return [list $reference $records]
+}
+
+test char-replay-boundary {a replayed search ends within the resolution above its boundary} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 3.7e-10] reference records
+    set result [pipit::char::replay $search $reference $records 1.8]
+    list [dict get $result why] [expr {[dict get $result high] - 3.7e-10 < 1.71e-12}] [dict get $result references]
+} -result {{} 1 {0 3e-10 1 3e-10}}
+
+test char-replay-unbounded {a boundary past the far end replays with its reason and no figure} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 2.1e-9] reference records
+    set result [pipit::char::replay $search $reference $records 1.8]
     pipit::tables::search_figures [dict create setup_rise_x $result]
 } -returnCodes error -result {setup_rise_x: no boundary in the bracket, fails at the far end}
 
-test char-replay-never-captures {a capture that fails at every offset has no figure} -body {
-    set search [setup_search]
-    set result [pipit::char::replay $search [fake_steps $search 1] 1.8]
-    list [dict get $result near_pass] [dict get $result far_pass] [pipit::search::unbounded $result]
-} -result {0 0 {fails at the far end}}
-
 test char-replay-garbled-verdict {a verdict that disagrees with its margins fails} -body {
-    set search [setup_search]
-    set steps [fake_steps $search 3.7e-10]
-    set step [lindex $steps 5]
-    dict set step bits 1 pass [expr {1 - [dict get $step bits 1 pass]}]
-    lset steps 5 $step
-    pipit::char::replay $search $steps 1.8
-} -returnCodes error -match glob -result {*step 5, bit 1: ngspice judged*}
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 3.7e-10] reference records
+    set record [lindex $records 4]
+    dict set record bits 1 pass [expr {1 - [dict get $record bits 1 pass]}]
+    lset records 4 $record
+    pipit::char::replay $search $reference $records 1.8
+} -returnCodes error -match glob -result {*bit 1: ngspice judged*}
 
-test char-replay-bad-offset {an offset off the bisection fails} -body {
-    set search [setup_search]
-    set steps [fake_steps $search 3.7e-10]
-    set step [lindex $steps 4]
-    dict set step offset 1e-9
-    lset steps 4 $step
-    pipit::char::replay $search $steps 1.8
-} -returnCodes error -match glob -result {*offset 1e-09, but the bracket gives*}
+test char-replay-bad-offset {an offset off the search fails} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 3.7e-10] reference records
+    set record [lindex $records 3]
+    dict set record offset 1e-9
+    lset records 3 $record
+    pipit::char::replay $search $reference $records 1.8
+} -returnCodes error -match glob -result {*offset 1e-09, but the search gives*}
+
+test char-replay-short-window {a window that closes inside the tail of the search's own transitions fails} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 3.7e-10] reference records
+    set record [lindex $records 0]
+    dict set record end [expr {[dict get $record end] - 1e-10}]
+    lset records 0 $record
+    pipit::char::replay $search $reference $records 1.8
+} -returnCodes error -match glob -result {*before the tail of its own transitions*}
 
 test char-replay-old-state {a Q that was not at its old value when the window opened fails} -body {
-    set search [setup_search]
-    set steps [fake_steps $search 3.7e-10]
-    set step [lindex $steps 0]
-    dict set step bits 0 state 1.8
-    lset steps 0 $step
-    pipit::char::replay $search $steps 1.8
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 3.7e-10] reference records
+    dict set reference bits 0 state 1.8
+    pipit::char::replay $search $reference $records 1.8
 } -returnCodes error -match glob -result {*Q was 1.800 V when the window opened*}
 
 test char-replay-short {a search with a step missing fails} -body {
-    set search [setup_search]
-    pipit::char::replay $search [lrange [fake_steps $search 3.7e-10] 0 end-1] 1.8
-} -returnCodes error -match glob -result {*steps, not*}
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 3.7e-10] reference records
+    pipit::char::replay $search $reference [lrange $records 0 end-1] 1.8
+} -returnCodes error -match glob -result {*steps end before the search is done}
 
-test char-replay-slow-bit {a bit that is slow past 10% fails the step for the whole search} -body {
-    set search [setup_search]
-    set steps [fake_steps $search 3.7e-10]
-    set step [lindex $steps 2]
-    set fields [dict get $step bits 1]
-    set time [pipit::char::step_time $search 2 [dict get $step offset]]
-    dict set fields t50 [expr {$time + 3.4e-10}]
-    dict set fields mdelay [expr {3.4e-10 - 1.1 * 3e-10}]
-    dict set fields pass 0
-    dict set step bits 1 $fields
-    dict set step pass 0
-    lset steps 2 $step
-    dict get [pipit::char::replay $search $steps 1.8] far_pass
-} -result 0
+test char-replay-slow-bit {a bit slow past 10% fails its step for the whole search} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 3.7e-10 1.11] reference records
+    dict get [pipit::char::replay $search $reference $records 1.8] why
+} -result {fails at the far end}
 
-# READER
-test char-read-missing {a missing echo fails the run} -body {
-    set search [setup_search]
-    pipit::char::read "@ b00_k00_setup_rise_x_pass = 1\n" [list [list $search]] 1.8
-} -returnCodes error -match glob -result {*missing figure: b00_k00_setup_rise_x_0_state*}
+test char-replay-reference-fails {a reference run that fails stops the search} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    lassign [fake_records $search 3.7e-10] reference records
+    dict set reference bits 0 mreach 1e-10
+    dict set reference bits 0 reach [expr {[dict get $reference end] - 2e-12 + 1e-10}]
+    dict set reference bits 0 pass 0
+    pipit::char::replay $search $reference $records 1.8
+} -returnCodes error -match glob -result {*reference run failed}
 
-test char-read-garbled {a garbled echo fails the run} -body {
-    pipit::char::read "@ b00_k00_setup_rise_x_pass = yes\n" [list [list [setup_search]]] 1.8
+# SESSION READER
+test char-step-missing {a missing echo fails the step} -body {
+    pipit::spice::parse "@ k001_setup_rise_x_end = 1e-8\n" [pipit::char::step_names 1 [setup_search] 0]
+} -returnCodes error -match glob -result {*missing figure: k001_setup_rise_x_offset*}
+
+test char-step-garbled {a garbled echo fails the step} -body {
+    pipit::spice::parse "@ k001_setup_rise_x_0_pass = yes\n" [pipit::char::step_names 1 [setup_search] 0]
 } -returnCodes error -match glob -result {*garbled line*}
 
-test char-read-empty {no output fails the run} -body {
-    pipit::char::read "" [list [list [setup_search]]] 1.8
-} -returnCodes error -result {no ngspice output}
+test char-step-commands {a step moves the searched D by its offset and closes its window a tail after} -body {
+    set search [setup_search -1.5e-9 2e-9]
+    set waves [pipit::char::step_waves [dict create clk_a {0 1.8 5e-9 1.667e-11}] [list $search] {4e-10}]
+    set end [pipit::char::window_end $waves]
+    set lines [pipit::char::step_commands 3 0 1.8 $waves $end [list $search] {4e-10} {setup_rise_x {0 3e-10 1 3e-10}}]
+    list [format %.6g [expr {$end * 1e9}]] [lsearch -inline -glob $lines "alter @vd0_0*"] [lsearch -inline -glob $lines "tran *"] \
+        [lsearch -inline -glob $lines "let s0_0_mdelay*"]
+} -result {7.00833 {alter @vd0_0[pulse] = [ 0 1.8 4.591665e-09 1.667e-11 1.667e-11 1e-06 2e-06 ]} {tran 1e-11 7.308335e-09 0 6e-11} {let s0_0_mdelay = s0_0_t50 - 5e-09 - 3.3e-10}}
+
+test char-session-live {a real session runs two steps and ends} -body {
+    set folder [file join [tcltest::temporaryDirectory] session]
+    file delete -force $folder
+    set session [pipit::spice::open_session $folder "* rc\nv1 a 0 PULSE(0 1 1n 0.1n 0.1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.end"]
+    set first [pipit::spice::command session {"tran 1p 10n" "meas tran t when v(b)=0.5 rise=1" "echo \"@ t = $&t\""}]
+    set second [pipit::spice::command session {"alter @v1[pulse] = [ 0 1 2n 0.1n 0.1n 5n 10n ]" "tran 1p 10n" "meas tran t when v(b)=0.5 rise=1" "echo \"@ t = $&t\"" "destroy all"}]
+    pipit::spice::close_session $session
+    list [format %.3g [dict get [pipit::spice::parse $first t] t]] [format %.3g [dict get [pipit::spice::parse $second t] t]] \
+        [pipit::spice::analyses [pipit::spice::slurp [file join $folder ngspice.txt]]]
+} -result {1.74e-09 2.74e-09 2}
+
+test char-session-error {an error on ngspice's stderr fails the step} -body {
+    set folder [file join [tcltest::temporaryDirectory] session_error]
+    file delete -force $folder
+    set session [pipit::spice::open_session $folder "* rc\nv1 a 0 1\nr1 a 0 1k\n.end"]
+    set code [catch {pipit::spice::command session {"alter @vnosuch\[pulse\] = \[ 0 1 1n 1n 1n 1 2 \]"}} message]
+    catch {pipit::spice::close_session $session}
+    list $code [string match "ngspice:*" $message]
+} -result {1 1}
 
 # DELAY
 proc delay_values {{high 1.8} {end 0.0} {rise 0}} {
