@@ -139,6 +139,27 @@ liberty-central: $(foreach corner,$(CHAR_CORNERS),build/lib/central/pipit__$(cor
 liberty: liberty-central
 	cp $(foreach corner,$(CHAR_CORNERS),build/lib/pipit__$(corner).lib) lib/
 
+# LIBERTY COMPARISON
+# The rebuilt Liberty against an earlier one, entry by entry at each corner:
+# make compare-liberty OLD=tests/cases/liberty_a049a66. OLD is checked
+# before anything is built, so a missing OLD never starts a characterisation.
+.PHONY: compare-liberty
+
+ifneq ($(filter compare-liberty,$(MAKECMDGOALS)),)
+ifeq ($(OLD),)
+$(error compare-liberty needs OLD=DIR, a folder holding pipit__CORNER.lib for every corner)
+endif
+endif
+
+compare-liberty: $(foreach corner,$(CHAR_CORNERS),build/lib/pipit__$(corner).lib)
+	@test -n "$(OLD)" || { echo "compare-liberty needs OLD=DIR"; exit 1; }
+	@status=0; \
+	for corner in $(CHAR_CORNERS); do \
+		echo "$$corner"; \
+		tclsh char/compare.tcl $(OLD)/pipit__$$corner.lib build/lib/pipit__$$corner.lib || status=1; \
+	done; \
+	exit $$status
+
 # AGAINST THE KIT
 # The extracted dfxtp_1 through the same code at one point of each family,
 # beside the kit's Liberty, and our Liberty beside the kit's at each corner.
