@@ -70,7 +70,9 @@ build/taps/taps.txt: layout/taps.tcl layout/tap_rows.tcl $(foreach cell,$(CENTRA
 # build/lib/central/ holds the central set's own copies for signoff.
 CHAR_CELLS := pipit_mbdff2_1 pipit_mbdff4_1
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
-CHAR_FAMILIES := delay constraint pulse capacitance leakage power
+# The constraint and pulse families run one part for each kind and phase.
+CHAR_FAMILIES := delay constraint_setup_rise constraint_setup_fall constraint_hold_rise constraint_hold_fall \
+	pulse_high pulse_low capacitance leakage power
 CHAR_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/clock_energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
 CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach family,$(CHAR_FAMILIES),build/char/$(cell)/$(corner)/$(family).txt)))
 
