@@ -13,8 +13,8 @@ release_views := $(foreach cell,$(RELEASE_CELLS),build/gds/$(cell).gds build/lef
 KIT_DFXTP := build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 KIT_DFRTP := build/extracted/sky130_fd_sc_hd__dfrtp_1.spice
 KIT_CELLS := $(KIT_DFXTP) $(KIT_DFRTP)
-RUN := tclsh char/run.tcl
-ENERGY_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/clock_energy.tcl char/pending.tcl char/parts.tcl char/run.tcl
+RUN := tclsh energy/run.tcl
+ENERGY_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/pending.tcl energy/parts.tcl energy/run.tcl
 ENERGY_PARTS := reference anchor crosscheck
 CORNER_PARTS := clock_tt clock_ss
 
@@ -71,7 +71,7 @@ build/taps/taps.txt: layout/taps.tcl layout/tap_rows.tcl $(foreach cell,$(CENTRA
 CHAR_CELLS := pipit_mbdff2_1 pipit_mbdff4_1
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR_FAMILIES := delay constraint pulse capacitance leakage power
-CHAR_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/clock_energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
+CHAR_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
 CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach family,$(CHAR_FAMILIES),build/char/$(cell)/$(corner)/$(family).txt)))
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/char/$(cell)/%,$(CHAR_PARTS)): build/extracted/$(cell).spice))
@@ -193,8 +193,8 @@ signoff-release: release
 # `make energy` checks the method. The clock energy at tt comes from
 # signoff's clock_energy bench, and `make energy-corners` measures it at tt
 # and ss outside make test.
-ANCHOR_INPUTS := $(ENERGY_CODE) char/anchor.tcl tests/cases/anchor_cells.spice
-CROSSCHECK_INPUTS := $(ENERGY_CODE) char/crosscheck.tcl char/crosscheck.sp $(KIT_DFXTP) $(central_views)
+ANCHOR_INPUTS := $(ENERGY_CODE) energy/anchor.tcl tests/cases/anchor_cells.spice
+CROSSCHECK_INPUTS := $(ENERGY_CODE) energy/crosscheck.tcl energy/crosscheck.sp $(KIT_DFXTP) $(central_views)
 
 run_args_reference := reference
 run_args_anchor := anchor
@@ -208,7 +208,7 @@ anchor: $(ANCHOR_INPUTS)
 crosscheck: $(CROSSCHECK_INPUTS)
 	$(RUN) $(run_args_crosscheck) build/energy/crosscheck
 
-build/energy/reference.txt: $(ENERGY_CODE) char/reference.tcl
+build/energy/reference.txt: $(ENERGY_CODE) energy/reference.tcl
 build/energy/anchor.txt: $(ANCHOR_INPUTS)
 build/energy/crosscheck.txt: $(CROSSCHECK_INPUTS)
 build/energy-corners/clock_tt.txt build/energy-corners/clock_ss.txt: $(ENERGY_CODE) $(KIT_CELLS) $(central_views)

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] energy.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] energy energy.tcl]
 
 # SLEW GRID
 # Shared by the hold and reset searches and the topology study's capture grid.

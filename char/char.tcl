@@ -5,7 +5,7 @@ source [file join $here verilog.tcl]
 source [file join $here leakage.tcl]
 source [file join $here power.tcl]
 source [file join $here leak_check.tcl]
-source [file join $here clock_energy.tcl]
+source [file join [file dirname $here] energy clock_energy.tcl]
 source [file join $here pending.tcl]
 
 set usage "usage: tclsh char/char.tcl family CELL CORNER FAMILY FOLDER

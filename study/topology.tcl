@@ -1,4 +1,4 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] char clock_energy.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] energy clock_energy.tcl]
 source [file join [file dirname [info script]] wiring.tcl]
 source [file join [file dirname [info script]] composite.tcl]
 

@@ -2,9 +2,9 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char clock_energy.tcl]
-source [file join $root char anchor.tcl]
-source [file join $root char crosscheck.tcl]
+source [file join $root energy clock_energy.tcl]
+source [file join $root energy anchor.tcl]
+source [file join $root energy crosscheck.tcl]
 
 proc case {name} {
     set handle [open [file join $::root tests cases $name] r]
@@ -565,7 +565,7 @@ test energy-study-missing-netlist {the clock study fails without extracted netli
 } -body {
     set here [pwd]
     cd $folder
-    set code [catch {exec tclsh [file join $::root char run.tcl] clock tt_025C_1v80 run} message]
+    set code [catch {exec tclsh [file join $::root energy run.tcl] clock tt_025C_1v80 run} message]
     cd $here
     list $code [string match "*missing netlist*" $message]
 } -cleanup {
@@ -575,7 +575,7 @@ test energy-study-missing-netlist {the clock study fails without extracted netli
 test energy-study-bench-outside-signoff {the bench fails outside signoff} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach {name value} $saved { unset ::env($name) }
-    set code [catch {exec tclsh [file join $::root char run.tcl] bench} message]
+    set code [catch {exec tclsh [file join $::root energy run.tcl] bench} message]
     foreach {name value} $saved { set ::env($name) $value }
     list $code [string match "*is not set*" $message]
 } -result {1 1}
@@ -595,7 +595,7 @@ test energy-study-bench-missing-cell {the bench fails on a cell missing from sig
 } -body {
     set here [pwd]
     cd $folder
-    set code [catch {exec tclsh [file join $::root char run.tcl] bench} message]
+    set code [catch {exec tclsh [file join $::root energy run.tcl] bench} message]
     cd $here
     list $code $message
 } -cleanup {
@@ -604,23 +604,24 @@ test energy-study-bench-missing-cell {the bench fails on a cell missing from sig
     removeDirectory bench_project
 } -result {1 {no .subckt pipit_mbdff4_1 in the netlist}}
 
-test energy-run-without-study {the CI entry point loads with no study/ folder beside char/} -setup {
+test energy-run-without-study {the CI entry point loads with no study/ folder beside char/ and energy/} -setup {
     set folder [makeDirectory char_alone]
     file copy [file join $::root char] [file join $folder char]
+    file copy [file join $::root energy] [file join $folder energy]
 } -body {
-    set code [catch {exec tclsh [file join $folder char run.tcl] leakage run} message]
+    set code [catch {exec tclsh [file join $folder energy run.tcl] leakage run} message]
     list $code [string match "usage:*" $message]
 } -cleanup {
     removeDirectory char_alone
 } -result {1 1}
 
 test energy-run-no-study-part {the topology study's parts are not CI parts} -body {
-    set code [catch {exec tclsh [file join $::root char run.tcl] rule-fit run} message]
+    set code [catch {exec tclsh [file join $::root energy run.tcl] rule-fit run} message]
     list $code [string match "usage:*" $message]
 } -result {1 1}
 
 test energy-study-unknown-part {an unknown part fails} -body {
-    catch {exec tclsh [file join $::root char run.tcl] leakage run} message
+    catch {exec tclsh [file join $::root energy run.tcl] leakage run} message
     string match "usage:*" $message
 } -result 1
 

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
 
 namespace eval pipit::reference {
     # the lesson's inverter and its printed figures

@@ -1,5 +1,5 @@
-source [file join [file dirname [info script]] spice.tcl]
-source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char cells.tcl]
 
 namespace eval pipit::energy {
     variable start 1e-9          ;# first rising clock edge begins

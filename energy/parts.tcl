@@ -1,5 +1,5 @@
 source [file join [file dirname [info script]] clock_energy.tcl]
-source [file join [file dirname [info script]] pending.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char pending.tcl]
 
 # NETLISTS
 set kit_dfxtp [file join build extracted sky130_fd_sc_hd__dfxtp_1.spice]

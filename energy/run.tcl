@@ -3,13 +3,13 @@ source [file join $here parts.tcl]
 source [file join $here reference.tcl]
 source [file join $here anchor.tcl]
 source [file join $here crosscheck.tcl]
-source [file join $here reset.tcl]
-source [file join $here reset_check.tcl]
-source [file join $here choice.tcl]
+source [file join [file dirname $here] char reset.tcl]
+source [file join [file dirname $here] char reset_check.tcl]
+source [file join [file dirname $here] char choice.tcl]
 
-set usage "usage: tclsh char/run.tcl reference|anchor|crosscheck FOLDER | clock CORNER FOLDER | bench
-       tclsh char/run.tcl hold CELL CORNER FOLDER | reset CORNER FOLDER | reset_check FIGURES... FOLDER
-       tclsh char/run.tcl choice REPORT SCHEMATIC..."
+set usage "usage: tclsh energy/run.tcl reference|anchor|crosscheck FOLDER | clock CORNER FOLDER | bench
+       tclsh energy/run.tcl hold CELL CORNER FOLDER | reset CORNER FOLDER | reset_check FIGURES... FOLDER
+       tclsh energy/run.tcl choice REPORT SCHEMATIC..."
 
 # HOLD AND RESET
 # A search without a boundary is a miss under study:hold:CELL/CORNER or
