@@ -14,7 +14,9 @@ KIT_DFXTP := build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 KIT_DFRTP := build/extracted/sky130_fd_sc_hd__dfrtp_1.spice
 KIT_CELLS := $(KIT_DFXTP) $(KIT_DFRTP)
 RUN := tclsh energy/run.tcl
-ENERGY_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/pending.tcl energy/parts.tcl energy/run.tcl
+DUAL_EDGE_RUN := tclsh dual_edge/run.tcl
+PARTS_CODE := char/spice.tcl char/cells.tcl char/pending.tcl energy/energy.tcl energy/clock_energy.tcl energy/parts.tcl
+ENERGY_CODE := $(PARTS_CODE) energy/run.tcl
 ENERGY_PARTS := reference anchor crosscheck
 CORNER_PARTS := clock_tt clock_ss
 
@@ -71,7 +73,7 @@ build/taps/taps.txt: layout/taps.tcl layout/tap_rows.tcl $(foreach cell,$(CENTRA
 CHAR_CELLS := pipit_mbdff2_1 pipit_mbdff4_1
 CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 CHAR_FAMILIES := delay constraint pulse capacitance leakage power
-CHAR_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
+CHAR_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/capture.tcl char/search.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
 CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach family,$(CHAR_FAMILIES),build/char/$(cell)/$(corner)/$(family).txt)))
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/char/$(cell)/%,$(CHAR_PARTS)): build/extracted/$(cell).spice))
@@ -242,7 +244,10 @@ endef
 # minimum RESET_B pulse, recovery and removal of pipit_dedffrb_1, then a
 # static check deck at one point of each. Each part is one tclsh run with
 # one ngspice process.
-SEARCH_CODE := $(ENERGY_CODE) char/capture.tcl char/hold.tcl char/reset.tcl char/reset_check.tcl
+SEARCH_CODE := char/spice.tcl char/capture.tcl char/search.tcl
+DUAL_EDGE_CODE := $(PARTS_CODE) dual_edge/run.tcl
+HOLD_CODE := $(DUAL_EDGE_CODE) $(SEARCH_CODE) dual_edge/hold.tcl
+RESET_CODE := $(DUAL_EDGE_CODE) $(SEARCH_CODE) dual_edge/reset.tcl
 RESET_PARTS := hold_dedff_tt hold_dedff_ss hold_dedffrb_tt hold_dedffrb_ss reset_tt reset_ss reset_check
 
 run_args_hold_dedff_tt := hold pipit_dedff_1 tt_025C_1v80
@@ -253,10 +258,11 @@ run_args_reset_tt := reset tt_025C_1v80
 run_args_reset_ss := reset ss_100C_1v60
 run_args_reset_check := reset_check build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
 
-build/reset/hold_dedff_tt.txt build/reset/hold_dedff_ss.txt: $(SEARCH_CODE) signoff/pending build/extracted/pipit_dedff_1.spice
-build/reset/hold_dedffrb_tt.txt build/reset/hold_dedffrb_ss.txt build/reset/reset_tt.txt build/reset/reset_ss.txt: \
-	$(SEARCH_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
-build/reset/reset_check.txt: char/reset_check.tcl char/reset_check.sp build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
+build/reset/hold_dedff_tt.txt build/reset/hold_dedff_ss.txt: $(HOLD_CODE) signoff/pending build/extracted/pipit_dedff_1.spice
+build/reset/hold_dedffrb_tt.txt build/reset/hold_dedffrb_ss.txt: $(HOLD_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
+build/reset/reset_tt.txt build/reset/reset_ss.txt: $(RESET_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
+build/reset/reset_check.txt: $(DUAL_EDGE_CODE) dual_edge/reset_check.tcl dual_edge/reset_check.sp \
+	build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice
 
 reset-parts: $(foreach part,$(RESET_PARTS),build/reset/$(part).txt)
 
@@ -296,10 +302,14 @@ build/study/capture_check.txt: study/capture_check.sp build/study/capture_$(MBDF
 
 # Each part is one tclsh run with its own ngspice folders, and part names
 # are unique across the targets.
-$(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt) $(foreach part,$(CORNER_PARTS),build/energy-corners/$(part).txt) \
-$(foreach part,$(RESET_PARTS),build/reset/$(part).txt): build/%.txt:
+$(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt) $(foreach part,$(CORNER_PARTS),build/energy-corners/$(part).txt): build/%.txt:
 	@mkdir -p $(@D)
 	@$(RUN) $(run_args_$(notdir $*)) build/$* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+$(foreach part,$(RESET_PARTS),build/reset/$(part).txt): build/%.txt:
+	@mkdir -p $(@D)
+	@$(DUAL_EDGE_RUN) $(run_args_$(notdir $*)) build/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
 $(foreach part,$(STUDY_PARTS),build/study/$(part).txt): build/%.txt:

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] hold.tcl]
+source [file join [file dirname [info script]] search.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 
 # A deck holds copies of one cell. Each copy has its own clock, the sum of

@@ -2,7 +2,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char hold.tcl]
+source [file join $root char search.tcl]
+source [file join $root dual_edge hold.tcl]
 source [file join $root tests search_fake.tcl]
 
 proc case {name} {

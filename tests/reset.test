@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char reset.tcl]
+source [file join $root dual_edge reset.tcl]
 source [file join $root tests search_fake.tcl]
 
 proc searches {batches} {

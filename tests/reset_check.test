@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char reset_check.tcl]
+source [file join $root dual_edge reset_check.tcl]
 
 proc case {name} {
     set handle [open [file join $::root tests cases $name] r]

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
 
 # A separate static deck (reset_check.sp) takes one point of every reset and
 # hold figure at tt, with its own sources and measures. A delay or

@@ -1,4 +1,5 @@
-source [file join [file dirname [info script]] hold.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char search.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] energy energy.tcl]
 
 # RESET_B of pipit_dedffrb_1 on two slots, D held at 1.
 #   pulse batches, one per RESET_B slew: a stored 1 at CLK low (slot 0) and
