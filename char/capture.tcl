@@ -1,5 +1,3 @@
-source [file join [file dirname [file dirname [file normalize [info script]]]] energy energy.tcl]
-
 # SLEW GRID
 # Shared by the hold and reset searches and the topology study's capture grid.
 namespace eval pipit::capture {

@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] capture.tcl]
 
 # Bracketed searches run inside one ngspice process. A deck holds a few

@@ -1,3 +1,4 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] char capture.tcl]
 
 # Capture over the grid of clock and data slews, on a composite of four
