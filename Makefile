@@ -274,7 +274,7 @@ reset: build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice
 # make test. Each part is one tclsh run; the choice reads every part's
 # figures and writes study/choice.txt, which is committed.
 STUDY := tclsh study/study.tcl
-TOPOLOGY_CODE := $(ENERGY_CODE) char/capture.tcl char/choice.tcl study/wiring.tcl study/wiring_rule.tcl \
+TOPOLOGY_CODE := $(PARTS_CODE) char/capture.tcl study/choice.tcl study/wiring.tcl study/wiring_rule.tcl \
 	study/composite.tcl study/capture.tcl study/topology.tcl study/study.tcl
 CANDIDATE_BITS := study/bits/keeper.spice study/bits/single_phase.spice
 MBDFF_BIT := single_phase
@@ -298,7 +298,7 @@ build/study/rule.txt: $(TOPOLOGY_CODE) cells/pipit_dedff_1.spice $(KIT_DFXTP) $(
 build/study/control.txt: $(TOPOLOGY_CODE) $(KIT_DFXTP)
 build/study/rule_both.txt: $(TOPOLOGY_CODE) cells/pipit_dedff_1.spice $(CANDIDATE_BITS) $(KIT_DFXTP) $(central_views)
 $(foreach part,$(filter candidates_% capture_%,$(STUDY_PARTS)),build/study/$(part).txt): $(TOPOLOGY_CODE) $(CANDIDATE_BITS) $(KIT_DFXTP)
-build/study/capture_check.txt: study/capture_check.sp build/study/capture_$(MBDFF_BIT)_tt.txt
+build/study/capture_check.txt: $(TOPOLOGY_CODE) $(CANDIDATE_BITS) study/capture_check.sp build/study/capture_$(MBDFF_BIT)_tt.txt
 
 # Each part is one tclsh run with its own ngspice folders, and part names
 # are unique across the targets.
@@ -320,7 +320,7 @@ $(foreach part,$(STUDY_PARTS),build/study/$(part).txt): build/%.txt:
 study-parts: $(foreach part,$(STUDY_PARTS),build/study/$(part).txt)
 
 STUDY_CHOICE := $(STUDY) choose $(CHOICE) $(foreach part,$(STUDY_PARTS),build/study/$(part).txt); \
-	$(RUN) choice $(CHOICE) $(MBDFF_SCHEMATICS);
+	$(STUDY) choice $(CHOICE) $(MBDFF_SCHEMATICS);
 
 study: $(KIT_DFXTP) $(central_views)
 	$(call run_parts,study,$(STUDY_PARTS),$(STUDY_CHOICE))
@@ -328,7 +328,7 @@ study: $(KIT_DFXTP) $(central_views)
 # The committed schematics against the bit in study/choice.txt, read from
 # their title lines; no simulation.
 check-schematics:
-	$(RUN) choice $(CHOICE) $(MBDFF_SCHEMATICS)
+	$(STUDY) choice $(CHOICE) $(MBDFF_SCHEMATICS)
 
 # The multi-bit schematics from the bit the study chose; committed. The
 # arguments after the bit count are the p fingers on ck (the extracted 4-bit

@@ -3,10 +3,8 @@ source [file join $here parts.tcl]
 source [file join $here reference.tcl]
 source [file join $here anchor.tcl]
 source [file join $here crosscheck.tcl]
-source [file join [file dirname $here] char choice.tcl]
 
-set usage "usage: tclsh energy/run.tcl reference|anchor|crosscheck FOLDER | clock CORNER FOLDER | bench
-       tclsh energy/run.tcl choice REPORT SCHEMATIC..."
+set usage "usage: tclsh energy/run.tcl reference|anchor|crosscheck FOLDER | clock CORNER FOLDER | bench"
 
 set command [lindex $argv 0]
 if {[catch {
@@ -62,17 +60,6 @@ if {[catch {
             set lines [pipit::energy::figure_lines [pipit::energy::study [file join $::env(SIGNOFF_DIR) clock_energy] \
                 $header $paths $::env(SIGNOFF_VDD) {} {dfxtp1 dfxtp1_200mhz dfrtp1_200mhz dedff dedffrb mbdff2 mbdff4}]]
             finish bench $lines {}
-        }
-        choice {
-            set schematics [lrange $argv 2 end]
-            if {![llength $schematics]} {
-                error $usage
-            }
-            lassign [pipit::choice::check [lindex $argv 1] $schematics] chosen problems
-            if {[llength $problems]} {
-                error [join $problems \n]
-            }
-            puts "[join $schematics {, }]: bit $chosen, as [lindex $argv 1] names"
         }
         default {
             error $usage

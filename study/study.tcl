@@ -1,13 +1,14 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] energy parts.tcl]
-source [file join [file dirname $here] char choice.tcl]
+source [file join $here choice.tcl]
 source [file join $here composite.tcl]
 source [file join $here capture.tcl]
 source [file join $here topology.tcl]
 
 set usage "usage: tclsh study/study.tcl rule|rule_both|control FOLDER | candidates CORNER FOLDER
        tclsh study/study.tcl capture CANDIDATE CORNER FOLDER | capture_check CANDIDATE CORNER FIGURES FOLDER
-       tclsh study/study.tcl choose REPORT FIGURES... | schematic CANDIDATE CELL BITS FINGERS TAPS
+       tclsh study/study.tcl choose REPORT FIGURES... | choice REPORT SCHEMATIC...
+       tclsh study/study.tcl schematic CANDIDATE CELL BITS FINGERS TAPS
        tclsh study/study.tcl rule-fit FOLDER"
 
 # CHOICE
@@ -114,6 +115,17 @@ if {[catch {
                 error $usage
             }
             choose [lindex $argv 1] [lrange $argv 2 end]
+        }
+        choice {
+            set schematics [lrange $argv 2 end]
+            if {![llength $schematics]} {
+                error $usage
+            }
+            lassign [pipit::choice::check [lindex $argv 1] $schematics] chosen problems
+            if {[llength $problems]} {
+                error [join $problems \n]
+            }
+            puts "[join $schematics {, }]: bit $chosen, as [lindex $argv 1] names"
         }
         schematic {
             lassign $argv - candidate cell bits fingers taps

@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char choice.tcl]
+source [file join $root study choice.tcl]
 
 proc schematic {name bit} {
     makeFile "* $name: 2 D flip-flops on one clock, bit $bit; written by `make schematics` from study/bits/$bit.spice\n.subckt $name\n.ends\n" $name.spice
@@ -140,7 +140,7 @@ test choice-check-untitled-schematic {a schematic without its title fails the ch
 
 test choice-check-exit {the check part exits non-zero on a report naming another bit} -body {
     set report [makeFile [report_text keeper] choice.txt]
-    set code [catch {exec tclsh [file join $::root energy run.tcl] choice $report [schematic cell_a single_phase]} message]
+    set code [catch {exec tclsh [file join $::root study study.tcl] choice $report [schematic cell_a single_phase]} message]
     list $code [string match "*is made from bit single_phase*names keeper*" $message]
 } -cleanup {
     removeFile choice.txt
@@ -148,7 +148,7 @@ test choice-check-exit {the check part exits non-zero on a report naming another
 } -result {1 1}
 
 test choice-check-no-schematic-named {the check part refuses a run with no schematic} -body {
-    set code [catch {exec tclsh [file join $::root energy run.tcl] choice [file join $::root study choice.txt]} message]
+    set code [catch {exec tclsh [file join $::root study study.tcl] choice [file join $::root study choice.txt]} message]
     list $code [string match "usage:*" $message]
 } -result {1 1}
 

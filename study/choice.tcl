@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] char spice.tcl]
 
 namespace eval pipit::choice {
     variable first_line "# Written by `make study` from the figures of its parts; not edited."
