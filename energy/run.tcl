@@ -1,19 +1,19 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here parts.tcl]
-source [file join $here reference.tcl]
-source [file join $here anchor.tcl]
-source [file join $here crosscheck.tcl]
 
 set usage "usage: tclsh energy/run.tcl reference|anchor|crosscheck FOLDER | clock CORNER FOLDER | bench"
 
+# Each command sources its own check, so a part depends on that check alone.
 set command [lindex $argv 0]
 if {[catch {
     switch -- $command {
         reference {
+            source [file join $here reference.tcl]
             lassign $argv - folder
             finish reference [pipit::reference::run $folder] {}
         }
         anchor {
+            source [file join $here anchor.tcl]
             lassign $argv - folder
             set figures [pipit::energy::anchor $folder [file join tests cases anchor_cells.spice]]
             set lines [pipit::energy::figure_lines $figures]
@@ -28,6 +28,7 @@ if {[catch {
             finish anchor $lines $failures
         }
         crosscheck {
+            source [file join $here crosscheck.tcl]
             lassign $argv - folder
             set header [pipit::spice::header tt 1.8 25]
             lassign [pipit::crosscheck::run $folder $header [netlists [list $kit_dfxtp {*}$our_cells]]] lines failures
