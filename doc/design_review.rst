@@ -26,12 +26,12 @@ At this issue the tree contains:
 - ``.ci/run``, which calls ``make test``
 - the planted faults ``tests/faults/dedff_dropped_inversion.patch`` and
   ``tests/faults/mbdff2_swapped_bits.patch``
-- the clock energy method in ``char/`` with its anchor, cross-check and
+- the clock energy method in ``energy/`` with its anchor, cross-check and
   reference inverter (``make energy``, described in the clock energy notes),
   signoff's clock_energy bench, the same measurement at tt and ss outside
   ``make test`` (``make energy-corners``) and the three energy faults
 - the reset and hold benches (``make reset``) on the extracted dual-edge
-  cells, with their check deck ``char/reset_check.sp``
+  cells, with their check deck ``dual_edge/reset_check.sp``
 - the topology study (``make study``) in ``study/``, outside ``make test``:
   the wiring rule, its controls, the two candidate bits in ``study/bits/``,
   the committed report of its choice ``study/choice.txt`` and the schematics
@@ -198,7 +198,7 @@ follow, and what is not built stays on ``signoff/pending``.
      - The clock energy bench runs with every D held at 0 and with every D
        held at 1 at each clock edge and reports both ratios. The locked figure
        takes the worse one, and the 3% cross-check runs at both data values.
-     - Built: ``char/clock_energy.tcl`` prints ``*_d0`` and ``*_d1`` beside
+     - Built: ``energy/clock_energy.tcl`` prints ``*_d0`` and ``*_d1`` beside
        the judged ratio, and the tests ``energy-worse-first`` and
        ``energy-worse-second`` hold the pick in both orders
    * - 2

@@ -91,13 +91,15 @@ The characterisation is the step over: about 111 of the 162 minutes, against 14 
 | lef/CELL.lef | the abstract written by Magic's `lef write`, committed and compared with the rebuilt one |
 | verilog/CELL.v | the functional model; for the multi-bit cells written by `make verilog`, with a specify block from the tt Liberty |
 | lib/pipit__CORNER.lib | the Liberty of the multi-bit cells, written by `make liberty` and committed |
-| char/ | what `make test` runs: the clock energy method with its anchor, cross-check and reference inverter, signoff's clock_energy bench, the reset and hold benches and the schematics check, in Tcl driving ngspice (entry point char/run.tcl) |
+| char/ | the characteriser in Tcl driving ngspice, with the ngspice runner, the search engine (char/search.tcl), the slew grid (char/capture.tcl) and the reader of signoff/pending that the other folders share |
 | char/cells.tcl | the description of every cell: pins, bits, edges, reset, body pins, storage nodes and their open latch, and the reachable states |
 | char/char.tcl | the characteriser's entry point: families, Liberty, Verilog, the timing bench, the power checks and the kit comparison |
 | char/power.tcl, char/leakage.tcl | the internal power and leakage decks, the energies of the Liberty, the power sum check and the two-deck comparison |
 | char/leak_check.tcl | the separate DC run of every leakage state and its comparison with the leakage deck |
+| energy/ | the clock energy method with its anchor, cross-check and reference inverter, and signoff's clock_energy bench (entry point energy/run.tcl) |
+| dual_edge/ | the hold and reset benches of the dual-edge cells and their check deck (entry point dual_edge/run.tcl) |
 | block/cluster_trial.tcl | OpenROAD's flop clustering on eight dfxtp_1 with our cells added (`make cluster-trial`) |
-| study/ | the topology study of the multi-bit bit and its wiring rule (entry point study/study.tcl) |
+| study/ | the topology study of the multi-bit bit, its wiring rule and the schematics check (entry point study/study.tcl) |
 | study/bits/ | the candidate bits of the multi-bit cells, each with its shared clock driver |
 | study/choice.txt | the bit that `make study` chose and the figures that chose it, committed |
 | signoff/ | the signoff configuration, its locked limits and the pending list |

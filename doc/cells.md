@@ -247,7 +247,7 @@ Both cells beat the kit on clock energy and lose on area and CLK to Q. At ss_100
 
 ### Reset timing
 
-`make reset` measures pipit_dedffrb_1 on its extracted netlist at tt_025C_1v80 and ss_100C_1v60 (char/reset.tcl), with 5 fF on Q and straight input ramps whose transition is given from 20 to 80%. The searches move one edge of RESET_B by bisection to 2 ps and report the upper end of the final bracket.
+`make reset` measures pipit_dedffrb_1 on its extracted netlist at tt_025C_1v80 and ss_100C_1v60 (dual_edge/reset.tcl), with 5 fF on Q and straight input ramps whose transition is given from 20 to 80%. The searches move one edge of RESET_B by bisection to 2 ps and report the upper end of the final bracket.
 
 | figure | definition |
 |---|---|
@@ -270,13 +270,13 @@ Recovery and removal are searched at both clock edges over the 3 x 3 grid of clo
 
 Run: `make reset`. The two clock levels differ by less than 2% in every figure. Recovery is negative at fast RESET_B transitions: with 0.01 ns clock and RESET_B edges at tt, RESET_B may rise up to 171.9 ps after the rising edge and the edge still stores D. Removal at the falling edge with 1.5 ns clock edges is the longest window, 742 ps at tt.
 
-char/reset_check.sp is a separate static deck, with its own sources and measures on a 2 ps grid, that takes one point of each figure at tt. RESET_B to Q and the Q transition at CLK high must agree with the bench within 5% or 2 ps. The minimum pulse at CLK low, recovery at the rising edge, removal at the falling edge (all at 0.01 ns), and two holds of pipit_dedff_1 with 1.5 ns clock and 0.01 ns D edges (the standing race at the rising edge and the switching race at the falling edge, D falling) must work 5% or 5 ps past the reported value and fail 30% or 10 ps short of it, so a value off by a factor of 2 either way fails. `make reset` fails when they disagree. In its last run the deck read the same 290.8 ps and 77.14 ps as the bench, and every trial went the way the bench predicts. The bench takes RESET_B to Q and the transition from a reference transient on a 2 ps grid, because the 60 ps grid of its search steps read the Q fall transition 10% slow (85.03 against 77.14 ps). tests/faults/reset_transition_coarse.patch puts that reference back on the coarse grid, and signoff's faults check expects the check deck to catch it.
+dual_edge/reset_check.sp is a separate static deck, with its own sources and measures on a 2 ps grid, that takes one point of each figure at tt. RESET_B to Q and the Q transition at CLK high must agree with the bench within 5% or 2 ps. The minimum pulse at CLK low, recovery at the rising edge, removal at the falling edge (all at 0.01 ns), and two holds of pipit_dedff_1 with 1.5 ns clock and 0.01 ns D edges (the standing race at the rising edge and the switching race at the falling edge, D falling) must work 5% or 5 ps past the reported value and fail 30% or 10 ps short of it, so a value off by a factor of 2 either way fails. `make reset` fails when they disagree. In its last run the deck read the same 290.8 ps and 77.14 ps as the bench, and every trial went the way the bench predicts. The bench takes RESET_B to Q and the transition from a reference transient on a 2 ps grid, because the 60 ps grid of its search steps read the Q fall transition 10% slow (85.03 against 77.14 ps). tests/faults/reset_transition_coarse.patch puts that reference back on the coarse grid, and signoff's faults check expects the check deck to catch it.
 
 ### Hold on both edges
 
 A dual-edge cell has a hold at each clock edge, and two races matter at each. In the switching race D takes a new value well before the edge, so Q changes, and D returns to the old value a hold time after the edge. It fails where the capture fails, CLK to Q grows by more than 10%, or Q moves back by more than 10% of VDD. In the standing race D at the edge equals the stored Q and changes a hold time after it, so Q must not move. At each edge the opening latch and the multiplexer switch on the same clock phases, so a late D change can reach Q through the opening latch while the multiplexer still selects it. The standing race fails where Q moves by more than 10% of VDD before the next edge.
 
-`make reset` searches both races with D rising and falling, at both edges and over the 3 x 3 grid of clock and D transitions (0.01, 0.5 and 1.5 ns), for both cells at tt and ss (char/hold.tcl). Hold is the least offset from 50% of CLK to 50% of D at which the race passes, negative before the edge, to 2 ps. Q carries 5 fF and is watched for 5.5 ns from the start of the clock ramp.
+`make reset` searches both races with D rising and falling, at both edges and over the 3 x 3 grid of clock and D transitions (0.01, 0.5 and 1.5 ns), for both cells at tt and ss (dual_edge/hold.tcl). Hold is the least offset from 50% of CLK to 50% of D at which the race passes, negative before the edge, to 2 ps. Q carries 5 fF and is watched for 5.5 ns from the start of the clock ramp.
 
 | cell | corner | rising edge, switching / standing | falling edge, switching / standing | worst |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ We measure clock energy the way *Dynamic, Short-Circuit and Leakage Power* does 
 
 ## Method
 
-The code lives in char/. energy.tcl writes the decks and computes the figures, spice.tcl runs ngspice and reads what it prints, and run.tcl is the entry point for `make energy`, `make energy-corners`, `make anchor`, `make crosscheck` and signoff's clock_energy bench.
+The code lives in energy/. energy.tcl writes the decks and computes the figures, char/spice.tcl runs ngspice and reads what it prints, and run.tcl is the entry point for `make energy`, `make energy-corners`, `make anchor`, `make crosscheck` and signoff's clock_energy bench.
 
 A cell under test has its own supply source, shared by VPWR and VPB, and its own clock source. D is held at 0 in one copy and at 1 in another, and Q carries 5 fF. The clock edges are 0 to 100% ramps, and the clock is high for half the period between its 50% points. The deck writer refuses a rise plus fall time at or above the period.
 
@@ -57,7 +57,7 @@ Both ideal cells read about 0.4% low. Their currents step the moment a switch cl
 
 ## Cross-check
 
-char/crosscheck.sp is a separate static deck with its own sources and measures. It takes the average supply current over ten whole cycles, starting in the middle of a high phase, for dfxtp_1, pipit_dedff_1 and pipit_mbdff4_1 with D held at 0 and at 1. It also measures CLK to Q of the three cells (the slowest of pipit_mbdff4_1's four outputs) and the internal clock slews of dfxtp_1 and pipit_mbdff4_1 with trig and targ. The multi-bit cell's energy per cycle is compared with four times the code's figure per bit, so a wrong count of bits shows as a factor. `make crosscheck` runs it beside the clock energy code at tt with 50 ps edges and fails past 3%.
+energy/crosscheck.sp is a separate static deck with its own sources and measures. It takes the average supply current over ten whole cycles, starting in the middle of a high phase, for dfxtp_1, pipit_dedff_1 and pipit_mbdff4_1 with D held at 0 and at 1. It also measures CLK to Q of the three cells (the slowest of pipit_mbdff4_1's four outputs) and the internal clock slews of dfxtp_1 and pipit_mbdff4_1 with trig and targ. The multi-bit cell's energy per cycle is compared with four times the code's figure per bit, so a wrong count of bits shows as a factor. `make crosscheck` runs it beside the clock energy code at tt with 50 ps edges and fails past 3%.
 
 | figure | difference |
 |---|---|
@@ -184,7 +184,7 @@ The extracted cells cost more than the study's estimate of 0.345 for four bits. 
 
 ## Multi-bit bit
 
-The bit of pipit_mbdff2_1 and pipit_mbdff4_1 is chosen on schematics, before any multi-bit layout is drawn. A plain netlist misses most of what layout adds (dfxtp_1 takes about 17 fJ as a plain netlist and 42 fJ extracted), so every schematic in the study carries the same wiring rule. `make study` runs the rule's fit and check, the two controls, the candidates at tt and ss and their capture over the slew grid, and prints the choice. The code is in study/: wiring.tcl (the rule), composite.tcl (the 4-bit composite and the schematics), capture.tcl (the grid), topology.tcl, and study.tcl, the entry point of `make study`. It shares the clock energy code and the slew grid of the hold and reset benches with char/. The study runs outside `make test`.
+The bit of pipit_mbdff2_1 and pipit_mbdff4_1 is chosen on schematics, before any multi-bit layout is drawn. A plain netlist misses most of what layout adds (dfxtp_1 takes about 17 fJ as a plain netlist and 42 fJ extracted), so every schematic in the study carries the same wiring rule. `make study` runs the rule's fit and check, the two controls, the candidates at tt and ss and their capture over the slew grid, and prints the choice. The code is in study/: wiring.tcl (the rule), composite.tcl (the 4-bit composite and the schematics), capture.tcl (the grid), topology.tcl, and study.tcl, the entry point of `make study`. It uses the clock energy code in energy/ and the slew grid in char/capture.tcl, which the hold and reset benches use too. The study runs outside `make test`.
 
 ### Wiring rule
 
