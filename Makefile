@@ -13,8 +13,10 @@ release_views := $(foreach cell,$(RELEASE_CELLS),build/gds/$(cell).gds build/lef
 KIT_DFXTP := build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 KIT_DFRTP := build/extracted/sky130_fd_sc_hd__dfrtp_1.spice
 KIT_CELLS := $(KIT_DFXTP) $(KIT_DFRTP)
-RUN := tclsh char/run.tcl
-ENERGY_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/clock_energy.tcl char/pending.tcl char/parts.tcl char/run.tcl
+RUN := tclsh energy/run.tcl
+DUAL_EDGE_RUN := tclsh dual_edge/run.tcl
+PARTS_CODE := char/spice.tcl char/cells.tcl char/pending.tcl energy/energy.tcl energy/clock_energy.tcl energy/parts.tcl
+ENERGY_CODE := $(PARTS_CODE) energy/run.tcl
 ENERGY_PARTS := reference anchor crosscheck
 CORNER_PARTS := clock_tt clock_ss
 
@@ -73,7 +75,7 @@ CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 # The constraint and pulse families run one part for each kind and phase.
 CHAR_FAMILIES := delay constraint_setup_rise constraint_setup_fall constraint_hold_rise constraint_hold_fall \
 	pulse_high pulse_low capacitance leakage power
-CHAR_CODE := char/spice.tcl char/cells.tcl char/energy.tcl char/clock_energy.tcl char/capture.tcl char/hold.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
+CHAR_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/capture.tcl char/search.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
 CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach family,$(CHAR_FAMILIES),build/char/$(cell)/$(corner)/$(family).txt)))
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/char/$(cell)/%,$(CHAR_PARTS)): build/extracted/$(cell).spice))
@@ -216,8 +218,8 @@ signoff-release: release
 # `make energy` checks the method. The clock energy at tt comes from
 # signoff's clock_energy bench, and `make energy-corners` measures it at tt
 # and ss outside make test.
-ANCHOR_INPUTS := $(ENERGY_CODE) char/anchor.tcl tests/cases/anchor_cells.spice
-CROSSCHECK_INPUTS := $(ENERGY_CODE) char/crosscheck.tcl char/crosscheck.sp $(KIT_DFXTP) $(central_views)
+ANCHOR_INPUTS := $(ENERGY_CODE) energy/anchor.tcl tests/cases/anchor_cells.spice
+CROSSCHECK_INPUTS := $(ENERGY_CODE) energy/crosscheck.tcl energy/crosscheck.sp $(KIT_DFXTP) $(central_views)
 
 run_args_reference := reference
 run_args_anchor := anchor
@@ -231,7 +233,7 @@ anchor: $(ANCHOR_INPUTS)
 crosscheck: $(CROSSCHECK_INPUTS)
 	$(RUN) $(run_args_crosscheck) build/energy/crosscheck
 
-build/energy/reference.txt: $(ENERGY_CODE) char/reference.tcl
+build/energy/reference.txt: $(ENERGY_CODE) energy/reference.tcl
 build/energy/anchor.txt: $(ANCHOR_INPUTS)
 build/energy/crosscheck.txt: $(CROSSCHECK_INPUTS)
 build/energy-corners/clock_tt.txt build/energy-corners/clock_ss.txt: $(ENERGY_CODE) $(KIT_CELLS) $(central_views)
@@ -265,7 +267,10 @@ endef
 # minimum RESET_B pulse, recovery and removal of pipit_dedffrb_1, then a
 # static check deck at one point of each. Each part is one tclsh run with
 # one ngspice process.
-SEARCH_CODE := $(ENERGY_CODE) char/capture.tcl char/hold.tcl char/reset.tcl char/reset_check.tcl
+SEARCH_CODE := char/spice.tcl char/capture.tcl char/search.tcl
+DUAL_EDGE_CODE := $(PARTS_CODE) dual_edge/run.tcl
+HOLD_CODE := $(DUAL_EDGE_CODE) $(SEARCH_CODE) dual_edge/hold.tcl
+RESET_CODE := $(DUAL_EDGE_CODE) $(SEARCH_CODE) dual_edge/reset.tcl
 RESET_PARTS := hold_dedff_tt hold_dedff_ss hold_dedffrb_tt hold_dedffrb_ss reset_tt reset_ss reset_check
 
 run_args_hold_dedff_tt := hold pipit_dedff_1 tt_025C_1v80
@@ -276,10 +281,11 @@ run_args_reset_tt := reset tt_025C_1v80
 run_args_reset_ss := reset ss_100C_1v60
 run_args_reset_check := reset_check build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
 
-build/reset/hold_dedff_tt.txt build/reset/hold_dedff_ss.txt: $(SEARCH_CODE) signoff/pending build/extracted/pipit_dedff_1.spice
-build/reset/hold_dedffrb_tt.txt build/reset/hold_dedffrb_ss.txt build/reset/reset_tt.txt build/reset/reset_ss.txt: \
-	$(SEARCH_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
-build/reset/reset_check.txt: char/reset_check.tcl char/reset_check.sp build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
+build/reset/hold_dedff_tt.txt build/reset/hold_dedff_ss.txt: $(HOLD_CODE) signoff/pending build/extracted/pipit_dedff_1.spice
+build/reset/hold_dedffrb_tt.txt build/reset/hold_dedffrb_ss.txt: $(HOLD_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
+build/reset/reset_tt.txt build/reset/reset_ss.txt: $(RESET_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
+build/reset/reset_check.txt: $(DUAL_EDGE_CODE) dual_edge/reset_check.tcl dual_edge/reset_check.sp \
+	build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice
 
 reset-parts: $(foreach part,$(RESET_PARTS),build/reset/$(part).txt)
 
@@ -291,7 +297,7 @@ reset: build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice
 # make test. Each part is one tclsh run; the choice reads every part's
 # figures and writes study/choice.txt, which is committed.
 STUDY := tclsh study/study.tcl
-TOPOLOGY_CODE := $(ENERGY_CODE) char/capture.tcl char/choice.tcl study/wiring.tcl study/wiring_rule.tcl \
+TOPOLOGY_CODE := $(PARTS_CODE) char/capture.tcl study/choice.tcl study/wiring.tcl study/wiring_rule.tcl \
 	study/composite.tcl study/capture.tcl study/topology.tcl study/study.tcl
 CANDIDATE_BITS := study/bits/keeper.spice study/bits/single_phase.spice
 MBDFF_BIT := single_phase
@@ -315,14 +321,18 @@ build/study/rule.txt: $(TOPOLOGY_CODE) cells/pipit_dedff_1.spice $(KIT_DFXTP) $(
 build/study/control.txt: $(TOPOLOGY_CODE) $(KIT_DFXTP)
 build/study/rule_both.txt: $(TOPOLOGY_CODE) cells/pipit_dedff_1.spice $(CANDIDATE_BITS) $(KIT_DFXTP) $(central_views)
 $(foreach part,$(filter candidates_% capture_%,$(STUDY_PARTS)),build/study/$(part).txt): $(TOPOLOGY_CODE) $(CANDIDATE_BITS) $(KIT_DFXTP)
-build/study/capture_check.txt: study/capture_check.sp build/study/capture_$(MBDFF_BIT)_tt.txt
+build/study/capture_check.txt: $(TOPOLOGY_CODE) $(CANDIDATE_BITS) study/capture_check.sp build/study/capture_$(MBDFF_BIT)_tt.txt
 
 # Each part is one tclsh run with its own ngspice folders, and part names
 # are unique across the targets.
-$(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt) $(foreach part,$(CORNER_PARTS),build/energy-corners/$(part).txt) \
-$(foreach part,$(RESET_PARTS),build/reset/$(part).txt): build/%.txt:
+$(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt) $(foreach part,$(CORNER_PARTS),build/energy-corners/$(part).txt): build/%.txt:
 	@mkdir -p $(@D)
 	@$(RUN) $(run_args_$(notdir $*)) build/$* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+$(foreach part,$(RESET_PARTS),build/reset/$(part).txt): build/%.txt:
+	@mkdir -p $(@D)
+	@$(DUAL_EDGE_RUN) $(run_args_$(notdir $*)) build/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
 $(foreach part,$(STUDY_PARTS),build/study/$(part).txt): build/%.txt:
@@ -333,7 +343,7 @@ $(foreach part,$(STUDY_PARTS),build/study/$(part).txt): build/%.txt:
 study-parts: $(foreach part,$(STUDY_PARTS),build/study/$(part).txt)
 
 STUDY_CHOICE := $(STUDY) choose $(CHOICE) $(foreach part,$(STUDY_PARTS),build/study/$(part).txt); \
-	$(RUN) choice $(CHOICE) $(MBDFF_SCHEMATICS);
+	$(STUDY) choice $(CHOICE) $(MBDFF_SCHEMATICS);
 
 study: $(KIT_DFXTP) $(central_views)
 	$(call run_parts,study,$(STUDY_PARTS),$(STUDY_CHOICE))
@@ -341,7 +351,7 @@ study: $(KIT_DFXTP) $(central_views)
 # The committed schematics against the bit in study/choice.txt, read from
 # their title lines; no simulation.
 check-schematics:
-	$(RUN) choice $(CHOICE) $(MBDFF_SCHEMATICS)
+	$(STUDY) choice $(CHOICE) $(MBDFF_SCHEMATICS)
 
 # The multi-bit schematics from the bit the study chose; committed. The
 # arguments after the bit count are the p fingers on ck (the extracted 4-bit

@@ -1,5 +1,3 @@
-source [file join [file dirname [info script]] energy.tcl]
-
 # SLEW GRID
 # Shared by the hold and reset searches and the topology study's capture grid.
 namespace eval pipit::capture {

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] hold.tcl]
+source [file join [file dirname [info script]] search.tcl]
 source [file join [file dirname [info script]] cells.tcl]
 
 # A search deck holds one copy of a cell. The copy has its own clock, the
