@@ -268,12 +268,16 @@ test leakage-deck-gmin {the leakage deck sets gmin once} -body {
     deck_lines {^\.options gmin=} $deck
 } -result {{.options gmin=1e-18}}
 
-test leakage-deck-supplies {each copy has its own supply source} -body {
+test leakage-deck-supplies {each copy of a deck of four has its own supply source} -body {
+    set pipit::leakage::copies 4
     set deck [pipit::leakage::deck pipit_mbdff2_1 1.8 "* header" {/cells/a.spice} [pipit::cells::states pipit_mbdff2_1]]
     list [deck_lines {^vs[0-9]+ } $deck] [llength [deck_lines {^x[0-9]+ } $deck]] [llength [deck_lines {^dc vrel } $deck]]
+} -cleanup {
+    set pipit::leakage::copies 1
 } -result {{{vs0 s0 0 1.8} {vs1 s1 0 1.8} {vs2 s2 0 1.8} {vs3 s3 0 1.8}} 4 8}
 
 test leakage-deck-clamps {every storage net of every copy has a clamp to its own target} -body {
+    set pipit::leakage::copies 4
     set deck [pipit::leakage::deck pipit_mbdff2_1 1.8 "* header" {/cells/a.spice} [pipit::cells::states pipit_mbdff2_1]]
     set nets [dict keys [pipit::cells::storage pipit_mbdff2_1]]
     set missing {}
@@ -286,11 +290,16 @@ test leakage-deck-clamps {every storage net of every copy has a clamp to its own
         }
     }
     list [llength $nets] [llength [deck_lines {^bk} $deck]] $missing
+} -cleanup {
+    set pipit::leakage::copies 1
 } -result {8 32 {}}
 
 test leakage-deck-few-states {a deck of fewer states than copies has one copy a state} -body {
+    set pipit::leakage::copies 4
     set deck [pipit::leakage::deck pipit_mbdff2_1 1.8 "* header" {/cells/a.spice} [lrange [pipit::cells::states pipit_mbdff2_1] 0 1]]
     list [llength [deck_lines {^vs[0-9]+ } $deck]] [llength [deck_lines {^dc vrel } $deck]]
+} -cleanup {
+    set pipit::leakage::copies 1
 } -result {2 1}
 
 test leakage-deck-reset {the leakage deck refuses a cell with reset} -body {
