@@ -4,6 +4,9 @@ SHELL := /bin/bash
 CENTRAL_CELLS := pipit_dedff_1 pipit_dedffrb_1 pipit_mbdff2_1 pipit_mbdff4_1
 RELEASE_CELLS :=
 
+# One job a core, and every ngspice run is one thread.
+JOBS := $(shell nproc)
+
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/pipit.toml
 
@@ -90,7 +93,7 @@ $(CHAR_PARTS): build/char/%.txt: $(CHAR_CODE)
 # written apart from the leakage deck (char/leak_check.tcl); a part is one
 # ngspice process over every PARTS-th state.
 DC_CODE := char/spice.tcl char/cells.tcl char/leak_check.tcl char/char.tcl
-DC_PARTS := build/dc/pipit_mbdff2_1/0_1.txt build/dc/pipit_mbdff4_1/0_2.txt build/dc/pipit_mbdff4_1/1_2.txt
+DC_PARTS := build/dc/pipit_mbdff2_1/0_1.txt $(foreach part,0 1 2 3,build/dc/pipit_mbdff4_1/$(part)_4.txt)
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/dc/$(cell)/%,$(DC_PARTS)): build/extracted/$(cell).spice))
 
@@ -130,8 +133,9 @@ characterise-parts: $(CHAR_PARTS) $(DC_PARTS)
 
 characterise:
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory -j2 characterise-parts; \
-	echo "characterise_wall_s = $$(( $$(date +%s) - start ))"
+	$(MAKE) --no-print-directory -j$(JOBS) characterise-parts; \
+	echo "characterise_wall_s = $$(( $$(date +%s) - start ))"; \
+	echo "characterise_cores = $(JOBS)"
 
 build/lib/central/pipit__%.lib build/lib/pipit__%.lib: $(CHAR_PARTS) $(foreach cell,$(CHAR_CELLS),lef/$(cell).lef)
 	tclsh char/char.tcl liberty pipit__$* $* build/lib/pipit__$*.lib build/char $(CHAR_CELLS)
@@ -249,13 +253,13 @@ energy-corners: $(KIT_CELLS) $(central_views)
 	$(call run_parts,energy-corners,$(CORNER_PARTS),)
 
 # PARTS
-# Every part runs again, two at a time, so the printed wall time and process
+# Every part runs again, one a core, so the printed wall time and process
 # count are this run's. The third argument runs after the figures. A figure
 # name takes the target's name with underscores for hyphens.
 define run_parts
 @rm -rf build/$(1)
 @start=$$(date +%s); \
-$(MAKE) --no-print-directory -j2 $(1)-parts; \
+$(MAKE) --no-print-directory -j$(JOBS) $(1)-parts; \
 cat $(foreach part,$(2),build/$(1)/$(part).txt); \
 $(3) \
 awk '/_ngspice_processes = / { sum += $$3 } END { print "$(subst -,_,$(1))_ngspice_processes = " sum }' build/$(1)/*.txt; \
@@ -378,7 +382,7 @@ pending:
 # The release set is built only after the central verdict, one step at a time.
 # Each step of the test prints its wall time.
 define timed
-@start=$$(date +%s); $(MAKE) --no-print-directory $(1) && echo "step $(1): $$(( $$(date +%s) - start )) s"
+@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) $(1) && echo "step $(1): $$(( $$(date +%s) - start )) s on $(JOBS) cores"
 endef
 
 test:
