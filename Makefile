@@ -168,6 +168,29 @@ compare-liberty: $(foreach corner,$(CHAR_CORNERS),build/lib/pipit__$(corner).lib
 	done; \
 	exit $$status
 
+# REPEATABILITY
+# The constraint parts of both multi-bit cells at tt with the search
+# transients' largest step at 59, 60 and 61 ps, and the spread of each
+# kind's figures over the three; a study outside make test.
+REPEAT_STEPS := 59 60 61
+REPEAT_KINDS := setup_rise setup_fall hold_rise hold_fall
+REPEAT_PARTS := $(foreach ps,$(REPEAT_STEPS),$(foreach cell,$(CHAR_CELLS),$(foreach kind,$(REPEAT_KINDS),build/repeat/$(ps)/$(cell)/$(kind).txt)))
+
+$(foreach cell,$(CHAR_CELLS),$(eval $(filter build/repeat/%/$(cell)/%,$(REPEAT_PARTS)): build/extracted/$(cell).spice))
+
+$(REPEAT_PARTS): build/repeat/%.txt: $(CHAR_CODE)
+	@mkdir -p $(@D)
+	@set -- $(subst /, ,$*); tclsh char/char.tcl family $$2 tt_025C_1v80 constraint_$$3 build/repeat/$* $$1 > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+.PHONY: repeatability
+repeatability:
+	$(MAKE) --no-print-directory -j$(JOBS) $(REPEAT_PARTS)
+	@for cell in $(CHAR_CELLS); do for kind in $(REPEAT_KINDS); do \
+		echo "$$cell $$kind, largest step $(REPEAT_STEPS) ps:"; \
+		tclsh char/char.tcl spread $(foreach ps,$(REPEAT_STEPS),build/repeat/$(ps)/$$cell/$$kind.txt); \
+	done; done
+
 # AGAINST THE KIT
 # The extracted dfxtp_1 through the same code at one point of each family,
 # beside the kit's Liberty, and our Liberty beside the kit's at each corner.

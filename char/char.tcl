@@ -8,7 +8,8 @@ source [file join $here leak_check.tcl]
 source [file join [file dirname $here] energy clock_energy.tcl]
 source [file join $here pending.tcl]
 
-set usage "usage: tclsh char/char.tcl family CELL CORNER FAMILY FOLDER
+set usage "usage: tclsh char/char.tcl family CELL CORNER FAMILY FOLDER ?LARGEST_PS?
+       tclsh char/char.tcl spread FIGURES...
        tclsh char/char.tcl liberty NAME CORNER OUTPUT FOLDER CELL...
        tclsh char/char.tcl verilog LIBERTY CELL OUTPUT
        tclsh char/char.tcl timing
@@ -58,10 +59,17 @@ proc run_family {family folder cell corner netlists} {
 lassign $argv command
 switch -- $command {
     family {
-        if {[llength $argv] != 5} {
+        if {[llength $argv] ni {5 6}} {
             error $usage
         }
-        lassign $argv - cell corner family folder
+        lassign $argv - cell corner family folder largest
+        # the largest step of the search transients, for the repeatability study
+        if {$largest ne ""} {
+            if {![string is double -strict $largest] || $largest <= 0} {
+                error "the largest step is a positive number of picoseconds, not '$largest'"
+            }
+            set pipit::char::largest [expr {$largest * 1e-12}]
+        }
         set start [clock milliseconds]
         lassign [run_family $family [file normalize $folder] $cell $corner [list [netlist $cell]]] figures ran
         foreach line [pipit::liberty::figure_lines $figures] {
@@ -70,6 +78,17 @@ switch -- $command {
         # the leakage family runs DC sweeps, every other family transients
         puts [pipit::spice::figure [expr {$family eq "leakage" ? "sweeps" : "transients"}] $ran %d]
         puts [pipit::spice::figure wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
+    }
+    spread {
+        if {[llength $argv] < 3} {
+            error $usage
+        }
+        set runs [lmap path [lrange $argv 1 end] {pipit::spice::read_figures [pipit::spice::slurp $path]}]
+        lassign [pipit::tables::spread $runs] count moved largest name
+        puts [pipit::spice::figure spread_figures $count %d]
+        puts [pipit::spice::figure spread_moved $moved %d]
+        puts [pipit::spice::figure spread_largest_ps [expr {$largest * 1e12}] %.2f]
+        puts "# the largest spread: $name"
     }
     liberty {
         if {[llength $argv] < 6} {

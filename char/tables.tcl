@@ -335,6 +335,48 @@ proc pipit::tables::constraint_run {folder cell vdd header netlists clock_slews 
     return [list $figures $ran]
 }
 
+# REPEATABILITY
+# The spread of each constraint over runs of one part: the count of
+# constraints, the count that moved and the largest move with its name.
+# Every run must hold the same constraints; counts and references are not
+# constraints.
+proc pipit::tables::spread {runs} {
+    if {[llength $runs] < 2} {
+        error "spread: two runs at least, not [llength $runs]"
+    }
+    set names [lsort [lsearch -all -inline -regexp [dict keys [lindex $runs 0]] {^(setup|hold)_(rise|fall)_c[^_]+_d[^_]+_b[0-9]+$}]]
+    if {![llength $names]} {
+        error "spread: the first run holds no constraint"
+    }
+    set moved 0
+    set largest 0.0
+    set worst ""
+    foreach name $names {
+        set values {}
+        foreach run $runs {
+            if {![dict exists $run $name]} {
+                error "spread: a run has no $name"
+            }
+            lappend values [dict get $run $name]
+        }
+        set range [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        if {$range > 0} {
+            incr moved
+        }
+        if {$range > $largest} {
+            set largest $range
+            set worst $name
+        }
+    }
+    foreach run [lrange $runs 1 end] {
+        set others [lsearch -all -inline -regexp [dict keys $run] {^(setup|hold)_(rise|fall)_c[^_]+_d[^_]+_b[0-9]+$}]
+        if {[llength $others] != [llength $names]} {
+            error "spread: the runs hold [llength $names] and [llength $others] constraints"
+        }
+    }
+    return [list [llength $names] $moved $largest $worst]
+}
+
 # PULSE WIDTH
 # The least CLK high and low pulse, 50% to 50%, after which every bit holds
 # the D it took, with CLK to Q at most 1.1 times that of a wide pulse. Each

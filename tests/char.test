@@ -740,3 +740,44 @@ test libread-kit-cell-unknown {a cell the kit does not hold fails} -body {
 } -returnCodes error -result {Liberty: no cell nokit_dff_1}
 
 cleanupTests
+
+# REPEATABILITY
+proc runs_of {args} {
+    lmap values $args {
+        lassign $values a b
+        dict create setup_rise_c0p01_d0p01_b0 $a hold_fall_c0p5_d1p5_b1 $b setup_rise_c0p01_d0p01_b0_reference_b0 3e-10 transients 80
+    }
+}
+
+test char-spread-larger-last {the larger spread is named when it comes last} -body {
+    pipit::tables::spread [runs_of {1e-10 2e-10} {1.02e-10 2.05e-10} {1e-10 2e-10}]
+} -match glob -result {2 2 4.99999*e-12 hold_fall_c0p5_d1p5_b1}
+
+test char-spread-larger-first {the larger spread is named when it comes first} -body {
+    lassign [pipit::tables::spread [runs_of {1e-10 2e-10} {1.05e-10 2.02e-10}]] count moved largest name
+    list $count $moved [format %.3g $largest] $name
+} -result {2 2 5e-12 setup_rise_c0p01_d0p01_b0}
+
+test char-spread-still {constraints that never moved count as unmoved} -body {
+    pipit::tables::spread [runs_of {1e-10 2e-10} {1e-10 2e-10}]
+} -result {2 0 0.0 {}}
+
+test char-spread-one-run {a single run has no spread} -body {
+    pipit::tables::spread [runs_of {1e-10 2e-10}]
+} -returnCodes error -result {spread: two runs at least, not 1}
+
+test char-spread-missing {a run without one of the constraints fails} -body {
+    set runs [runs_of {1e-10 2e-10} {1e-10 2e-10}]
+    lset runs 1 [dict remove [lindex $runs 1] hold_fall_c0p5_d1p5_b1]
+    pipit::tables::spread $runs
+} -returnCodes error -result {spread: a run has no hold_fall_c0p5_d1p5_b1}
+
+test char-spread-extra {a run with a constraint the first lacks fails} -body {
+    set runs [runs_of {1e-10 2e-10} {1e-10 2e-10}]
+    lset runs 1 [dict merge [lindex $runs 1] {setup_fall_c1p5_d0p5_b0 4e-10}]
+    pipit::tables::spread $runs
+} -returnCodes error -result {spread: the runs hold 2 and 3 constraints}
+
+test char-spread-none {runs without constraints fail} -body {
+    pipit::tables::spread [list {transients 3} {transients 3}]
+} -returnCodes error -result {spread: the first run holds no constraint}
