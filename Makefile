@@ -64,6 +64,22 @@ build/taps/taps.txt: layout/taps.tcl layout/tap_rows.tcl $(foreach cell,$(CENTRA
 	grep '^taps\.' $@.log > $@
 	cat $@
 
+# DEVICE MODELS
+# Every deck that pipit::spice::header heads includes the cut of the
+# combined library for its process corner. `make model-check` runs one
+# deck of each family on pipit_mbdff2_1 with both model sources.
+MODELS := build/models/tt.spice build/models/ss.spice
+
+.PHONY: model-check
+
+build/models/%.spice: char/models.tcl $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+	@mkdir -p $(@D)
+	tclsh char/models.tcl $* $@
+
+model-check: build/extracted/pipit_mbdff2_1.spice $(MODELS)
+	tclsh char/char.tcl model_check tt_025C_1v80 build/model-check/tt
+	tclsh char/char.tcl model_check ss_100C_1v60 build/model-check/ss
+
 # CHARACTERISATION
 # One ngspice process per cell, corner and family, each in its own folder.
 # The Liberty files of lib/ are written by `make liberty` and committed;
@@ -76,7 +92,7 @@ CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(fo
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/char/$(cell)/%,$(CHAR_PARTS)): build/extracted/$(cell).spice))
 
-$(CHAR_PARTS): build/char/%.txt: $(CHAR_CODE)
+$(CHAR_PARTS): build/char/%.txt: $(CHAR_CODE) $(MODELS)
 	@mkdir -p $(@D)
 	@tclsh char/char.tcl family $(subst /, ,$*) build/char/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
@@ -90,7 +106,7 @@ DC_PARTS := build/dc/pipit_mbdff2_1/0_1.txt build/dc/pipit_mbdff4_1/0_2.txt buil
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/dc/$(cell)/%,$(DC_PARTS)): build/extracted/$(cell).spice))
 
-$(DC_PARTS): build/dc/%.txt: $(DC_CODE)
+$(DC_PARTS): build/dc/%.txt: $(DC_CODE) $(MODELS)
 	@mkdir -p $(@D)
 	@tclsh char/char.tcl dc_run $(word 1,$(subst /, ,$*)) tt_025C_1v80 $(subst _, ,$(notdir $*)) build/dc/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
@@ -113,7 +129,7 @@ leakage-compare: build/dc/compare.txt
 
 # The power sum check at each corner and, at tt, the two-deck comparison
 # with the clock energy method, from the Liberty of build/lib/central/.
-build/char/power_check_%.txt: build/lib/central/pipit__%.lib $(CHAR_CODE) signoff/pending
+build/char/power_check_%.txt: build/lib/central/pipit__%.lib $(CHAR_CODE) signoff/pending $(MODELS)
 	@tclsh char/char.tcl power_check $< build/char $* build/char/power_check_$* $(CHAR_CELLS) > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
@@ -143,7 +159,7 @@ liberty: liberty-central
 # The extracted dfxtp_1 through the same code at one point of each family,
 # beside the kit's Liberty, and our Liberty beside the kit's at each corner.
 # Compared, never gated.
-build/char/kit/second_simulation.txt: $(CHAR_CODE) $(KIT_DFXTP)
+build/char/kit/second_simulation.txt: $(CHAR_CODE) $(KIT_DFXTP) $(MODELS)
 	@mkdir -p $(@D)
 	tclsh char/char.tcl kit tt_025C_1v80 build/char/kit/run > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
@@ -153,7 +169,7 @@ build/char/kit/compare_%.txt: build/lib/pipit__%.lib $(CHAR_CODE)
 	tclsh char/char.tcl compare $< $* $(CHAR_CELLS) > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
-build/char/kit/leakage_%.txt: $(DC_CODE) char/leakage.tcl char/libread.tcl $(KIT_DFXTP)
+build/char/kit/leakage_%.txt: $(DC_CODE) char/leakage.tcl char/libread.tcl $(KIT_DFXTP) $(MODELS)
 	@mkdir -p $(@D)
 	tclsh char/char.tcl kit_leakage $* build/char/kit/leakage_$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
@@ -205,13 +221,13 @@ run_args_clock_ss := clock ss_100C_1v60
 anchor: $(ANCHOR_INPUTS)
 	$(RUN) $(run_args_anchor) build/energy/anchor
 
-crosscheck: $(CROSSCHECK_INPUTS)
+crosscheck: $(CROSSCHECK_INPUTS) $(MODELS)
 	$(RUN) $(run_args_crosscheck) build/energy/crosscheck
 
 build/energy/reference.txt: $(ENERGY_CODE) char/reference.tcl
 build/energy/anchor.txt: $(ANCHOR_INPUTS)
-build/energy/crosscheck.txt: $(CROSSCHECK_INPUTS)
-build/energy-corners/clock_tt.txt build/energy-corners/clock_ss.txt: $(ENERGY_CODE) $(KIT_CELLS) $(central_views)
+build/energy/crosscheck.txt: $(CROSSCHECK_INPUTS) $(MODELS)
+build/energy-corners/clock_tt.txt build/energy-corners/clock_ss.txt: $(ENERGY_CODE) $(KIT_CELLS) $(central_views) $(MODELS)
 
 energy-parts: $(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt)
 
@@ -253,10 +269,10 @@ run_args_reset_tt := reset tt_025C_1v80
 run_args_reset_ss := reset ss_100C_1v60
 run_args_reset_check := reset_check build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
 
-build/reset/hold_dedff_tt.txt build/reset/hold_dedff_ss.txt: $(SEARCH_CODE) signoff/pending build/extracted/pipit_dedff_1.spice
+build/reset/hold_dedff_tt.txt build/reset/hold_dedff_ss.txt: $(SEARCH_CODE) signoff/pending build/extracted/pipit_dedff_1.spice $(MODELS)
 build/reset/hold_dedffrb_tt.txt build/reset/hold_dedffrb_ss.txt build/reset/reset_tt.txt build/reset/reset_ss.txt: \
-	$(SEARCH_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
-build/reset/reset_check.txt: char/reset_check.tcl char/reset_check.sp build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
+	$(SEARCH_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice $(MODELS)
+build/reset/reset_check.txt: char/reset_check.tcl char/reset_check.sp build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt $(MODELS)
 
 reset-parts: $(foreach part,$(RESET_PARTS),build/reset/$(part).txt)
 
@@ -288,11 +304,11 @@ study_args_capture_single_phase_tt := capture single_phase tt_025C_1v80
 study_args_capture_single_phase_ss := capture single_phase ss_100C_1v60
 study_args_capture_check := capture_check $(MBDFF_BIT) tt_025C_1v80 build/study/capture_$(MBDFF_BIT)_tt.txt
 
-build/study/rule.txt: $(TOPOLOGY_CODE) cells/pipit_dedff_1.spice $(KIT_DFXTP) $(central_views)
-build/study/control.txt: $(TOPOLOGY_CODE) $(KIT_DFXTP)
-build/study/rule_both.txt: $(TOPOLOGY_CODE) cells/pipit_dedff_1.spice $(CANDIDATE_BITS) $(KIT_DFXTP) $(central_views)
-$(foreach part,$(filter candidates_% capture_%,$(STUDY_PARTS)),build/study/$(part).txt): $(TOPOLOGY_CODE) $(CANDIDATE_BITS) $(KIT_DFXTP)
-build/study/capture_check.txt: study/capture_check.sp build/study/capture_$(MBDFF_BIT)_tt.txt
+build/study/rule.txt: $(TOPOLOGY_CODE) cells/pipit_dedff_1.spice $(KIT_DFXTP) $(central_views) $(MODELS)
+build/study/control.txt: $(TOPOLOGY_CODE) $(KIT_DFXTP) $(MODELS)
+build/study/rule_both.txt: $(TOPOLOGY_CODE) cells/pipit_dedff_1.spice $(CANDIDATE_BITS) $(KIT_DFXTP) $(central_views) $(MODELS)
+$(foreach part,$(filter candidates_% capture_%,$(STUDY_PARTS)),build/study/$(part).txt): $(TOPOLOGY_CODE) $(CANDIDATE_BITS) $(KIT_DFXTP) $(MODELS)
+build/study/capture_check.txt: study/capture_check.sp build/study/capture_$(MBDFF_BIT)_tt.txt $(MODELS)
 
 # Each part is one tclsh run with its own ngspice folders, and part names
 # are unique across the targets.
@@ -330,7 +346,7 @@ schematics: $(TOPOLOGY_CODE) $(CANDIDATE_BITS)
 	mv build/pipit_mbdff2_1.spice build/pipit_mbdff4_1.spice cells/
 
 # Refits the wiring rule on the extracted dfxtp_1; the result is committed.
-rule-fit: $(TOPOLOGY_CODE) $(KIT_DFXTP)
+rule-fit: $(TOPOLOGY_CODE) $(KIT_DFXTP) $(MODELS)
 	@mkdir -p build/rule-fit
 	$(STUDY) rule-fit build/rule-fit > build/rule-fit/wiring_rule.tcl
 	mv build/rule-fit/wiring_rule.tcl study/wiring_rule.tcl

@@ -7,6 +7,7 @@ source [file join $here power.tcl]
 source [file join $here leak_check.tcl]
 source [file join $here clock_energy.tcl]
 source [file join $here pending.tcl]
+source [file join $here model_check.tcl]
 
 set usage "usage: tclsh char/char.tcl family CELL CORNER FAMILY FOLDER
        tclsh char/char.tcl liberty NAME CORNER OUTPUT FOLDER CELL...
@@ -17,7 +18,8 @@ set usage "usage: tclsh char/char.tcl family CELL CORNER FAMILY FOLDER
        tclsh char/char.tcl kit_leakage CORNER FOLDER
        tclsh char/char.tcl dc_run CELL CORNER PART PARTS FOLDER
        tclsh char/char.tcl leakage_compare FIGURES_FOLDER CORNER DC_PART...
-       tclsh char/char.tcl power_check LIBERTY FIGURES_FOLDER CORNER FOLDER CELL..."
+       tclsh char/char.tcl power_check LIBERTY FIGURES_FOLDER CORNER FOLDER CELL...
+       tclsh char/char.tcl model_check CORNER FOLDER"
 set families {delay constraint pulse capacitance leakage power}
 
 proc netlist {cell} {
@@ -43,6 +45,25 @@ proc run_family {family folder cell corner netlists} {
             lassign [pipit::tables::corner $corner] vdd header
             lassign [pipit::power::grid {*}[pipit::tables::kit_index $corner]] slews loads
             return [pipit::power::run $folder $cell $vdd $header $netlists $slews $loads]
+        }
+        default { error "unknown family '$family'" }
+    }
+}
+
+# One deck of a family at one point, for the model check.
+proc check_family {family folder cell corner netlists slew load point} {
+    switch -- $family {
+        delay { return [pipit::tables::delay $folder $cell $corner $netlists [list $slew] [list $load]] }
+        constraint { return [pipit::tables::constraint $folder $cell $corner $netlists [list $point] [list $point]] }
+        pulse { return [pipit::tables::pulse $folder $cell $corner $netlists [list $point]] }
+        capacitance { return [pipit::tables::capacitance $folder $cell $corner $netlists] }
+        leakage {
+            lassign [pipit::tables::corner $corner] vdd header
+            return [pipit::leakage::run $folder $cell $vdd $header $netlists]
+        }
+        power {
+            lassign [pipit::tables::corner $corner] vdd header
+            return [pipit::power::run $folder $cell $vdd $header $netlists [list $slew] [list $load]]
         }
         default { error "unknown family '$family'" }
     }
@@ -336,6 +357,71 @@ switch -- $command {
             }
         }
         if {[llength $failures]} {
+            puts [join $failures \n]
+            exit 1
+        }
+    }
+    model_check {
+        # pipit_mbdff2_1 with the whole library and with the reduced
+        # models: delay and power at the middle of the power grid,
+        # constraint and pulse at the kit comparison's 10 ps
+        if {[llength $argv] != 3} {
+            error $usage
+        }
+        lassign $argv - corner folder
+        set cell pipit_mbdff2_1
+        set netlists [list [netlist $cell]]
+        set folder [file normalize $folder]
+        lassign [pipit::power::grid {*}[pipit::tables::kit_index $corner]] slews loads
+        set slew [lindex $slews 1]
+        set load [lindex $loads 1]
+        set point 0.01e-9
+        set process [dict get [pipit::spice::corner $corner] process]
+        pipit::tables::corner $corner   ;# stops before the full run without the model file
+        puts [format "%s at %s, delay and power at %.4g ns and %.4g pF, constraint and pulse at %.4g ns, the combined library against build/models/%s.spice" \
+            $cell $corner [expr {$slew * 1e9}] [expr {$load * 1e12}] [expr {$point * 1e9}] $process]
+        set results [dict create]
+        set times [dict create]
+        foreach side {full reduced} {
+            set pipit::spice::models $side
+            foreach family $families {
+                set start [clock milliseconds]
+                lassign [check_family $family [file join $folder $side $family] $cell $corner $netlists $slew $load $point] figures
+                dict set results $side $family [pipit::model_check::flatten $figures]
+                dict set times $side $family [expr {([clock milliseconds] - $start) / 1000.0}]
+            }
+        }
+        set units {delay {ps 1e12} constraint {ps 1e12} pulse {ps 1e12} capacitance {fF 1e15} leakage {pW 1e12} power {fC 1e15}}
+        set failures {}
+        foreach family $families {
+            set result [pipit::model_check::compare $family [dict get $results full $family] [dict get $results reduced $family]]
+            lassign [dict get $units $family] unit scale
+            set line "$family: [dict get $result figures] figures, "
+            if {[dict get $result identical]} {
+                append line bit-identical
+            } elseif {[lindex [dict get $result absolute] 0] eq ""} {
+                append line "no difference in a bounded figure"
+            } else {
+                lassign [dict get $result absolute] absolute_name absolute
+                lassign [dict get $result relative] relative_name relative
+                append line [format "largest difference %.4g %s (%s), largest relative %.4g%% (%s)" \
+                    [expr {$absolute * $scale}] $unit $absolute_name [expr {100 * $relative}] $relative_name]
+            }
+            append line [format ", full %.1f s, reduced %.1f s" [dict get $times full $family] [dict get $times reduced $family]]
+            puts $line
+            foreach failure [dict get $result failures] {
+                lappend failures "$family $failure"
+            }
+        }
+        foreach side {full reduced} {
+            set total 0.0
+            dict for {family seconds} [dict get $times $side] {
+                set total [expr {$total + $seconds}]
+            }
+            puts [pipit::spice::figure ${side}_wall_s $total %.1f]
+        }
+        if {[llength $failures]} {
+            puts "model check failed at $corner on [llength $failures] figures"
             puts [join $failures \n]
             exit 1
         }

@@ -1,18 +1,19 @@
 namespace eval pipit::spice {
     variable processes 0
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable models reduced     ;# or full
+    variable model_folder [file normalize [file join [file dirname [info script]] .. build models]]
 }
 
 # MODEL HEADER
-# The same sections that signoff's own header includes, through the combined library.
+# The reduced source is the cut of the combined library that
+# char/models.tcl writes for the process corner, included by absolute
+# path because every deck runs in a folder of its own. The full source is
+# the same section of the combined library that signoff's own header
+# includes.
 proc pipit::spice::header {process vdd temp} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "no model library at $library"
-    }
+    variable models
+    variable model_folder
     if {$process ni {tt ss ff sf fs}} {
         error "unknown process corner '$process'"
     }
@@ -21,9 +22,31 @@ proc pipit::spice::header {process vdd temp} {
             error "not a number: '$value'"
         }
     }
+    switch -- $models {
+        reduced {
+            set path [file join $model_folder $process.spice]
+            if {![file isfile $path]} {
+                error "no model file $path; `make build/models/$process.spice` writes it"
+            }
+            set source ".include $path"
+        }
+        full {
+            if {![info exists ::env(PDK_ROOT)]} {
+                error "PDK_ROOT is not set"
+            }
+            set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+            if {![file isfile $library]} {
+                error "no model library at $library"
+            }
+            set source ".lib $library $process"
+        }
+        default {
+            error "unknown model source '$models', not reduced or full"
+        }
+    }
     return [join [list \
         "* $process ${vdd} V ${temp} C" \
-        ".lib $library $process" \
+        $source \
         ".temp $temp" \
         ".param vdd=$vdd"] \n]
 }

@@ -1,0 +1,2 @@
+.subckt dev_a d g s b
+Mdev_a d g s b dev_a_model
