@@ -53,6 +53,7 @@ proc run_family {family folder cell corner netlists} {
 # One deck of a family at one point, for the model check.
 proc check_family {family folder cell corner netlists slew load point} {
     switch -- $family {
+        load { return [pipit::model_check::load $folder $cell $corner $netlists] }
         delay { return [pipit::tables::delay $folder $cell $corner $netlists [list $slew] [list $load]] }
         constraint { return [pipit::tables::constraint $folder $cell $corner $netlists [list $point] [list $point]] }
         pulse { return [pipit::tables::pulse $folder $cell $corner $netlists [list $point]] }
@@ -363,8 +364,9 @@ switch -- $command {
     }
     model_check {
         # pipit_mbdff2_1 with the whole library and with the reduced
-        # models: delay and power at the middle of the power grid,
-        # constraint and pulse at the kit comparison's 10 ps
+        # models: an operating point that only loads them, delay and
+        # power at the middle of the power grid, constraint and pulse at
+        # the kit comparison's 10 ps
         if {[llength $argv] != 3} {
             error $usage
         }
@@ -384,16 +386,16 @@ switch -- $command {
         set times [dict create]
         foreach side {full reduced} {
             set pipit::spice::models $side
-            foreach family $families {
+            foreach family [list load {*}$families] {
                 set start [clock milliseconds]
                 lassign [check_family $family [file join $folder $side $family] $cell $corner $netlists $slew $load $point] figures
                 dict set results $side $family [pipit::model_check::flatten $figures]
                 dict set times $side $family [expr {([clock milliseconds] - $start) / 1000.0}]
             }
         }
-        set units {delay {ps 1e12} constraint {ps 1e12} pulse {ps 1e12} capacitance {fF 1e15} leakage {pW 1e12} power {fC 1e15}}
+        set units {load {pA 1e12} delay {ps 1e12} constraint {ps 1e12} pulse {ps 1e12} capacitance {fF 1e15} leakage {pW 1e12} power {fC 1e15}}
         set failures {}
-        foreach family $families {
+        foreach family [list load {*}$families] {
             set result [pipit::model_check::compare $family [dict get $results full $family] [dict get $results reduced $family]]
             lassign [dict get $units $family] unit scale
             set line "$family: [dict get $result figures] figures, "

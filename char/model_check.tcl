@@ -67,6 +67,9 @@ proc pipit::model_check::kind {family name} {
             if {$name eq "states"} { return exact }
             if {[regexp {^power_[0-9]+$} $name]} { return leakage }
         }
+        load {
+            if {$name eq "supply"} { return leakage }
+        }
         power {
             if {[string match half_* $name] || [string match *_window $name]} { return exact }
             if {[string match charge_* $name] || [string match *_charge $name]} { return energy }
@@ -146,4 +149,26 @@ proc pipit::model_check::compare {family full reduced} {
     }
     return [dict create figures [llength $names] identical [expr {$identical && ![llength $failures]}] \
         absolute $absolute relative $relative failures $failures]
+}
+
+# MODEL LOAD
+# An operating point of one cell with every input low: what a process
+# costs beyond its analyses is mostly the loading of the models.
+proc pipit::model_check::load_deck {cell vdd header netlist} {
+    set nodes {}
+    foreach port [::pipit::cells::ports $cell] {
+        switch -regexp -- $port {
+            {^(VPWR|VPB)$} { lappend nodes vdd }
+            {^(VGND|VNB)$} { lappend nodes 0 }
+            default { lappend nodes [expr {$port in [::pipit::cells::inputs $cell] ? 0 : [string tolower $port]}] }
+        }
+    }
+    return [join [list "* model load, $cell" $header ".include $netlist" "vs vdd 0 $vdd" "x0 [join $nodes] $cell" \
+        .control op "let supply = -i(vs)" "echo \"@ supply = \$&supply\"" .endc .end] \n]
+}
+
+proc pipit::model_check::load {folder cell corner netlists} {
+    lassign [::pipit::tables::corner $corner] vdd header
+    set output [::pipit::spice::run $folder [load_deck $cell $vdd $header [lindex $netlists 0]]]
+    return [list [::pipit::spice::parse $output supply] 1]
 }

@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root char spice.tcl]
+source [file join $root char tables.tcl]
 source [file join $root char models.tcl]
 source [file join $root char model_check.tcl]
 
@@ -250,5 +250,14 @@ test models-compare-largest {the largest difference is found whichever figure co
 test models-compare-flatten {lists spread into numbered figures as the family files print them} -body {
     pipit::model_check::flatten {index_1 {1e-10} states 8 power {1e-10 2e-10}}
 } -result {index_1_0 1e-10 states 8 power_0 1e-10 power_1 2e-10}
+
+test models-compare-load {the supply current of the model load has the leakage's bound} -body {
+    list [pair load supply 5e-11 5.0495e-11] [pair load supply 5e-11 5.0505e-11]
+} -result {1 0}
+
+# MODEL LOAD
+test models-load-deck {the operating point ties every input low and every supply to its rail} -body {
+    lrange [split [pipit::model_check::load_deck pipit_mbdff2_1 1.8 "* header" /cells/a.spice] \n] 0 4
+} -result {{* model load, pipit_mbdff2_1} {* header} {.include /cells/a.spice} {vs vdd 0 1.8} {x0 0 0 0 0 0 vdd vdd q0 q1 pipit_mbdff2_1}}
 
 cleanupTests
