@@ -398,7 +398,8 @@ switch -- $command {
         foreach family [list load {*}$families] {
             set result [pipit::model_check::compare $family [dict get $results full $family] [dict get $results reduced $family]]
             lassign [dict get $units $family] unit scale
-            set line "$family: [dict get $result figures] figures, "
+            set count [dict get $result figures]
+            set line "$family: $count [expr {$count == 1 ? "figure" : "figures"}], "
             if {[dict get $result identical]} {
                 append line bit-identical
             } elseif {[lindex [dict get $result absolute] 0] eq ""} {
