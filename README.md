@@ -96,6 +96,7 @@ The characterisation is the step over: about 111 of the 162 minutes, against 14 
 | char/char.tcl | the characteriser's entry point: families, Liberty, Verilog, the timing bench, the power checks and the kit comparison |
 | char/power.tcl, char/leakage.tcl | the internal power and leakage decks, the energies of the Liberty, the power sum check and the two-deck comparison |
 | char/leak_check.tcl | the separate DC run of every leakage state and its comparison with the leakage deck |
+| char/models.tcl, char/model_check.tcl | the reduced model file of a process corner, cut from the combined library, and the comparison of `make model-check` |
 | block/cluster_trial.tcl | OpenROAD's flop clustering on eight dfxtp_1 with our cells added (`make cluster-trial`) |
 | study/ | the topology study of the multi-bit bit and its wiring rule (entry point study/study.tcl) |
 | study/bits/ | the candidate bits of the multi-bit cells, each with its shared clock driver |
@@ -113,6 +114,28 @@ The characterisation is the step over: about 111 of the 162 minutes, against 14 
 `make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The figures are in doc/cells.md.
 
 `make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps` and `make kit-compare` after it.
+
+### Device models
+
+Every deck that pipit::spice::header heads (the characteriser, the DC run, the kit comparison, the energy cross-check and corners, the reset benches and the topology study) includes build/models/PROCESS.spice, a cut of the PDK's combined library for its process corner. char/models.tcl writes it (`make build/models/tt.spice`) from that corner's section of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and the files the section includes. It keeps the subcircuits of sky130_fd_pr__nfet_01v8, sky130_fd_pr__special_nfet_01v8, sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__pfet_01v8 (the standard-Vt pull-up of the reference inverter), every parameter, model and subcircuit that their text names, to closure, and every option, each copied as it stands and in the library's order. A missing section, include or device and a statement it cannot class stop it. The file is generated and never committed. Setting pipit::spice::models to full gives the `.lib` line of the whole library instead. The reference inverter and signoff's benches write their own headers and still load the whole library.
+
+`make model-check` runs, at tt_025C_1v80 and ss_100C_1v60, an operating point of the extracted pipit_mbdff2_1 that only loads the models, then one deck of each family (delay and power at the middle point of the power grid, constraint and pulse at 10 ps), once with each model source. It prints each family's largest difference, or bit-identical, and the wall time of each side, and fails when a figure is missing from either side or past its bound. A figure passes within the larger of its two bounds, the relative one taken on the full library's value.
+
+| figure | bound |
+|---|---|
+| CLK to Q, output transition, and the reference CLK to Q of a constraint or pulse search | 1% or 1 ps |
+| setup, hold, minimum pulse width | 5% or 15 ps |
+| supply charge, leakage, the operating point's supply current, pin capacitance | 1% |
+| indices, state count, schedule times | equal |
+
+`make model-check` at c5073d7 under `taskset -c 2-7`, with other simulations on the machine, found every figure bit-identical at both corners, as the decks echo them (six significant digits). The ngspice output of each pair of decks matched line for line apart from its progress lines.
+
+| wall time | tt_025C_1v80, full / reduced | ss_100C_1v60, full / reduced |
+|---|---|---|
+| operating point, model load only | 6.9 / 0.2 s | 7.2 / 0.2 s |
+| the seven decks of the check | 64.1 / 19.3 s | 60.3 / 14.9 s |
+
+The CI times above were measured with the whole library.
 
 ## Tools
 
