@@ -37,9 +37,9 @@ if {[catch {
         clock {
             lassign $argv - corner_name folder
             set corner [pipit::spice::corner $corner_name]
+            set paths [netlists [list $kit_dfxtp $kit_dfrtp {*}$our_cells]]
             set header [pipit::spice::header [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
-            set lines [pipit::energy::figure_lines [pipit::energy::study $folder $header \
-                [netlists [list $kit_dfxtp $kit_dfrtp {*}$our_cells]] [dict get $corner vdd]]]
+            set lines [pipit::energy::figure_lines [pipit::energy::study $folder $header $paths [dict get $corner vdd]]]
             if {[dict get $corner process] eq "tt"} {
                 dict for {name value} $::pipit::energy::planning {
                     lappend lines [::pipit::spice::figure ${name}_planning $value]
