@@ -27,22 +27,22 @@ module pipit_mbdff4_1 (
     end
 
     specify
-        (posedge CLK => (Q0 +: D0)) = (0.2856712, 0.3211070);
-        (posedge CLK => (Q1 +: D1)) = (0.2858212, 0.3211470);
-        (posedge CLK => (Q2 +: D2)) = (0.2856412, 0.3210970);
-        (posedge CLK => (Q3 +: D3)) = (0.2842912, 0.3204470);
-        $setuphold(posedge CLK, posedge D0, 0.3542480, -0.2250977);
-        $setuphold(posedge CLK, negedge D0, 0.1799316, -0.1037598);
-        $setuphold(posedge CLK, posedge D1, 0.3559570, -0.2268066);
-        $setuphold(posedge CLK, negedge D1, 0.1799316, -0.1037598);
-        $setuphold(posedge CLK, posedge D2, 0.3542480, -0.2250977);
-        $setuphold(posedge CLK, negedge D2, 0.1799316, -0.1037598);
-        $setuphold(posedge CLK, posedge D3, 0.3542480, -0.2268066);
-        $setuphold(posedge CLK, negedge D3, 0.1799316, -0.1037598);
+        (posedge CLK => (Q0 +: D0)) = (0.2856712, 0.3207470);
+        (posedge CLK => (Q1 +: D1)) = (0.2858212, 0.3207970);
+        (posedge CLK => (Q2 +: D2)) = (0.2856412, 0.3207470);
+        (posedge CLK => (Q3 +: D3)) = (0.2842912, 0.3200970);
+        $setuphold(posedge CLK, posedge D0, 0.3559570, -0.2250977);
+        $setuphold(posedge CLK, negedge D0, 0.1816406, -0.1037598);
+        $setuphold(posedge CLK, posedge D1, 0.3576660, -0.2250977);
+        $setuphold(posedge CLK, negedge D1, 0.1816406, -0.1037598);
+        $setuphold(posedge CLK, posedge D2, 0.3576660, -0.2250977);
+        $setuphold(posedge CLK, negedge D2, 0.1816406, -0.1037598);
+        $setuphold(posedge CLK, posedge D3, 0.3559570, -0.2250977);
+        $setuphold(posedge CLK, negedge D3, 0.1816406, -0.1037598);
         // $width is kept from Yosys, which refuses it under read_verilog -specify.
 `ifndef YOSYS
         $width(posedge CLK, 0.1060130);
-        $width(negedge CLK, 0.6304271);
+        $width(negedge CLK, 0.6377513);
 `endif
     endspecify
 
