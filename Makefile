@@ -81,10 +81,6 @@ build/models/%.spice: char/models.tcl $(PDK_ROOT)/sky130A/libs.tech/combined/sky
 	@mkdir -p $(@D)
 	tclsh char/models.tcl $* $@
 
-model-check: build/extracted/pipit_mbdff2_1.spice $(MODELS)
-	tclsh char/char.tcl model_check tt_025C_1v80 build/model-check/tt
-	tclsh char/char.tcl model_check ss_100C_1v60 build/model-check/ss
-
 # CHARACTERISATION
 # One ngspice process per cell, corner and family, each in its own folder.
 # The Liberty files of lib/ are written by `make liberty` and committed;
@@ -96,6 +92,17 @@ CHAR_FAMILIES := delay constraint_setup_rise constraint_setup_fall constraint_ho
 	pulse_high pulse_low capacitance leakage power
 CHAR_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/capture.tcl char/search.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
 CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach family,$(CHAR_FAMILIES),build/char/$(cell)/$(corner)/$(family).txt)))
+
+# Both model sources on one deck of each family at each corner.
+MODEL_CHECKS := build/model-check/tt_025C_1v80.txt build/model-check/ss_100C_1v60.txt
+
+$(MODEL_CHECKS): build/model-check/%.txt: build/extracted/pipit_mbdff2_1.spice $(MODELS) char/model_check.tcl $(CHAR_CODE)
+	@mkdir -p $(@D)
+	@tclsh char/char.tcl model_check $* build/model-check/$* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+model-check: $(MODEL_CHECKS)
+	@cat $^
 
 $(foreach cell,$(CHAR_CELLS),$(eval $(filter build/char/$(cell)/%,$(CHAR_PARTS)): build/extracted/$(cell).spice))
 
@@ -426,6 +433,7 @@ endef
 
 test:
 	$(call timed,characterise)
+	$(call timed,model-check)
 	$(call timed,signoff-central)
 	$(call timed,power)
 	$(if $(RELEASE_CELLS),$(call timed,signoff-release))

@@ -132,16 +132,49 @@ cluster_flops prices our cells by the leakage a bit against dfxtp_1's Liberty, 1
 
 ### Characterisation
 
-The characteriser is char/characterise.tcl (the search engine and deck writer), char/tables.tcl (the families) and char/liberty.tcl (the writer), driven by char/char.tcl. char/cells.tcl describes every cell once (pins, bits, capturing edges, reset, set, body pins and storage nodes), and the deck writers, the Liberty writer, the Verilog writer and the clock energy method read it. Each family of each cell at each corner is one ngspice process on one thread in its own folder under build/char/. Inputs are straight ramps whose 20 to 80% time is the table's slew.
+The characteriser is char/characterise.tcl (the search engine and deck writer), char/tables.tcl (the families) and char/liberty.tcl (the writer), driven by char/char.tcl. char/cells.tcl describes every cell once (pins, bits, capturing edges, reset, set, body pins and storage nodes), and the deck writers, the Liberty writer, the Verilog writer and the clock energy method read it. Each part of each cell at each corner is one ngspice process on one thread in its own folder under build/char/, and `make characterise` runs one part a core. Every deck includes build/models/PROCESS.spice, the cut of the combined library that char/models.tcl writes, which loads in about 0.2 s where the whole library took 5 to 7 s. Inputs are straight ramps whose 20 to 80% time is the table's slew.
 
-| family | method | transients |
+| part | method | transients, pipit_mbdff4_1 at tt |
 |---|---|---|
-| delay | one transient a point of the 7 x 7 grid: every D is 1 at the first rising edge and 0 at the second, every Q carries the point's load, and every bit's rise and fall come from the same run; the largest time step grows with the load from 5 to 20 ps | 49 |
-| constraint | bracketed search on each bit's D offset from -1.5 to 2 ns, 11 bisections (1.7 ps), every bit of a copy in the same transient with its own offset; four copies a point (setup and hold, D rising and falling) | 126 |
-| pulse | the same search on the width of a CLK high and a CLK low pulse, 50% to 50%, over a 3 ns bracket from half the clock ramp, at the three constraint slews, every bit judged together | 14 |
+| delay | one transient a point of the 7 x 7 grid: every D is 1 at the first rising edge and 0 at the second, 1 ns or the load's settling time apart, every Q carries the point's load, and every bit's rise and fall come from the same run; the largest time step grows with the load from 5 to 20 ps | 49 |
+| constraint, one part for each of setup and hold with D rising and falling | a search on each bit's D offset within -1.5 to 2 ns, every bit of the copy in the same transient with its own offset, the nine points of the 3 x 3 grid in order in one session; KLU | 72 to 80 |
+| pulse, one part for each of the CLK high and low phase | the same search on the pulse width, 50% to 50%, within a 3 ns bracket from half the clock ramp, at the three constraint slews, every bit judged together | 32 to 38 |
 | capacitance | charge over swing on CLK and on every D at 0.0231 ns, rise and fall; each D moves at both clock levels and the larger charge is taken | 1 |
+| leakage | one DC sweep a state, one copy a sweep, at reltol 1e-5, abstol 1e-15 and vntol 1e-8 | 512 sweeps |
+| power | whole clock cycles on the 3 x 3 grid, smallest time step 10 ps | 12 |
 
-A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to the bracket's resolution. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V). Every search step echoes its offset and raw measures, and the reader replays the bisection and fails on a missing, garbled or inconsistent step. A search without a boundary in its bracket fails the family.
+A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
+
+The searches run in one ngspice session a part, which Tcl drives a step at a time through a pipe, so each step can follow the verdicts before it:
+
+- The reference step, with D settled long before the edge, runs once for each clock slew and gives each bit's CLK to Q.
+- The first point of a table tries both ends of the bracket and halves it eleven times.
+- Every later point starts from the limit predicted by its neighbours (the point before it in the first row or column, else the neighbour in its row plus the change between the two neighbours of the row before). It tries the prediction, then steps away from it against the verdict by 27.3 ps, doubling each step and clamped to the bracket, until the verdict changes, and halves the last step down to 1.709 ps. A limit within 27.3 ps of its prediction takes 6 steps and one within 82 ps takes 8. A search that has not found a change of verdict after 7 steps, or that reaches the end of the bracket without one, fails the part.
+
+Every step echoes its offset, its window and the raw measures and verdict of each judged bit. The reader checks each step's margins and verdicts as it goes and, at the end of each point, replays the whole search from the echoes: each offset must be the one the search rule gives after the verdicts before it, and the search must end exactly when the rule says it is done. A missing, garbled or inconsistent echo, an error on ngspice's stderr, an ngspice that ends early and a transient count that differs from the steps run all fail the part.
+
+The searches were made faster without moving their figures beyond the band of their own repeatability. `make compare-liberty OLD=tests/cases/liberty_a049a66` compares the committed Liberty with that of commit a049a66, the last one written by eleven bisections on four copies a deck with the whole model library, entry by entry. It fails past 1% or 1 ps for delays and slews, 1% for energies, leakage and capacitances, and 5% or 15 ps for constraints and pulse widths. The largest changes of the Liberty now committed:
+
+| table kind | entries a corner | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|---|
+| delay | 588 | 1.16 ps (0.14%) | 11.4 ps (0.53%) |
+| slew | 588 | 0.08 ps (0.32%) | 0.13 ps (0.29%) |
+| constraint | 216 | 10.25 ps (6.8% of a hold of -151.6 ps) | 8.55 ps (2.0%) |
+| pulse width | 12 | 5.86 ps (1.2%) | 5.86 ps (0.58%) |
+| energy | 192 | 0.34% | 0.14% |
+| leakage | 546 | 0.011% | 0.002% |
+| capacitance | 24 | 0 | 0 |
+
+The constraint figures are only repeatable to about the search's own noise. `make repeatability` runs the four constraint parts of both cells at tt with the largest time step of the search transients at 59, 60 and 61 ps and prints the spread of each figure over the three runs:
+
+| part | pipit_mbdff2_1, moved of 18, largest | pipit_mbdff4_1, moved of 36, largest |
+|---|---|---|
+| setup, D rising | 18, 15.38 ps | 28, 5.13 ps |
+| setup, D falling | 10, 6.84 ps | 24, 10.25 ps |
+| hold, D rising | 17, 10.25 ps | 30, 5.13 ps |
+| hold, D falling | 12, 13.67 ps | 20, 3.42 ps |
+
+So 159 of the 216 constraints move when the step limit moves by 1 ps, by up to 15.4 ps. signoff judges a constraint by whether the cell works at the table value and is disturbed 30% short of it, which this spread does not reach.
 
 In `signoff run signoff/pipit.toml -D set=central` every liberty and arcs item of pipit_mbdff2_1 and pipit_mbdff4_1 passes at both corners. Its delays and slews agree with the tables within 0.5%, for example CLK to Q0 fall of pipit_mbdff4_1 at tt, 10 ps and 162 fF, 844.8 ps in the table against 844.3 ps in signoff's ngspice.
 
