@@ -411,7 +411,7 @@ U5. The figures in the failing cases are the review's own.
      - A locked row bounds setup plus CLK to Q of pipit_mbdff4_1 at 1.25
        times dfxtp_1's, measured by one bench on both extracted cells, and
        every cell's comparison with the kit carries setup and the sum.
-     - signoff's timing bench reads 1.741 at tt, a miss listed as
+     - signoff's timing bench reads 1.735 at tt, a miss listed as
        ``pipit:spec:mbdff4_d_to_q``. The cell notes carry setup, hold and
        the sum for the multi-bit cells. The dual-edge cells' setup waits
        under ``release:study:kit_comparison``

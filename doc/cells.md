@@ -184,23 +184,23 @@ Per bit, slowest bit, against sky130_fd_sc_hd__dfxtp_1 in the kit's own Liberty:
 
 | tt_025C_1v80 | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1 |
 |---|---|---|---|
-| CLK to Q, rise / fall | 264.3 / 301.7 ps | 285.8 / 321.1 ps | 296.0 / 286.1 ps |
-| setup, D rise / fall | 374.8 / 191.9 ps | 356.0 / 179.9 ps | 50.8 / 103.3 ps |
-| hold, D rise / fall | -237.1 / -112.3 ps | -225.1 / -103.8 ps | -28.5 / -46.8 ps |
-| min pulse width, CLK high / low | 103.1 / 576.2 ps | 106.0 / 630.4 ps | 168.7 / 208.2 ps |
-| setup plus CLK to Q, D rise / fall | 639.0 / 493.6 ps | 641.8 / 501.1 ps | 346.8 / 389.4 ps |
+| CLK to Q, rise / fall | 264.3 / 301.4 ps | 285.8 / 320.8 ps | 296.0 / 286.1 ps |
+| setup, D rise / fall | 376.5 / 193.6 ps | 357.7 / 181.6 ps | 50.8 / 103.3 ps |
+| hold, D rise / fall | -237.1 / -110.6 ps | -225.1 / -103.8 ps | -28.5 / -46.8 ps |
+| min pulse width, CLK high / low | 103.1 / 574.8 ps | 106.0 / 637.8 ps | 168.7 / 208.2 ps |
+| setup plus CLK to Q, D rise / fall | 640.7 / 495.0 ps | 643.5 / 502.4 ps | 346.8 / 389.4 ps |
 
 | ss_100C_1v60 | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1 |
 |---|---|---|---|
-| CLK to Q, rise / fall | 461.3 / 483.0 ps | 493.1 / 511.7 ps | 623.6 / 568.4 ps |
-| setup, D rise / fall | 684.1 / 333.7 ps | 658.4 / 318.4 ps | 122.8 / 260.2 ps |
-| hold, D rise / fall | -452.4 / -250.7 ps | -437.0 / -228.5 ps | -67.6 / -96.9 ps |
-| min pulse width, CLK high / low | 198.3 / 1017.1 ps | 189.5 / 1100.6 ps | 375.2 / 454.3 ps |
-| setup plus CLK to Q, D rise / fall | 1145.4 / 816.8 ps | 1151.5 / 830.1 ps | 746.4 / 828.6 ps |
+| CLK to Q, rise / fall | 461.3 / 481.6 ps | 493.1 / 510.5 ps | 623.6 / 568.4 ps |
+| setup, D rise / fall | 685.8 / 332.0 ps | 660.2 / 316.7 ps | 122.8 / 260.2 ps |
+| hold, D rise / fall | -452.4 / -250.7 ps | -437.0 / -230.2 ps | -67.6 / -96.9 ps |
+| min pulse width, CLK high / low | 196.8 / 1011.3 ps | 189.5 / 1103.6 ps | 375.2 / 454.3 ps |
+| setup plus CLK to Q, D rise / fall | 1147.1 / 813.6 ps | 1153.2 / 827.1 ps | 746.4 / 828.6 ps |
 
 Run: `make kit-compare`, which reads lib/ and the kit's Liberty of each corner.
 
-The single-phase bit writes its master only while CLK is low, through a pfet head in series with the data pfets, so writing a 1 needs about 360 ps at tt where dfxtp_1 needs 51 ps, and the low phase of the clock must last 576 to 630 ps. Its holds are negative by a wide margin. Setup plus CLK to Q is 1.84 times dfxtp_1's with D rising at tt, so the cells lose on delay what they gain on clock energy. The locked row mbdff4_d_to_q measures the same sum on both extracted cells in one bench (signoff's timing bench: setup where CLK to Q grows by 10%, 0.01 ns slews, 5 fF, slowest bit, worse D sense) and reads 1.741 against its bound of 1.25 (`signoff run signoff/pipit.toml -D set=central`, tt): 653.7 ps with D rising against 375.5 ps for dfxtp_1. The Liberty gives the same sum for pipit_mbdff4_1 as 641.8 ps at 0.0231 ns and 3.4 fF, within 2% of the bench at 0.01 ns and 5 fF. The miss stands on signoff/pending as pipit:spec:mbdff4_d_to_q.
+The single-phase bit writes its master only while CLK is low, through a pfet head in series with the data pfets, so writing a 1 needs about 360 ps at tt where dfxtp_1 needs 51 ps, and the low phase of the clock must last 575 to 638 ps. Its holds are negative by a wide margin. Setup plus CLK to Q is 1.86 times dfxtp_1's with D rising at tt, so the cells lose on delay what they gain on clock energy. The locked row mbdff4_d_to_q measures the same sum on both extracted cells in one bench (signoff's timing bench: setup where CLK to Q grows by 10%, 0.01 ns slews, 5 fF, slowest bit, worse D sense) and reads 1.735 against its bound of 1.25 (`signoff run signoff/pipit.toml -D set=central`, tt): 655.5 ps with D rising against 377.9 ps for dfxtp_1. The Liberty gives the same sum for pipit_mbdff4_1 as 643.5 ps at 0.0231 ns and 3.4 fF, within 2% of the bench at 0.01 ns and 5 fF. The miss stands on signoff/pending as pipit:spec:mbdff4_d_to_q.
 
 ### Second simulation
 
@@ -208,15 +208,15 @@ The extracted dfxtp_1 goes through the same code at one point of each family (`m
 
 | figure | our code | kit's Liberty | ratio |
 |---|---|---|---|
-| CLK to Q rise / fall, 0.0231 ns, 0.0034 pF | 301.4 / 308.1 ps | 296.0 / 286.1 ps | 1.018 / 1.077 |
-| Q transition rise / fall | 53.86 / 30.75 ps | 47.48 / 30.44 ps | 1.134 / 1.010 |
-| setup D rise / fall, 0.01 ns | 67.14 / 108.2 ps | 50.83 / 103.3 ps | 1.321 / 1.047 |
+| CLK to Q rise / fall, 0.0231 ns, 0.0034 pF | 301.3 / 308.0 ps | 296.0 / 286.1 ps | 1.018 / 1.077 |
+| Q transition rise / fall | 53.92 / 30.97 ps | 47.48 / 30.44 ps | 1.136 / 1.018 |
+| setup D rise / fall, 0.01 ns | 68.85 / 109.9 ps | 50.83 / 103.3 ps | 1.355 / 1.063 |
 | hold D rise / fall, 0.01 ns | -30.27 / -35.4 ps | -28.52 / -46.83 ps | 1.062 / 0.756 |
-| min pulse width high / low, 0.01 ns | 167.5 / 192.4 ps | 168.7 / 208.2 ps | 0.993 / 0.924 |
+| min pulse width high / low, 0.01 ns | 166.1 / 192.4 ps | 168.7 / 208.2 ps | 0.985 / 0.924 |
 | CLK capacitance rise / fall | 2.033 / 2.036 fF | 1.877 / 1.712 fF | 1.083 / 1.189 |
 | D capacitance rise / fall | 1.822 / 1.829 fF | 1.674 / 1.681 fF | 1.088 / 1.088 |
 
-Every figure has the kit's sign and lies within 0.75 to 1.33 of it, so a factor of 2 or a swapped edge would show. The largest differences are the setup with D rising, 16.3 ps more than the kit's, and the hold with D falling, 11.4 ps less negative.
+Every figure has the kit's sign and lies within 0.75 to 1.33 of it, so a factor of 2 or a swapped edge would show. The largest differences are the setup with D rising, 18.0 ps more than the kit's, and the hold with D falling, 11.4 ps less negative.
 
 ### Verilog models
 
