@@ -422,6 +422,63 @@ found them to hold. Since then pipit_mbdff2_1 is drawn without taps at 41
 sites and carries VNB and VPB. pipit_mbdff4_1 keeps its tap column under
 ``template:taps:pipit_mbdff4_1``.
 
+Review of the block, the second bit study and the characteriser's cost
+----------------------------------------------------------------------
+
+A fifth review read the requirements, the plan with the pin access, block
+taps and keep, the second bit study, the characteriser's cost and the CI
+budget, the measured notes and the next four work items, and ran Yosys on
+small Liberty cases. It found five cases, V1 to V5. The rows below are the
+two that the characteriser's work answers. V2, V3 and V5 belong to the
+dual-edge Liberty, and their rows come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The constraint searches of a049a66 bisect eleven times over -1.5 to
+       2 ns, so 216 of 228 constraint entries a file sit on a 1.709 ps
+       grid, and in 74 entries "1% or 1 ps" is tighter than one step. A
+       correct faster search that finds -40.2 ps where the file says
+       -38.82 ps would fail such a comparison, and moving the search
+       transients' largest step from 60 to 59 ps moved up to 70 of 144
+       constraint figures by up to 12 ps.
+     - high
+     - Constraints and pulse widths are compared within 5% or 15 ps,
+       delays and slews within 1% or 1 ps, energies, leakage and
+       capacitances within 1%. The comparison runs once, against the
+       files of a049a66, and a search may take up to 8 steps to the old
+       resolution when its limit lies near its prediction.
+     - ``make compare-liberty OLD=tests/cases/liberty_a049a66`` passes at
+       both corners on the committed Liberty (largest constraint change
+       10.25 ps at tt and 8.55 ps at ss), and ``tests/compare.test``
+       holds the comparator's bounds, its ranking in both orders and its
+       failures on missing tables and garbled files. ``make
+       repeatability`` measures the new search's own spread at 59, 60 and
+       61 ps: 159 of 216 constraints move, by up to 15.4 ps
+   * - V4
+     - With the characterisation at 0.4 of its cost, the block at 6 to 7
+       minutes and the dual-edge families at about 7 minutes more, the
+       central set comes to about 45 to 52 minutes on two idle cores and
+       about 68 on a loaded machine, and the release needs about 92.
+     - high
+     - The characteriser loads a cut of the model library, searches from
+       the neighbouring point, runs one copy a deck and one part a core;
+       faults run their smallest commands; ``make test`` uses every core
+       a machine has; the central set is budgeted at 48 minutes on two
+       cores, and the release's shortfall on two cores is measured and
+       listed. The block's step (5 minutes, with the D-swap planted in a
+       copy of the routed netlist) is budgeted for the block work.
+     - The README's budget table, from ``.ci/run`` on a fresh clone under
+       ``taskset -c 0,1`` and on every core, and
+       ``release:test:ci_budget`` on signoff/pending for the release
+
 Smaller findings
 ----------------
 

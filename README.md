@@ -107,7 +107,7 @@ The characterisation is the step over: about 111 of the 162 minutes, against 14 
 | tests/ | tcltest unit tests (`make unit`), their inputs in tests/cases/, and planted faults |
 | doc/ | design notes |
 
-`make characterise` runs the characteriser on the extracted multi-bit cells at tt and ss, six families a cell and corner (delay, constraint, pulse, capacitance, leakage and power), and the separate DC run of every leakage state at tt in three parts, two processes at a time, and prints each part's transients or DC sweeps and wall time. `make liberty` writes lib/ from those runs, and `make verilog` writes the multi-bit models from lib/pipit__tt_025C_1v80.lib. `make test` runs the characterisation first and writes build/lib/ and build/lib/central/, which signoff reads, and signoff's rebuilt check compares lib/ with build/lib/. `make power` compares the leakage of all 544 states at tt with the separate DC run (within 2%), reads the written Liberty back for the power sum check at each corner (within 5%), and at tt sets the Liberty's clock energy and pin energy against the clock energy method (within 3%). `make kit-compare` runs the extracted dfxtp_1 through the same code at one point of each family beside the kit's Liberty, runs the separate DC run on it at both corners, and prints our Liberty beside the kit's at each corner, leakage and energy included. `make cluster-trial` runs OpenROAD's flop clustering with our cells added; it is a trial, not a check.
+`make characterise` runs the characteriser on the extracted multi-bit cells at tt and ss, ten parts a cell and corner (delay, setup and hold with D rising and with D falling, the CLK high and low pulse width, capacitance, leakage and power), and the separate DC run of every leakage state at tt in five parts. It runs one part a core, prints each part's transients or DC sweeps and wall time, and ends with its own wall time and the count of cores. The searches and their settings are described in doc/cells.md. `make liberty` writes lib/ from those runs, and `make verilog` writes the multi-bit models from lib/pipit__tt_025C_1v80.lib. `make test` runs the characterisation first and writes build/lib/ and build/lib/central/, which signoff reads, and signoff's rebuilt check compares lib/ with build/lib/. `make compare-liberty OLD=DIR` compares build/lib/ with the Liberty files in DIR entry by entry at both corners, prints the largest change of each table kind and fails past 1% or 1 ps for delays and slews, 1% for energies, leakage and capacitances, and 5% or 15 ps for constraints and pulse widths; tests/cases/liberty_a049a66/ holds the files of commit a049a66 for it. `make repeatability` runs the constraint parts at tt with the largest step of the search transients at 59, 60 and 61 ps and prints the spread of each part's figures. `make power` compares the leakage of all 544 states at tt with the separate DC run (within 2%), reads the written Liberty back for the power sum check at each corner (within 5%), and at tt sets the Liberty's clock energy and pin energy against the clock energy method (within 3%). `make kit-compare` runs the extracted dfxtp_1 through the same code at one point of each family beside the kit's Liberty, runs the separate DC run on it at both corners, and prints our Liberty beside the kit's at each corner, leakage and energy included. `make cluster-trial` runs OpenROAD's flop clustering with our cells added; it is a trial, not a check.
 
 `make build/gds/CELL.gds` stops before extraction, so a planted layout fault reaches the checks instead of stopping the build.
 
@@ -115,7 +115,7 @@ The characterisation is the step over: about 111 of the 162 minutes, against 14 
 
 `make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The figures are in doc/cells.md.
 
-`make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps` and `make kit-compare` after it.
+`make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise` and `make model-check` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps`, `make kit-compare` and the unit tests after it. Each step runs its parts one a core and prints its wall time with the count of cores.
 
 ### Device models
 
