@@ -19,7 +19,7 @@ ENERGY_PARTS := reference anchor crosscheck
 CORNER_PARTS := clock_tt clock_ss
 
 .PHONY: all central release signoff-central signoff-release unit pending test lef clean
-.PHONY: cluster-trial kit-compare verilog characterise characterise-parts liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck
+.PHONY: cluster-trial kit-compare verilog characterise characterise-parts liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck crosscheck-dfxtp1
 .PHONY: study study-parts rule-fit schematics check-schematics
 .PHONY: reset reset-parts
 .DELETE_ON_ERROR:
@@ -208,6 +208,10 @@ anchor: $(ANCHOR_INPUTS)
 crosscheck: $(CROSSCHECK_INPUTS)
 	$(RUN) $(run_args_crosscheck) build/energy/crosscheck
 
+# dfxtp_1 alone, for the faults planted in the energy windows
+crosscheck-dfxtp1: $(ENERGY_CODE) char/crosscheck.tcl char/crosscheck.sp $(KIT_DFXTP)
+	$(RUN) crosscheck build/energy/crosscheck_dfxtp1 dfxtp1
+
 build/energy/reference.txt: $(ENERGY_CODE) char/reference.tcl
 build/energy/anchor.txt: $(ANCHOR_INPUTS)
 build/energy/crosscheck.txt: $(CROSSCHECK_INPUTS)
@@ -258,6 +262,16 @@ build/reset/hold_dedffrb_tt.txt build/reset/hold_dedffrb_ss.txt build/reset/rese
 	$(SEARCH_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
 build/reset/reset_check.txt: char/reset_check.tcl char/reset_check.sp build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt
 
+# RESET_B to Q alone, for the fault reset_transition_coarse: the reset
+# search's pulse batch at 0.01 ns, then the check deck's block of that point.
+RESET_TO_Q_PARTS := reset_to_q_tt reset_check_to_q
+
+run_args_reset_to_q_tt := reset_to_q tt_025C_1v80
+run_args_reset_check_to_q := reset_check_at reset_to_q build/reset/reset_to_q_tt.txt
+
+build/reset/reset_to_q_tt.txt: $(SEARCH_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice
+build/reset/reset_check_to_q.txt: char/reset_check.tcl char/reset_check.sp build/reset/reset_to_q_tt.txt
+
 reset-parts: $(foreach part,$(RESET_PARTS),build/reset/$(part).txt)
 
 reset: build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice
@@ -297,7 +311,7 @@ build/study/capture_check.txt: study/capture_check.sp build/study/capture_$(MBDF
 # Each part is one tclsh run with its own ngspice folders, and part names
 # are unique across the targets.
 $(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt) $(foreach part,$(CORNER_PARTS),build/energy-corners/$(part).txt) \
-$(foreach part,$(RESET_PARTS),build/reset/$(part).txt): build/%.txt:
+$(foreach part,$(RESET_PARTS) $(RESET_TO_Q_PARTS),build/reset/$(part).txt): build/%.txt:
 	@mkdir -p $(@D)
 	@$(RUN) $(run_args_$(notdir $*)) build/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@

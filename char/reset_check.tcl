@@ -24,9 +24,43 @@ namespace eval pipit::reset_check {
         hold       hold_dedff_tt_rise_standing_dfall_c1500ps_d10ps_ps
         switching  hold_dedff_tt_fall_switching_dfall_c1500ps_d10ps_ps
     }
-    variable measures {delay transition q_b1_end q_b2_end q_b1_peak reference
-        q_c1_late q_c2_late q_c1_end q_d1_peak q_d2_peak q_e1_low q_e2_low
-        reference_f q_f1_late q_f2_late q_f1_low q_f2_low}
+    # the deck's blocks: the bench figures each takes and its measures
+    variable points {
+        reset_to_q {delay transition} {delay transition}
+        pulse {pulse} {q_b1_end q_b2_end q_b1_peak}
+        recovery {recovery} {reference q_c1_late q_c2_late q_c1_end}
+        removal {removal} {q_d1_peak q_d2_peak}
+        hold {hold} {q_e1_low q_e2_low}
+        switching {switching} {reference_f q_f1_late q_f2_late q_f1_low q_f2_low}
+    }
+}
+
+proc pipit::reset_check::known {} {
+    variable points
+    return [lmap {point keys measures} $points {set point}]
+}
+
+# The points to check, every one by default, and their figure keys and measures.
+proc pipit::reset_check::chosen {wanted} {
+    variable points
+    set known [known]
+    if {![llength $wanted]} {
+        set wanted $known
+    }
+    set keys {}
+    set names {}
+    foreach point $wanted {
+        if {$point ni $known} {
+            error "unknown point '$point', not one of: [join $known {, }]"
+        }
+        foreach {name point_keys point_measures} $points {
+            if {$name eq $point} {
+                lappend keys {*}$point_keys
+                lappend names {*}$point_measures
+            }
+        }
+    }
+    return [list $wanted $keys $names]
 }
 
 proc pipit::reset_check::past {value} {
@@ -42,23 +76,28 @@ proc pipit::reset_check::short {value} {
 }
 
 # BENCH FIGURES
-# The figures the deck takes, in seconds, from the bench's printed text.
-proc pipit::reset_check::limits {text} {
+# The figures the deck takes, in seconds, from the bench's printed text;
+# those of the listed keys, or all.
+proc pipit::reset_check::limits {text {keys ""}} {
     variable figures
     variable reach
+    if {![llength $keys]} {
+        set keys [dict keys $figures]
+    }
     set printed [::pipit::spice::read_figures $text]
     set limits [dict create]
-    dict for {key name} $figures {
-        set value [::pipit::spice::need $printed $name]
+    foreach key $keys {
+        set value [::pipit::spice::need $printed [dict get $figures $key]]
         dict set limits $key [expr {$value * 1e-12}]
     }
     dict for {key most} $reach {
+        if {![dict exists $limits $key]} continue
         set value [dict get $limits $key]
         if {abs([past $value]) > $most || abs([short $value]) > $most} {
             error [format "%s of %.4g ps does not fit the check deck (at most %.4g ps)" $key [expr {$value * 1e12}] [expr {$most * 1e12}]]
         }
     }
-    if {[dict get $limits pulse] <= 0} {
+    if {[dict exists $limits pulse] && [dict get $limits pulse] <= 0} {
         error "a minimum pulse must be positive, not [dict get $limits pulse]"
     }
     return $limits
@@ -67,6 +106,7 @@ proc pipit::reset_check::limits {text} {
 proc pipit::reset_check::params {limits vdd} {
     set line [format ".param vdd=%g" $vdd]
     foreach key {pulse recovery removal hold switching} {
+        if {![dict exists $limits $key]} continue
         set value [dict get $limits $key]
         append line [format " %s_pass=%.6g %s_fail=%.6g" $key [past $value] $key [short $value]]
     }
@@ -74,67 +114,86 @@ proc pipit::reset_check::params {limits vdd} {
 }
 
 # VERDICT
+# Judges the points whose figures are in the limits.
 proc pipit::reset_check::judge {limits values vdd} {
     variable share
     variable agree_share
     variable agree_least
-    set problems {}
-    foreach key {delay transition} {
-        set bench [dict get $limits $key]
-        set deck [dict get $values $key]
-        if {abs($deck - $bench) > max($agree_share * abs($bench), $agree_least)} {
-            lappend problems [format "%s: the deck reads %.4g ps, the bench %.4g ps" $key [expr {$deck * 1e12}] [expr {$bench * 1e12}]]
-        }
-    }
-
     set low [expr {$share * $vdd}]
     set high [expr {(1 - $share) * $vdd}]
     set half [expr {$vdd / 2.0}]
     set pass [dict map {key value} $limits {format %.4g [expr {[past $value] * 1e12}]}]
     set fail [dict map {key value} $limits {format %.4g [expr {[short $value] * 1e12}]}]
-    if {[dict get $values q_b1_end] >= $low || [dict get $values q_b1_peak] >= $low} {
-        lappend problems "pulse: a RESET_B pulse of [dict get $pass pulse] ps did not clear Q"
-    }
-    if {[dict get $values q_b2_end] < $low} {
-        lappend problems "pulse: a RESET_B pulse of [dict get $fail pulse] ps still cleared Q"
-    }
-    if {[dict get $values q_c1_late] < $half || [dict get $values q_c1_end] < $high} {
-        lappend problems "recovery: RESET_B rising [dict get $pass recovery] ps before the edge did not capture in time"
-    }
-    if {[dict get $values q_c2_late] >= $half} {
-        lappend problems "recovery: RESET_B rising [dict get $fail recovery] ps before the edge still captured in time"
-    }
-    if {[dict get $values q_d1_peak] >= $low} {
-        lappend problems "removal: RESET_B rising [dict get $pass removal] ps after the edge let Q move"
-    }
-    if {[dict get $values q_d2_peak] < $low} {
-        lappend problems "removal: RESET_B rising [dict get $fail removal] ps after the edge still held Q"
-    }
-    if {[dict get $values q_e1_low] <= $high} {
-        lappend problems "hold: D falling [dict get $pass hold] ps after the edge moved Q"
-    }
-    if {[dict get $values q_e2_low] > $high} {
-        lappend problems "hold: D falling [dict get $fail hold] ps after the edge left Q in place"
-    }
-    if {[dict get $values q_f1_late] < $half || [dict get $values q_f1_low] <= $high} {
-        lappend problems "switching hold: D falling [dict get $pass switching] ps after the edge lost or slowed the capture"
-    }
-    if {[dict get $values q_f2_late] >= $half && [dict get $values q_f2_low] > $high} {
-        lappend problems "switching hold: D falling [dict get $fail switching] ps after the edge still captured in time"
+    set problems {}
+    foreach key [dict keys $limits] {
+        switch -- $key {
+            delay - transition {
+                set bench [dict get $limits $key]
+                set deck [dict get $values $key]
+                if {abs($deck - $bench) > max($agree_share * abs($bench), $agree_least)} {
+                    lappend problems [format "%s: the deck reads %.4g ps, the bench %.4g ps" $key [expr {$deck * 1e12}] [expr {$bench * 1e12}]]
+                }
+            }
+            pulse {
+                if {[dict get $values q_b1_end] >= $low || [dict get $values q_b1_peak] >= $low} {
+                    lappend problems "pulse: a RESET_B pulse of [dict get $pass pulse] ps did not clear Q"
+                }
+                if {[dict get $values q_b2_end] < $low} {
+                    lappend problems "pulse: a RESET_B pulse of [dict get $fail pulse] ps still cleared Q"
+                }
+            }
+            recovery {
+                if {[dict get $values q_c1_late] < $half || [dict get $values q_c1_end] < $high} {
+                    lappend problems "recovery: RESET_B rising [dict get $pass recovery] ps before the edge did not capture in time"
+                }
+                if {[dict get $values q_c2_late] >= $half} {
+                    lappend problems "recovery: RESET_B rising [dict get $fail recovery] ps before the edge still captured in time"
+                }
+            }
+            removal {
+                if {[dict get $values q_d1_peak] >= $low} {
+                    lappend problems "removal: RESET_B rising [dict get $pass removal] ps after the edge let Q move"
+                }
+                if {[dict get $values q_d2_peak] < $low} {
+                    lappend problems "removal: RESET_B rising [dict get $fail removal] ps after the edge still held Q"
+                }
+            }
+            hold {
+                if {[dict get $values q_e1_low] <= $high} {
+                    lappend problems "hold: D falling [dict get $pass hold] ps after the edge moved Q"
+                }
+                if {[dict get $values q_e2_low] > $high} {
+                    lappend problems "hold: D falling [dict get $fail hold] ps after the edge left Q in place"
+                }
+            }
+            switching {
+                if {[dict get $values q_f1_late] < $half || [dict get $values q_f1_low] <= $high} {
+                    lappend problems "switching hold: D falling [dict get $pass switching] ps after the edge lost or slowed the capture"
+                }
+                if {[dict get $values q_f2_late] >= $half && [dict get $values q_f2_low] > $high} {
+                    lappend problems "switching hold: D falling [dict get $fail switching] ps after the edge still captured in time"
+                }
+            }
+            default {
+                error "no judgement for '$key'"
+            }
+        }
     }
     return $problems
 }
 
 # RUN
-proc pipit::reset_check::run {folder header cells vdd text} {
+# Every point of the deck, or those listed (reset_to_q pulse recovery
+# removal hold switching), each with its own block of the deck.
+proc pipit::reset_check::run {folder header cells vdd text {wanted ""}} {
     variable deck
-    variable measures
-    set limits [limits $text]
+    lassign [chosen $wanted] wanted keys measures
+    set limits [limits $text $keys]
     file mkdir $folder
     ::pipit::spice::spill [file join $folder header.spice] $header
     ::pipit::spice::spill [file join $folder cells.spice] $cells
     ::pipit::spice::spill [file join $folder params.spice] [params $limits $vdd]
-    set output [::pipit::spice::run $folder [::pipit::spice::slurp $deck]]
+    set output [::pipit::spice::run $folder [::pipit::spice::blocks [::pipit::spice::slurp $deck] $wanted [known]]]
     set values [::pipit::spice::parse $output $measures]
     return [list $limits $values [judge $limits $values $vdd]]
 }

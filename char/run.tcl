@@ -7,22 +7,23 @@ source [file join $here reset.tcl]
 source [file join $here reset_check.tcl]
 source [file join $here choice.tcl]
 
-set usage "usage: tclsh char/run.tcl reference|anchor|crosscheck FOLDER | clock CORNER FOLDER | bench
-       tclsh char/run.tcl hold CELL CORNER FOLDER | reset CORNER FOLDER | reset_check FIGURES... FOLDER
+set usage "usage: tclsh char/run.tcl reference|anchor FOLDER | crosscheck FOLDER \[TAG...\] | clock CORNER FOLDER | bench
+       tclsh char/run.tcl hold CELL CORNER FOLDER | reset|reset_to_q CORNER FOLDER
+       tclsh char/run.tcl reset_check FIGURES... FOLDER | reset_check_at POINT FIGURES... FOLDER
        tclsh char/run.tcl choice REPORT SCHEMATIC..."
 
 # HOLD AND RESET
 # A search without a boundary is a miss under study:hold:CELL/CORNER or
 # study:reset:CELL/CORNER, judged against signoff/pending.
-proc searched {part kind subckt corner_name folder} {
+proc searched {part kind subckt corner_name folder {edges {rise fall}} {slews ""}} {
     set started [clock milliseconds]
     lassign [corner_header $corner_name] corner header
     set netlist [lindex [netlists [list [file join build extracted $subckt.spice]]] 0]
     set vdd [dict get $corner vdd]
     if {$kind eq "hold"} {
-        lassign [pipit::hold::run $folder $header $netlist $subckt $vdd $part] figures misses transients
+        lassign [pipit::hold::run $folder $header $netlist $subckt $vdd $part $edges $slews] figures misses transients
     } else {
-        lassign [pipit::reset::run $folder $header $netlist $subckt $vdd $part] figures misses transients
+        lassign [pipit::reset::run $folder $header $netlist $subckt $vdd $part $edges $slews] figures misses transients
     }
     set key study:$kind:$subckt/$corner_name
     set failures [dict create]
@@ -56,9 +57,19 @@ if {[catch {
             finish anchor $lines $failures
         }
         crosscheck {
-            lassign $argv - folder
+            set folder [lindex $argv 1]
+            if {$folder eq ""} {
+                error $usage
+            }
+            set tags [pipit::crosscheck::tags [lrange $argv 2 end]]
+            set paths {}
+            foreach {tag cell frequency} $::pipit::energy::runs {
+                if {$tag in $tags} {
+                    lappend paths [file join build extracted $cell.spice]
+                }
+            }
             set header [pipit::spice::header tt 1.8 25]
-            lassign [pipit::crosscheck::run $folder $header [netlists [list $kit_dfxtp {*}$our_cells]]] lines failures
+            lassign [pipit::crosscheck::run $folder $header [netlists $paths] $tags] lines failures
             finish crosscheck $lines [lmap failure $failures {string cat "energy cross-check failed: " $failure}]
         }
         clock {
@@ -104,9 +115,22 @@ if {[catch {
             }
             searched reset_[dict get [pipit::spice::corner $corner_name] process] reset pipit_dedffrb_1 $corner_name $folder
         }
-        reset_check {
+        reset_to_q {
+            # the pulse batch alone, at the check deck's 0.01 ns RESET_B edge
+            lassign $argv - corner_name folder
+            if {$folder eq ""} {
+                error $usage
+            }
+            searched reset_[dict get [pipit::spice::corner $corner_name] process] reset pipit_dedffrb_1 $corner_name $folder {} {0.01e-9}
+        }
+        reset_check - reset_check_at {
             set folder [lindex $argv end]
             set paths [lrange $argv 1 end-1]
+            set points {}
+            if {$command eq "reset_check_at"} {
+                set points [lindex [pipit::reset_check::chosen [lindex $paths 0]] 0]
+                set paths [lrange $paths 1 end]
+            }
             if {![llength $paths]} {
                 error $usage
             }
@@ -119,12 +143,14 @@ if {[catch {
                 append cells [pipit::spice::slurp $path] \n
             }
             lassign [corner_header tt_025C_1v80] corner header
-            lassign [pipit::reset_check::run $folder $header $cells [dict get $corner vdd] [string trim $text]] limits values problems
+            lassign [pipit::reset_check::run $folder $header $cells [dict get $corner vdd] [string trim $text] $points] limits values problems
             set lines {}
             foreach key {delay transition} {
+                if {![dict exists $limits $key]} continue
                 lappend lines [pipit::spice::figure reset_check_${key}_ps [expr {[dict get $values $key] * 1e12}]]
             }
             foreach key {pulse recovery removal hold switching} {
+                if {![dict exists $limits $key]} continue
                 lappend lines [pipit::spice::figure reset_check_${key}_pass_ps [expr {[pipit::reset_check::past [dict get $limits $key]] * 1e12}]]
                 lappend lines [pipit::spice::figure reset_check_${key}_fail_ps [expr {[pipit::reset_check::short [dict get $limits $key]] * 1e12}]]
             }

@@ -84,6 +84,40 @@ proc pipit::spice::run {folder deck} {
     return $output
 }
 
+# BLOCKS
+# A block of a deck runs from its first line to the next blank line. A
+# block whose first line ends in a tag in brackets, such as [dfxtp1], is
+# kept only when that tag is wanted, so one deck can run a part of its cells
+# or points. Every tag must be one of 'known'.
+proc pipit::spice::blocks {text wanted known} {
+    foreach tag $wanted {
+        if {$tag ni $known} {
+            error "unknown block '$tag', not one of: [join $known {, }]"
+        }
+    }
+    set kept {}
+    set keep 1
+    set first 1
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            set keep 1
+            set first 1
+        } elseif {$first} {
+            set first 0
+            if {[regexp {\[([A-Za-z0-9_]+)\]\s*$} $line -> tag]} {
+                if {$tag ni $known} {
+                    error "the deck has a block for an unknown tag '$tag': $line"
+                }
+                set keep [expr {$tag in $wanted}]
+            }
+        }
+        if {$keep} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
 # ngspice prints one row count for each analysis it finishes.
 proc pipit::spice::analyses {output} {
     return [regexp -all -line {^No\. of Data Rows} $output]

@@ -559,6 +559,69 @@ test energy-crosscheck-pairs-missing {a figure missing from the independent deck
     pipit::crosscheck::pairs [study_figures] [dict remove [independent 3.6e-10 3.4e-10] slew_193_fall]
 } -returnCodes error -match glob -result {*slew_193_fall*}
 
+# ONE CELL OF THE CROSS-CHECK
+test energy-crosscheck-pairs-one-cell {dfxtp_1 alone needs no figure of the other cells} -body {
+    set study [dict filter [study_figures] key dfxtp1_*]
+    set independent [dict filter [independent 3.6e-10 3.4e-10] script {name value} {
+        expr {[string match dfxtp1_* $name] || [string match slew_27_* $name] || [string match slew_193_* $name]}
+    }]
+    lmap {name ours theirs} [pipit::crosscheck::pairs $study $independent dfxtp1] {set name}
+} -result {dfxtp1_int_d0 dfxtp1_int_d1 dfxtp1_clk_to_q_rise dfxtp1_clk_to_q_fall dfxtp1_clock_slew}
+
+test energy-crosscheck-one-cell-half-window {dfxtp_1 alone still fails a half-cycle figure} -body {
+    set pairs [pipit::crosscheck::pairs [study_figures {dfxtp1_int_50ps_d0_fJ 19.08}] [independent 3.6e-10 3.4e-10 {dfxtp1_d0_fJ 42.16}] dfxtp1]
+    lindex [pipit::crosscheck::compare $pairs] 1
+} -match glob -result {{dfxtp1_int_d0: 19.08 against 42.16 from the average-current deck, -54.7*%}}
+
+test energy-crosscheck-unknown-cell {an unknown cell fails} -body {
+    pipit::crosscheck::tags {dfxtp1 nokit}
+} -returnCodes error -result {no cross-check for 'nokit': dfxtp1, dedff, mbdff4}
+
+test energy-crosscheck-deck-one-cell {the deck for dfxtp_1 alone has no pipit cell and keeps its sources and .endc} -body {
+    set text [pipit::spice::slurp $pipit::crosscheck::deck]
+    set deck [pipit::spice::blocks $text dfxtp1 [dict keys $pipit::crosscheck::names]]
+    list [regexp {pipit_} $deck] [regexp -line {^Vclk } $deck] [regexp -line {^Vkd } $deck] \
+        [regexp -line {^meas tran ik0 } $deck] [regexp -line {^\.endc$} $deck] [regexp -line {^\.end$} $deck]
+} -result {0 1 1 1 1 1}
+
+test energy-crosscheck-deck-every-cell {the deck for every cell is the whole deck} -body {
+    set text [pipit::spice::slurp $pipit::crosscheck::deck]
+    expr {[pipit::spice::blocks $text [dict keys $pipit::crosscheck::names] [dict keys $pipit::crosscheck::names]] eq $text}
+} -result 1
+
+test energy-crosscheck-deck-measures {each cell's blocks echo exactly its own figures} -body {
+    set text [pipit::spice::slurp $pipit::crosscheck::deck]
+    set known [dict keys $pipit::crosscheck::names]
+    lmap tag $known {
+        set deck [pipit::spice::blocks $text $tag $known]
+        set echoed [lmap {whole name} [regexp -all -inline -line {^echo "@ (\w+)} $deck] {set name}]
+        expr {[lsort $echoed] eq [lsort [dict get $pipit::crosscheck::names $tag]]}
+    }
+} -result {1 1 1}
+
+# DECK BLOCKS
+set blocks_text "* title\n.include cells.spice\n\n* first cell \[one\]\nX1 a b one\n\n* second cell \[two\]\nX2 a b two\n* still the second\n\n.control\n.endc"
+
+test spice-blocks-one {a tagged block is kept only when its tag is wanted} -body {
+    pipit::spice::blocks $::blocks_text one {one two}
+} -result "* title\n.include cells.spice\n\n* first cell \[one\]\nX1 a b one\n\n\n.control\n.endc"
+
+test spice-blocks-none {with no tag wanted only the untagged blocks stay} -body {
+    pipit::spice::blocks $::blocks_text {} {one two}
+} -result "* title\n.include cells.spice\n\n\n\n.control\n.endc"
+
+test spice-blocks-unknown-wanted {a wanted tag that is not known fails} -body {
+    pipit::spice::blocks $::blocks_text {one nokit} {one two}
+} -returnCodes error -result {unknown block 'nokit', not one of: one, two}
+
+test spice-blocks-unknown-in-deck {a deck block with a tag that is not known fails} -body {
+    pipit::spice::blocks $::blocks_text one {one}
+} -returnCodes error -result {the deck has a block for an unknown tag 'two': * second cell [two]}
+
+test spice-blocks-tag-inside {a tag on a later line of a block does not cut it} -body {
+    pipit::spice::blocks "* title\n\n* plain\nX1 a b \[one\]\nX2 a b\n" {} {one}
+} -result "* title\n\n* plain\nX1 a b \[one\]\nX2 a b\n"
+
 # ENTRY POINT
 test energy-study-missing-netlist {the clock study fails without extracted netlists} -setup {
     set folder [makeDirectory empty_project]
@@ -618,6 +681,30 @@ test energy-run-no-study-part {the topology study's parts are not CI parts} -bod
     set code [catch {exec tclsh [file join $::root char run.tcl] rule-fit run} message]
     list $code [string match "usage:*" $message]
 } -result {1 1}
+
+test energy-crosscheck-unknown-cell-entry {a cross-check of an unknown cell fails before any run} -body {
+    set code [catch {exec tclsh [file join $::root char run.tcl] crosscheck run nokit} message]
+    list $code $message
+} -result {1 {no cross-check for 'nokit': dfxtp1, dedff, mbdff4}}
+
+test energy-crosscheck-no-folder {a cross-check without a folder fails} -body {
+    set code [catch {exec tclsh [file join $::root char run.tcl] crosscheck} message]
+    list $code [string match "usage:*" $message]
+} -result {1 1}
+
+test reset-check-at-no-figures {a check at one point without the bench figures fails} -body {
+    set code [catch {exec tclsh [file join $::root char run.tcl] reset_check_at reset_to_q run} message]
+    list $code [string match "usage:*" $message]
+} -result {1 1}
+
+test reset-check-at-unknown-point {a check at an unknown point fails} -setup {
+    set figures [makeFile "reset_tt_delay_clk_high_r10ps_ps = 290.8" figures.txt]
+} -body {
+    set code [catch {exec tclsh [file join $::root char run.tcl] reset_check_at nokit $figures run} message]
+    list $code $message
+} -cleanup {
+    removeFile figures.txt
+} -result {1 {unknown point 'nokit', not one of: reset_to_q, pulse, recovery, removal, hold, switching}}
 
 test energy-study-unknown-part {an unknown part fails} -body {
     catch {exec tclsh [file join $::root char run.tcl] leakage run} message

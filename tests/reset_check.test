@@ -197,21 +197,79 @@ test reset-check-switching-past-reach {a switching hold whose trial past it land
     pipit::reset_check::limits [bench_text {hold_dedff_tt_fall_switching_dfall_c1500ps_d10ps_ps 2400}]
 } -returnCodes error -match glob -result {switching of 2400 ps does not fit the check deck*}
 
+# ONE POINT
+# The reset search's figures alone, as the pulse batch at 0.01 ns prints them.
+proc reset_to_q_text {transition} {
+    join [list "reset_tt_delay_clk_high_r10ps_ps = 290.8" \
+        "reset_tt_fall_transition_clk_high_r10ps_ps = $transition" \
+        "reset_tt_min_pulse_clk_low_r10ps_ps = 196.3"] \n
+}
+
+test reset-check-points-all {no point listed is every point, with every figure and measure} -body {
+    lassign [pipit::reset_check::chosen {}] points keys measures
+    list $points $keys [llength $measures]
+} -result {{reset_to_q pulse recovery removal hold switching} {delay transition pulse recovery removal hold switching} 18}
+
+test reset-check-points-unknown {an unknown point fails} -body {
+    pipit::reset_check::chosen {reset_to_q nokit}
+} -returnCodes error -result {unknown point 'nokit', not one of: reset_to_q, pulse, recovery, removal, hold, switching}
+
+test reset-check-limits-one-point {RESET_B to Q needs no hold figure} -body {
+    lmap {key value} [pipit::reset_check::limits [reset_to_q_text 77.14] {delay transition}] {list $key [ps $value]}
+} -result {{delay 290.8} {transition 77.14}}
+
+test reset-check-limits-one-point-missing {RESET_B to Q without its transition fails} -body {
+    pipit::reset_check::limits "reset_tt_delay_clk_high_r10ps_ps = 290.8" {delay transition}
+} -returnCodes error -result {missing figure reset_tt_fall_transition_clk_high_r10ps_ps}
+
+test reset-check-one-point-coarse {a transition read on the 60 ps grid fails RESET_B to Q alone} -body {
+    set limits [pipit::reset_check::limits [reset_to_q_text 85.03] {delay transition}]
+    pipit::reset_check::judge $limits {delay 290.8e-12 transition 77.14e-12} 1.8
+} -result {{transition: the deck reads 77.14 ps, the bench 85.03 ps}}
+
+test reset-check-one-point-within {a transition 4.9% off passes RESET_B to Q alone} -body {
+    set limits [pipit::reset_check::limits [reset_to_q_text 80] {delay transition}]
+    pipit::reset_check::judge $limits {delay 290.8e-12 transition 83.92e-12} 1.8
+} -result {}
+
+test reset-check-params-one-point {RESET_B to Q takes no searched limit} -body {
+    pipit::reset_check::params [pipit::reset_check::limits [reset_to_q_text 77.14] {delay transition}] 1.8
+} -result {.param vdd=1.8}
+
+test reset-check-deck-one-point {the deck for RESET_B to Q holds its own instance alone and keeps .endc} -body {
+    set deck [pipit::spice::blocks [pipit::spice::slurp $pipit::reset_check::deck] reset_to_q [pipit::reset_check::known]]
+    list [regexp -all -line {^X\S+} $deck] [regexp -line {^meas tran delay } $deck] [regexp -line {^\.endc$} $deck]
+} -result {1 1 1}
+
+test reset-check-deck-every-point {the deck for every point is the whole deck} -body {
+    set text [pipit::spice::slurp $pipit::reset_check::deck]
+    expr {[pipit::spice::blocks $text [pipit::reset_check::known] [pipit::reset_check::known]] eq $text}
+} -result 1
+
+test reset-check-deck-measures {each point's block echoes exactly its own measures} -body {
+    set text [pipit::spice::slurp $pipit::reset_check::deck]
+    lmap point [pipit::reset_check::known] {
+        set deck [pipit::spice::blocks $text $point [pipit::reset_check::known]]
+        set echoed [lmap {whole name} [regexp -all -inline -line {^echo "@ (\w+)} $deck] {set name}]
+        expr {[lsort $echoed] eq [lsort [lindex [pipit::reset_check::chosen $point] 2]]}
+    }
+} -result {1 1 1 1 1 1}
+
 # DECK OUTPUT
 test reset-check-output-good {every measure of the deck is read} -body {
-    dict size [pipit::spice::parse [case reset_check_good.txt] $pipit::reset_check::measures]
+    dict size [pipit::spice::parse [case reset_check_good.txt] [lindex [pipit::reset_check::chosen {}] 2]]
 } -result 18
 
 test reset-check-output-missing {an output without the hold measures fails} -body {
-    pipit::spice::parse [case reset_check_missing.txt] $pipit::reset_check::measures
+    pipit::spice::parse [case reset_check_missing.txt] [lindex [pipit::reset_check::chosen {}] 2]
 } -returnCodes error -result "missing figure: q_e1_low\nmissing figure: q_e2_low"
 
 test reset-check-output-garbled {a failed measure, echoed empty, fails} -body {
-    pipit::spice::parse [case reset_check_failed.txt] $pipit::reset_check::measures
+    pipit::spice::parse [case reset_check_failed.txt] [lindex [pipit::reset_check::chosen {}] 2]
 } -returnCodes error -match glob -result {*garbled line: @ reference = *}
 
 test reset-check-output-empty {no output fails} -body {
-    pipit::spice::parse "" $pipit::reset_check::measures
+    pipit::spice::parse "" [lindex [pipit::reset_check::chosen {}] 2]
 } -returnCodes error -result {no ngspice output}
 
 cleanupTests

@@ -108,11 +108,27 @@ The characterisation is the step over: about 111 of the 162 minutes, against 14 
 
 `make build/gds/CELL.gds` stops before extraction, so a planted layout fault reaches the checks instead of stopping the build.
 
-`make energy` runs the checks of the clock energy method: the reference inverter beside its lesson, the anchor and the cross-check. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The clock energy of dfxtp_1, dfrtp_1 and the four cells at tt is measured by signoff's clock_energy bench in every central run. `make energy-corners` measures it on the netlists under build/extracted at tt_025C_1v80 and ss_100C_1v60, prints in the same way and is not part of `make test`. `make anchor` and `make crosscheck` run those checks alone and fail outside their limits. `make baseline` extracts the kit's dfxtp_1 and dfrtp_1 from their own layouts.
+`make energy` runs the checks of the clock energy method: the reference inverter beside its lesson, the anchor and the cross-check. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The clock energy of dfxtp_1, dfrtp_1 and the four cells at tt is measured by signoff's clock_energy bench in every central run. `make energy-corners` measures it on the netlists under build/extracted at tt_025C_1v80 and ss_100C_1v60, prints in the same way and is not part of `make test`. `make anchor` and `make crosscheck` run those checks alone and fail outside their limits, and `make crosscheck-dfxtp1` runs the cross-check on dfxtp_1 alone. `make baseline` extracts the kit's dfxtp_1 and dfrtp_1 from their own layouts.
 
-`make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The figures are in doc/cells.md.
+`make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The figures are in doc/cells.md. `make build/reset/reset_check_to_q.txt` checks RESET_B to Q and its transition alone, from the reset search's pulse batch at 0.01 ns.
 
 `make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps` and `make kit-compare` after it.
+
+## Planted faults
+
+signoff's faults check applies each patch in tests/faults/ to a copy of the tree and its build. An entry with `fails` rebuilds the layout and runs that signoff check on the copy, and the named item must fail. An entry with `command` runs our own command on a clean copy and on the patched one, and it must pass on the first and fail on the second with the text of `says`. Each entry in signoff/pipit.toml runs the smallest part of our check that catches its patch, on the cell or point that the patch touches, with the same code and limits as the whole check.
+
+| fault | what the patch does | command | caught by | seconds |
+|---|---|---|---|---|
+| dedff_dropped_inversion | gives latch B of pipit_dedff_1 the clock phase of latch A, in the schematic and the layout | `make build/gds/pipit_dedff_1.gds`, then signoff's logic | logic:pipit_dedff_1, at both corners | 4.6 |
+| mbdff2_swapped_bits | swaps the D0 and D1 labels of the pipit_mbdff2_1 layout | `make build/gds/pipit_mbdff2_1.gds`, then signoff's lvs | lvs:pipit_mbdff2_1 | 3.7 |
+| energy_half_cycle_rising | integrates the supply charge over the rising half of one cycle | `make crosscheck-dfxtp1` | energy cross-check, internal energy of dfxtp_1 at D=0 and D=1 | 51.6 |
+| energy_half_cycle_falling | integrates the supply charge over the falling half of one cycle | `make crosscheck-dfxtp1` | energy cross-check, as above | 53.1 |
+| energy_pin_falling_edge | takes the charge into CLK over the falling edge | `make anchor` | pin anchor | 0.5 |
+| leakage_no_gmin | drops `.options gmin=1e-18` from the leakage deck | `make build/dc/compare_mbdff2.txt` | leakage comparison, pipit_mbdff2_1 at tt | 7.8 |
+| reset_transition_coarse | runs the reference transient that gives RESET_B to Q on the 60 ps grid of the search steps | `make build/reset/reset_check_to_q.txt` | reset cross-check, Q fall transition at CLK high | 37.2 |
+
+The seconds are the faults check's own time with that entry alone: `taskset -c 2,3 signoff run COPY -D set=central --only faults`, where COPY is signoff/pipit.toml holding that one [[fault]], with lvs or logic added to `--only` for the two layout faults, as in the central run, where those checks have already passed on the clean tree. The tree was built as `make test` leaves it before the central run, characterised and with no build/energy or build/reset. The two energy faults share one clean run. With every entry, `taskset -c 2,3 signoff run signoff/pipit.toml -D set=central --only logic,lvs,faults` spent 76 s in the faults check, against 439 s with the entries of a049a66, which ran signoff's logic on all four cells, `make crosscheck` on three cells and the reset and hold search benches over their whole grids. With `--only faults`, which runs logic and lvs on the clean tree as well, it took 183 s against 525 s.
 
 ## Tools
 

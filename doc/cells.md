@@ -270,7 +270,7 @@ Recovery and removal are searched at both clock edges over the 3 x 3 grid of clo
 
 Run: `make reset`. The two clock levels differ by less than 2% in every figure. Recovery is negative at fast RESET_B transitions: with 0.01 ns clock and RESET_B edges at tt, RESET_B may rise up to 171.9 ps after the rising edge and the edge still stores D. Removal at the falling edge with 1.5 ns clock edges is the longest window, 742 ps at tt.
 
-char/reset_check.sp is a separate static deck, with its own sources and measures on a 2 ps grid, that takes one point of each figure at tt. RESET_B to Q and the Q transition at CLK high must agree with the bench within 5% or 2 ps. The minimum pulse at CLK low, recovery at the rising edge, removal at the falling edge (all at 0.01 ns), and two holds of pipit_dedff_1 with 1.5 ns clock and 0.01 ns D edges (the standing race at the rising edge and the switching race at the falling edge, D falling) must work 5% or 5 ps past the reported value and fail 30% or 10 ps short of it, so a value off by a factor of 2 either way fails. `make reset` fails when they disagree. In its last run the deck read the same 290.8 ps and 77.14 ps as the bench, and every trial went the way the bench predicts. The bench takes RESET_B to Q and the transition from a reference transient on a 2 ps grid, because the 60 ps grid of its search steps read the Q fall transition 10% slow (85.03 against 77.14 ps). tests/faults/reset_transition_coarse.patch puts that reference back on the coarse grid, and signoff's faults check expects the check deck to catch it.
+char/reset_check.sp is a separate static deck, with its own sources and measures on a 2 ps grid, that takes one point of each figure at tt. RESET_B to Q and the Q transition at CLK high must agree with the bench within 5% or 2 ps. The minimum pulse at CLK low, recovery at the rising edge, removal at the falling edge (all at 0.01 ns), and two holds of pipit_dedff_1 with 1.5 ns clock and 0.01 ns D edges (the standing race at the rising edge and the switching race at the falling edge, D falling) must work 5% or 5 ps past the reported value and fail 30% or 10 ps short of it, so a value off by a factor of 2 either way fails. `make reset` fails when they disagree. In its last run the deck read the same 290.8 ps and 77.14 ps as the bench, and every trial went the way the bench predicts. The bench takes RESET_B to Q and the transition from a reference transient on a 2 ps grid, because the 60 ps grid of its search steps read the Q fall transition 10% slow (85.03 against 77.14 ps). tests/faults/reset_transition_coarse.patch puts that reference back on the coarse grid, and signoff's faults check expects the check deck to catch it. The fault runs `make build/reset/reset_check_to_q.txt`, which runs the reset search's pulse batch at 0.01 ns alone (14 transients) and then the deck's RESET_B to Q block alone, each block of the deck carrying its point's tag. It reads the transition as 85.03 against 77.14 ps and fails, and on the clean tree it reads 290.8 and 77.14 ps like the whole check.
 
 ### Hold on both edges
 

@@ -57,7 +57,7 @@ Both ideal cells read about 0.4% low. Their currents step the moment a switch cl
 
 ## Cross-check
 
-char/crosscheck.sp is a separate static deck with its own sources and measures. It takes the average supply current over ten whole cycles, starting in the middle of a high phase, for dfxtp_1, pipit_dedff_1 and pipit_mbdff4_1 with D held at 0 and at 1. It also measures CLK to Q of the three cells (the slowest of pipit_mbdff4_1's four outputs) and the internal clock slews of dfxtp_1 and pipit_mbdff4_1 with trig and targ. The multi-bit cell's energy per cycle is compared with four times the code's figure per bit, so a wrong count of bits shows as a factor. `make crosscheck` runs it beside the clock energy code at tt with 50 ps edges and fails past 3%.
+char/crosscheck.sp is a separate static deck with its own sources and measures. It takes the average supply current over ten whole cycles, starting in the middle of a high phase, for dfxtp_1, pipit_dedff_1 and pipit_mbdff4_1 with D held at 0 and at 1. It also measures CLK to Q of the three cells (the slowest of pipit_mbdff4_1's four outputs) and the internal clock slews of dfxtp_1 and pipit_mbdff4_1 with trig and targ. The multi-bit cell's energy per cycle is compared with four times the code's figure per bit, so a wrong count of bits shows as a factor. `make crosscheck` runs it beside the clock energy code at tt with 50 ps edges and fails past 3%. Each block of the deck that belongs to one cell ends its first line with the cell's tag ([dfxtp1], [dedff], [mbdff4]), and `make crosscheck-dfxtp1` runs the deck and the code on dfxtp_1 alone, with the same pairs and limit.
 
 | figure | difference |
 |---|---|
@@ -73,7 +73,7 @@ char/crosscheck.sp is a separate static deck with its own sources and measures. 
 
 Run: `make energy`, tt_025C_1v80, with the three-finger driver in pipit_mbdff4_1.
 
-The planted faults tests/faults/energy_half_cycle_rising.patch and energy_half_cycle_falling.patch integrate over the rising or the falling half of one cycle. Applied to a copy of the tree, the rising half read 45% (D=0) and 42% (D=1) of dfxtp_1's energy and the falling half 55% and 58%, and `make crosscheck` failed both. signoff's faults check applies them on every run.
+The planted faults tests/faults/energy_half_cycle_rising.patch and energy_half_cycle_falling.patch integrate over the rising or the falling half of one cycle. Applied to a copy of the tree, the rising half read 45% (D=0) and 42% (D=1) of dfxtp_1's energy and the falling half 55% and 58%, and `make crosscheck` failed both. signoff's faults check applies them on every run and runs `make crosscheck-dfxtp1`, which fails on the same dfxtp_1 pairs (-54.76% and -57.86% for the rising half, -45.44% and -42.31% for the falling half).
 
 ## Baseline: dfxtp_1
 
