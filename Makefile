@@ -24,7 +24,7 @@ ENERGY_PARTS := reference anchor crosscheck
 CORNER_PARTS := clock_tt clock_ss
 
 .PHONY: all central release signoff-central signoff-release unit pending test lef clean
-.PHONY: cluster-trial kit-compare verilog characterise characterise-parts liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck
+.PHONY: cluster-trial kit-compare verilog characterise characterise-parts liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck crosscheck-dfxtp1
 .PHONY: study study-parts rule-fit schematics check-schematics
 .PHONY: reset reset-parts
 .DELETE_ON_ERROR:
@@ -283,6 +283,10 @@ anchor: $(ANCHOR_INPUTS)
 crosscheck: $(CROSSCHECK_INPUTS) $(MODELS)
 	$(RUN) $(run_args_crosscheck) build/energy/crosscheck
 
+# dfxtp_1 alone, for the faults planted in the energy windows
+crosscheck-dfxtp1: $(ENERGY_CODE) energy/crosscheck.tcl energy/crosscheck.sp $(KIT_DFXTP) $(MODELS)
+	$(RUN) crosscheck build/energy/crosscheck_dfxtp1 dfxtp1
+
 build/energy/reference.txt: $(ENERGY_CODE) energy/reference.tcl
 build/energy/anchor.txt: $(ANCHOR_INPUTS)
 build/energy/crosscheck.txt: $(CROSSCHECK_INPUTS) $(MODELS)
@@ -337,6 +341,17 @@ build/reset/reset_tt.txt build/reset/reset_ss.txt: $(RESET_CODE) signoff/pending
 build/reset/reset_check.txt: $(DUAL_EDGE_CODE) dual_edge/reset_check.tcl dual_edge/reset_check.sp \
 	build/reset/reset_tt.txt build/reset/hold_dedff_tt.txt build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice $(MODELS)
 
+# RESET_B to Q alone, for the fault reset_transition_coarse: the reset
+# search's pulse batch at 0.01 ns, then the check deck's block of that point.
+RESET_TO_Q_PARTS := reset_to_q_tt reset_check_to_q
+
+run_args_reset_to_q_tt := reset_to_q tt_025C_1v80
+run_args_reset_check_to_q := reset_check_at reset_to_q build/reset/reset_to_q_tt.txt
+
+build/reset/reset_to_q_tt.txt: $(RESET_CODE) signoff/pending build/extracted/pipit_dedffrb_1.spice $(MODELS)
+build/reset/reset_check_to_q.txt: $(DUAL_EDGE_CODE) dual_edge/reset_check.tcl dual_edge/reset_check.sp \
+	build/reset/reset_to_q_tt.txt build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice $(MODELS)
+
 reset-parts: $(foreach part,$(RESET_PARTS),build/reset/$(part).txt)
 
 reset: build/extracted/pipit_dedff_1.spice build/extracted/pipit_dedffrb_1.spice
@@ -380,7 +395,7 @@ $(foreach part,$(ENERGY_PARTS),build/energy/$(part).txt) $(foreach part,$(CORNER
 	@$(RUN) $(run_args_$(notdir $*)) build/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
-$(foreach part,$(RESET_PARTS),build/reset/$(part).txt): build/%.txt:
+$(foreach part,$(RESET_PARTS) $(RESET_TO_Q_PARTS),build/reset/$(part).txt): build/%.txt:
 	@mkdir -p $(@D)
 	@$(DUAL_EDGE_RUN) $(run_args_$(notdir $*)) build/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@

@@ -1,7 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here parts.tcl]
 
-set usage "usage: tclsh energy/run.tcl reference|anchor|crosscheck FOLDER | clock CORNER FOLDER | bench"
+set usage "usage: tclsh energy/run.tcl reference|anchor FOLDER | crosscheck FOLDER \[TAG...\] | clock CORNER FOLDER | bench"
 
 # Each command sources its own check, so a part depends on that check alone.
 set command [lindex $argv 0]
@@ -29,9 +29,19 @@ if {[catch {
         }
         crosscheck {
             source [file join $here crosscheck.tcl]
-            lassign $argv - folder
+            set folder [lindex $argv 1]
+            if {$folder eq ""} {
+                error $usage
+            }
+            set tags [pipit::crosscheck::tags [lrange $argv 2 end]]
+            set paths {}
+            foreach {tag cell frequency} $::pipit::energy::runs {
+                if {$tag in $tags} {
+                    lappend paths [file join build extracted $cell.spice]
+                }
+            }
             set header [pipit::spice::header tt 1.8 25]
-            lassign [pipit::crosscheck::run $folder $header [netlists [list $kit_dfxtp {*}$our_cells]]] lines failures
+            lassign [pipit::crosscheck::run $folder $header [netlists $paths] $tags] lines failures
             finish crosscheck $lines [lmap failure $failures {string cat "energy cross-check failed: " $failure}]
         }
         clock {
