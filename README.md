@@ -145,15 +145,15 @@ signoff's faults check applies each patch in tests/faults/ to a copy of the tree
 
 | fault | what the patch does | command | caught by | seconds |
 |---|---|---|---|---|
-| dedff_dropped_inversion | gives latch B of pipit_dedff_1 the clock phase of latch A, in the schematic and the layout | `make build/gds/pipit_dedff_1.gds`, then signoff's logic | logic:pipit_dedff_1, at both corners | 4.6 |
-| mbdff2_swapped_bits | swaps the D0 and D1 labels of the pipit_mbdff2_1 layout | `make build/gds/pipit_mbdff2_1.gds`, then signoff's lvs | lvs:pipit_mbdff2_1 | 3.7 |
-| energy_half_cycle_rising | integrates the supply charge over the rising half of one cycle | `make crosscheck-dfxtp1` | energy cross-check, internal energy of dfxtp_1 at D=0 and D=1 | 51.6 |
-| energy_half_cycle_falling | integrates the supply charge over the falling half of one cycle | `make crosscheck-dfxtp1` | energy cross-check, as above | 53.1 |
-| energy_pin_falling_edge | takes the charge into CLK over the falling edge | `make anchor` | pin anchor | 0.5 |
-| leakage_no_gmin | drops `.options gmin=1e-18` from the leakage deck | `make build/dc/compare_mbdff2.txt` | leakage comparison, pipit_mbdff2_1 at tt | 7.8 |
-| reset_transition_coarse | runs the reference transient that gives RESET_B to Q on the 60 ps grid of the search steps | `make build/reset/reset_check_to_q.txt` | reset cross-check, Q fall transition at CLK high | 37.2 |
+| dedff_dropped_inversion | gives latch B of pipit_dedff_1 the clock phase of latch A, in the schematic and the layout | `make build/gds/pipit_dedff_1.gds`, then signoff's logic | logic:pipit_dedff_1, at both corners | 5 |
+| mbdff2_swapped_bits | swaps the D0 and D1 labels of the pipit_mbdff2_1 layout | `make build/gds/pipit_mbdff2_1.gds`, then signoff's lvs | lvs:pipit_mbdff2_1 | 3 |
+| energy_half_cycle_rising | integrates the supply charge over the rising half of one cycle | `make crosscheck-dfxtp1` | energy cross-check, internal energy of dfxtp_1 at D=0 and D=1 | 17 |
+| energy_half_cycle_falling | integrates the supply charge over the falling half of one cycle | `make crosscheck-dfxtp1` | energy cross-check, as above | 18 |
+| energy_pin_falling_edge | takes the charge into CLK over the falling edge | `make anchor` | pin anchor | 1 |
+| leakage_no_gmin | drops `.options gmin=1e-18` from the leakage deck | `make build/dc/compare_mbdff2.txt` | leakage comparison, pipit_mbdff2_1 at tt | 2 |
+| reset_transition_coarse | runs the reference transient that gives RESET_B to Q on the 60 ps grid of the search steps | `make build/reset/reset_check_to_q.txt` | reset cross-check, Q fall transition at CLK high | 9 |
 
-The seconds are the faults check's own time with that entry alone: `taskset -c 2,3 signoff run COPY -D set=central --only faults`, where COPY is signoff/pipit.toml holding that one [[fault]], with lvs or logic added to `--only` for the two layout faults, as in the central run, where those checks have already passed on the clean tree. The tree was built as `make test` leaves it before the central run, characterised and with no build/energy or build/reset. The two energy faults share one clean run. With every entry, `taskset -c 2,3 signoff run signoff/pipit.toml -D set=central --only logic,lvs,faults` spent 76 s in the faults check, against 439 s with the entries of a049a66, which ran signoff's logic on all four cells, `make crosscheck` on three cells and the reset and hold search benches over their whole grids. With `--only faults`, which runs logic and lvs on the clean tree as well, it took 183 s against 525 s.
+The seconds are the faults check's own time with that entry alone, as signoff prints it: `taskset -c 2,3 signoff run COPY -D set=central --only faults` at commit f42f13c, where COPY is signoff/pipit.toml holding that one [[fault]], with logic or lvs added to `--only` for the two layout faults, as in the central run, where those checks have already run on the clean tree. The tree was built as `make test` leaves it before the central run, characterised and with no build/energy or build/reset. The two energy faults share one clean run in the central run. On the tree of a049a66, with the whole model library, the same entries took 76 s together in `--only logic,lvs,faults` on cores 2 and 3, against 439 s with the entries of a049a66, which ran signoff's logic on all four cells, `make crosscheck` on three cells and the reset and hold search benches over their whole grids.
 
 ## Tools
 
