@@ -80,13 +80,16 @@ proc pipit::spice::spill {path text} {
 
 # RUN
 # One ngspice process per deck, on one thread, in its own folder.
-proc pipit::spice::run {folder deck} {
+proc pipit::spice::prepare {folder deck} {
     variable processes
     file mkdir $folder
     spill [file join $folder deck.sp] $deck
     spill [file join $folder .spiceinit] "set num_threads=1"
-
     incr processes
+}
+
+proc pipit::spice::run {folder deck} {
+    prepare $folder $deck
     set here [pwd]
     cd $folder
     # stderr to a file of its own: written unbuffered into the same file as
@@ -112,12 +115,7 @@ proc pipit::spice::run {folder deck} {
 # time through a pipe, so that each step can follow the verdicts before it.
 # Everything ngspice prints goes to ngspice.txt in the folder.
 proc pipit::spice::open_session {folder deck} {
-    variable processes
-    file mkdir $folder
-    spill [file join $folder deck.sp] $deck
-    spill [file join $folder .spiceinit] "set num_threads=1"
-
-    incr processes
+    prepare $folder $deck
     set here [pwd]
     cd $folder
     set code [catch {open "|ngspice -p deck.sp 2> ngspice.err" r+} channel]

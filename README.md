@@ -91,7 +91,10 @@ The characterisation is the step over: about 111 of the 162 minutes, against 14 
 | lef/CELL.lef | the abstract written by Magic's `lef write`, committed and compared with the rebuilt one |
 | verilog/CELL.v | the functional model; for the multi-bit cells written by `make verilog`, with a specify block from the tt Liberty |
 | lib/pipit__CORNER.lib | the Liberty of the multi-bit cells, written by `make liberty` and committed |
-| char/ | the characteriser in Tcl driving ngspice, with the ngspice runner, the search engine (char/search.tcl), the slew grid (char/capture.tcl) and the reader of signoff/pending that the other folders share |
+| char/ | the characteriser in Tcl driving ngspice, with the ngspice runner and its step-by-step session (char/spice.tcl), the slew grid (char/capture.tcl) and the reader of signoff/pending that the other folders share |
+| char/characterise.tcl | the characteriser's search engine: the search rule, the steps of a session, the reader and the replay |
+| char/search.tcl | the batch search engine that the dual-edge hold and reset benches run inside one ngspice control block |
+| char/compare.tcl | the Liberty comparison of `make compare-liberty` |
 | char/cells.tcl | the description of every cell: pins, bits, edges, reset, body pins, storage nodes and their open latch, and the reachable states |
 | char/char.tcl | the characteriser's entry point: families, Liberty, Verilog, the timing bench, the power checks and the kit comparison |
 | char/power.tcl, char/leakage.tcl | the internal power and leakage decks, the energies of the Liberty, the power sum check and the two-deck comparison |
