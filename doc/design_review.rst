@@ -475,9 +475,13 @@ dual-edge Liberty, and their rows come with it.
        cores, and the release's shortfall on two cores is measured and
        listed. The block's step (5 minutes, with the D-swap planted in a
        copy of the routed netlist) is budgeted for the block work.
-     - The README's budget table, from ``.ci/run`` on a fresh clone under
-       ``taskset -c 0,1`` and on every core, and
-       ``release:test:ci_budget`` on signoff/pending for the release
+     - The README's CI time section: ``.ci/run`` on fresh clones of
+       d39e539 took 972 s under ``taskset -c 0,1`` and 599 s on eight
+       cores, and ``make characterise`` took 0.41 of a049a66's in one run
+       on cores 0 and 1 (347 against 845 s). The central set is estimated
+       at about 28 of its 48 minutes with the dual-edge Liberty and the
+       block, and the release at about 65 minutes on two cores, listed as
+       ``release:test:ci_budget``
 
 Smaller findings
 ----------------

@@ -2,6 +2,15 @@
 
 pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-flops drawn on the kit's own template. The cells abut the kit's cells in either flip, share its unithd site, rails and tap cells (pipit_mbdff4_1 still carries a tap column of its own, a listed deviation), and aim to cut the clock energy of register banks. Every view is rebuilt from source, and `signoff` judges the result.
 
+## Using the library
+
+| command | what it does | 2 cores | 8 cores |
+|---|---|---|---|
+| `make` | draws every central cell with Magic on the kit's sky130A tech file and writes its GDS, LEF and extracted netlist under build/ | 11 s | 3 s (`make -j8`) |
+| `make test` | everything CI runs: builds and characterises the central set, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 16 min | 10 min |
+
+The `make test` times are `.ci/run` on fresh clones of d39e539 with an empty HOME, once under `taskset -c 0,1` (972 s) and once on all eight cores (599 s), with nothing else running; the `make` times are a fresh clone of the same tree. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
+
 ## Cells
 
 | cell | function | width | area | against the kit |
@@ -39,46 +48,7 @@ The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt
 
 ## Building
 
-`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` builds the central set, runs `signoff run signoff/pipit.toml -D set=central` in full (its clock_energy bench gives the clock energy at tt), then `make power` (the leakage comparison, the power sum check and the two-deck comparison), then the release set once a release cell exists. It then checks the committed multi-bit schematics against the topology study's report, runs the checks of the clock energy method, the reset and hold benches, the tap fit and the unit tests, and prints signoff/pending. The topology study and the clock energy at ss run outside `make test`. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`. It must end within 60 minutes on 2 cores. `make test` prints the wall time of each step. A `.ci/run` on a fresh clone of b73f1f9 under `taskset -c 0,1`, with nothing else running on the machine, took:
-
-| step | time |
-|---|---|
-| install and tool check | 6 s |
-| `make characterise`: pipit_mbdff2_1 and pipit_mbdff4_1 at tt and ss, 27 ngspice processes, two at a time (family times below) | 1302 s |
-| central signoff run, with its clock_energy and timing benches (spec 364 s), liberty and arcs (468 s), logic (458 s) and seven faults (704 s) | 1187 s |
-| `make power`: leakage comparison, power sum check, two-deck comparison | 35 s |
-| `make energy`: reference inverter, anchor and cross-check | 223 s |
-| `make reset` | 322 s |
-| `make taps`, `make check-schematics` | under 1 s |
-| `make kit-compare` | 63 s |
-| unit tests | 6 s |
-| the whole run | 3143 s |
-
-| family, wall time in that run | pipit_mbdff2_1 tt / ss | pipit_mbdff4_1 tt / ss |
-|---|---|---|
-| delay, 49 transients | 51 / 63 s | 100 / 129 s |
-| constraint, 126 transients | 134 / 152 s | 375 / 399 s |
-| pulse, 14 transients | 43 / 51 s | 93 / 111 s |
-| capacitance, 1 transient | 8 / 14 s | 13 / 12 s |
-| leakage, 8 and 128 DC sweeps | 10 / 14 s | 101 / 95 s |
-| power, 12 transients | 48 / 66 s | 143 / 163 s |
-| separate DC run at tt, one transient a state | 13 s | 69 and 72 s in two processes |
-
-That leaves about 8 minutes of the 60. The same run with other simulations on the machine took 3729 s (commit 653b5c6, where the DC run took three times as long).
-
-The whole release does not fit in 60 minutes on 2 cores. The estimate below scales the measured families by bits, capturing edges and reset arcs (a reset cell adds recovery and removal, which cost about what setup and hold cost, and a dual-edge cell doubles delay and constraints). It is an estimate, not a measurement, and stands under release:test:ci_budget.
-
-| step | 2 cores |
-|---|---|
-| install, tools, power checks, energy checks, reset benches, kit comparison, unit tests | 11 min, measured |
-| central characterisation, four cells at two corners | about 45 min: 22 measured for the multi-bit cells, about 23 for pipit_dedff_1 and pipit_dedffrb_1 |
-| central signoff run with its faults | about 22 min: 20 measured with two cells in the Liberty |
-| release characterisation, five cells at two corners | about 66 min |
-| two routed blocks and their own checks | about 8 min, from the 134 s ORFS run of pipe64 in *pipit-flops architecture*, section CI |
-| release signoff run | about 10 min |
-| whole release | about 162 min |
-
-The characterisation is the step over: about 111 of the 162 minutes, against 14 for the central cells in the budget of *pipit-flops architecture*, section CI. Leakage and power raised the measured multi-bit characterisation from 16 to 22 minutes, and the dual-edge and release estimates scale by the same 1.37. The 60-minute limit is passed by about 102 minutes, so the release needs fewer search steps (a secant search started from the neighbouring grid point, as *pipit-flops architecture* asks in its section Characterisation), coarser grids where the tables are flat, or a CI that characterises only what changed.
+`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` characterises the multi-bit cells and writes build/lib/ and build/lib/central/, checks the reduced model file against the whole library, runs `signoff run signoff/pipit.toml -D set=central` in full (its clock_energy bench gives the clock energy at tt), then `make power` (the leakage comparison, the power sum check and the two-deck comparison), then the release set once a release cell exists. It then checks the committed multi-bit schematics against the topology study's report, runs the checks of the clock energy method, the reset and hold benches, the tap fit, the kit comparison and the unit tests, and prints signoff/pending. Every step runs its parts one a core (`nproc`, one ngspice thread a part) and prints its wall time with the count of cores. The topology study, the clock energy at ss, the repeatability study and the Liberty comparison run outside `make test`. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`.
 
 | path | contents |
 |---|---|
@@ -133,14 +103,7 @@ Every deck that pipit::spice::header heads (the characteriser, the DC run, the k
 | supply charge, leakage, the operating point's supply current, pin capacitance | 1% |
 | indices, state count, schedule times | equal |
 
-`make model-check` at c5073d7 under `taskset -c 2-7`, with other simulations on the machine, found every figure bit-identical at both corners, as the decks echo them (six significant digits). The ngspice output of each pair of decks matched line for line apart from its progress lines.
-
-| wall time | tt_025C_1v80, full / reduced | ss_100C_1v60, full / reduced |
-|---|---|---|
-| operating point, model load only | 6.9 / 0.2 s | 7.2 / 0.2 s |
-| the seven decks of the check | 64.1 / 19.3 s | 60.3 / 14.9 s |
-
-The CI times above were measured with the whole library.
+In the two-core CI run of d39e539 (`.ci/run` under `taskset -c 0,1`) every figure of `make model-check` was bit-identical at both corners, as the decks echo them (six significant digits). The seven decks took 75.2 s with the whole library and 16.2 s with the reduced file at tt_025C_1v80, and 76.5 and 15.6 s at ss_100C_1v60. An operating point that only loads the models took 5.2 and 5.0 s with the whole library and 0.3 s with the reduced file.
 
 ## Planted faults
 
@@ -157,6 +120,65 @@ signoff's faults check applies each patch in tests/faults/ to a copy of the tree
 | reset_transition_coarse | runs the reference transient that gives RESET_B to Q on the 60 ps grid of the search steps | `make build/reset/reset_check_to_q.txt` | reset cross-check, Q fall transition at CLK high | 9 |
 
 The seconds are the faults check's own time with that entry alone, as signoff prints it: `taskset -c 2,3 signoff run COPY -D set=central --only faults` at commit f42f13c, where COPY is signoff/pipit.toml holding that one [[fault]], with logic or lvs added to `--only` for the two layout faults, as in the central run, where those checks have already run on the clean tree. The tree was built as `make test` leaves it before the central run, characterised and with no build/energy or build/reset. The two energy faults share one clean run in the central run. On the tree of a049a66, with the whole model library, the same entries took 76 s together in `--only logic,lvs,faults` on cores 2 and 3, against 439 s with the entries of a049a66, which ran signoff's logic on all four cells, `make crosscheck` on three cells and the reset and hold search benches over their whole grids.
+
+## CI time
+
+`.ci/run` must end within 60 minutes on two cores, and the central set is budgeted at 48 of them. `make test` prints each step's wall time and core count. Two runs of `.ci/run` on fresh clones of d39e539 with an empty HOME and nothing else on the machine took:
+
+| step | 2 cores (`taskset -c 0,1`) | 8 cores |
+|---|---|---|
+| install and tool check | 4 s | 6 s |
+| `make characterise`: both multi-bit cells at tt and ss, 45 ngspice processes (part times below) | 247 s | 126 s |
+| `make model-check` | 92 s | 87 s |
+| central signoff run: logic 302 / 85 s, arcs 312 / 64 s, spec with the clock_energy and timing benches 256 / 171 s, abutment 144 / 55 s, seven faults 28 / 30 s, the drawn checks 4 to 10 s each, all overlapping | 347 s | 204 s |
+| `make power` | 10 s | 14 s |
+| `make energy` | 63 s | 68 s |
+| `make reset` | 195 s | 79 s |
+| `make taps`, `make check-schematics`, `make kit-compare`, unit tests | 13 s | 15 s |
+| the whole run | 972 s | 599 s |
+
+At a049a66 the same run took 3143 s on two idle cores. The characterisation is the step that changed most. In one run on cores 0 and 1 with nothing else on the machine, `make characterise` on a fresh clone of a049a66 took 845 s and on a fresh clone of 9c5c3c2 (the same characteriser as d39e539) 347 s, 0.41 of it. The savings come from the reduced model file (6.5 to 14 s of model loading a process at a049a66), the searches started from the neighbouring point (70 to 84 transients of one copy a part, against 126 transients of four copies for all four parts), one copy a deck, windows that close 2 ns after the last transition, a 1 ns delay margin, a 10 ps smallest step in the power decks and one copy a leakage sweep.
+
+| part, wall time in the two-core run | pipit_mbdff2_1 tt / ss | pipit_mbdff4_1 tt / ss |
+|---|---|---|
+| delay, 49 transients | 18.0 / 23.2 s | 32.4 / 42.6 s |
+| setup, D rising, 72 to 82 transients | 4.9 / 5.3 s | 9.1 / 10.5 s |
+| setup, D falling, 80 to 84 transients | 6.8 / 5.5 s | 9.8 / 10.5 s |
+| hold, D rising, 70 to 80 transients | 5.3 / 5.5 s | 9.7 / 11.3 s |
+| hold, D falling, 78 to 84 transients | 5.9 / 5.8 s | 10.3 / 12.3 s |
+| CLK high pulse width, 32 to 38 transients | 2.4 / 2.2 s | 3.8 / 4.4 s |
+| CLK low pulse width, 38 transients | 3.1 / 2.4 s | 4.5 / 4.8 s |
+| capacitance, 1 transient | 0.9 / 0.8 s | 1.6 / 2.3 s |
+| leakage, one DC sweep a state (32 and 512) | 0.9 / 0.5 s | 16.6 / 19.1 s |
+| power, 12 transients | 11.6 / 14.5 s | 33.2 / 53.0 s |
+| separate DC run at tt, one transient a state | 1.6 s | 11.1 to 12.2 s in each of four parts |
+
+The release is estimated from these parts and from signoff's checks as they grow with cells. It is an estimate, not a measurement, and it stands under release:test:ci_budget. One bit captured on one clock edge costs, at both corners together, 18.8 s of delay, 20.9 s of setup and hold, 4.4 s of pulse width and 1.0 s of capacitance (pipit_mbdff4_1 divided by its four bits). A reset adds recovery and removal at the cost of setup and hold on each edge, and RESET_B to Q and its pulse at about 21 s a bit. Leakage costs 0.017 s a state and bit, the separate DC run 0.023 s, and power 1.8 s a cycle and bit, with 2n + 4 cycles for n bits. On two cores a part-second costs 0.52 s of wall time (247 s for 476 part-seconds). signoff's arcs check took 26 s a bit, edge and corner (312 s for two cells), and its logic check 75 s a cell, both while running beside signoff's other checks, so the release signoff run is scaled from the central run's 347 s.
+
+| cell | bits x edges | part-seconds |
+|---|---|---|
+| pipit_mbdff2_1, pipit_mbdff4_1 | 2, 4 | 127, 349 measured |
+| pipit_dedff_1 | 1 x 2 | about 100 |
+| pipit_dedffrb_1 | 1 x 2, reset | about 165 |
+| pipit_mbdffrb2_1 | 2, reset | about 205 |
+| pipit_mbdffrb4_1 | 4, reset | about 520 |
+| pipit_mbdff4_2 | 4 | about 350 |
+| pipit_dedff_2 | 1 x 2 | about 100 |
+| pipit_mbdedff2_1 | 2 x 2 | about 210 |
+
+| step, two cores | minutes |
+|---|---|
+| install, model check, power, energy, reset, taps, kit comparison, unit tests (measured) | 6.3 |
+| central characterisation, four cells | about 6.4 (4.1 measured for the multi-bit cells) |
+| central signoff run with the dual-edge cells in the Liberty | about 10 (5.8 measured without them) |
+| central block pipe64, its own checks and signoff's routed check | 5, the budget of the block work |
+| central set | about 28 |
+| release characterisation, five cells | about 12 |
+| release signoff run: arcs and logic of five cells, drawn checks, release faults | about 20 |
+| release block | about 5 |
+| whole release | about 65 |
+
+The central set fits its 48 minutes with room. The whole release passes 60 minutes on two cores by about 5, mostly in signoff's arcs and logic checks of the release cells, which we do not control; on eight cores the measured steps take 0.62 of their two-core time.
 
 ## Tools
 
