@@ -137,7 +137,7 @@ The seconds are the faults check's own time with that entry alone, as signoff pr
 | `make taps`, `make check-schematics`, `make kit-compare`, unit tests | 13 s | 15 s |
 | the whole run | 972 s | 599 s |
 
-At a049a66 the same run took 3143 s on two idle cores. The characterisation is the step that changed most. In one run on cores 0 and 1 with nothing else on the machine, `make characterise` on a fresh clone of a049a66 took 845 s and on a fresh clone of 9c5c3c2 (the same characteriser as d39e539) 347 s, 0.41 of it. The savings come from the reduced model file (6.5 to 14 s of model loading a process at a049a66), the searches started from the neighbouring point (70 to 84 transients of one copy a part, against 126 transients of four copies for all four parts), one copy a deck, windows that close 2 ns after the last transition, a 1 ns delay margin, a 10 ps smallest step in the power decks and one copy a leakage sweep.
+The last such run before this work, on b73f1f9, took 3143 s on two idle cores. The characterisation is the step that changed most. In one run on cores 0 and 1 with nothing else on the machine, `make characterise` on a fresh clone of a049a66 took 845 s and on a fresh clone of 9c5c3c2 (the same characteriser as d39e539) 347 s, 0.41 of it. The savings come from the reduced model file (6.5 to 14 s of model loading a process at a049a66), the searches started from the neighbouring point (70 to 84 transients of one copy a part, against 126 transients of four copies for all four parts), one copy a deck, windows that close 2 ns after the last transition, a 1 ns delay margin, a 10 ps smallest step in the power decks and one copy a leakage sweep.
 
 | part, wall time in the two-core run | pipit_mbdff2_1 tt / ss | pipit_mbdff4_1 tt / ss |
 |---|---|---|

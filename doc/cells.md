@@ -67,7 +67,7 @@ The stretch rows are missed: mbdff4_clock_energy_goal (0.30) at 0.496, mbdff4_ar
 
 ### Liberty
 
-lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib model pipit_mbdff2_1 and pipit_mbdff4_1. They are written by `make liberty` from our own ngspice runs on the netlists of `signoff extract`, with the kit's combined models, and are committed. `make test` writes the same files under build/lib/ and the central set's copies under build/lib/central/, which signoff reads, and signoff's rebuilt check holds the committed files to the rebuilt ones. The units, thresholds (50% for delay, 20 to 80% for slew, no slew derating), operating conditions, table templates and indices are the kit's. The delay index is that of the kit's dfxtp_1 at the same corner (CLK slew 0.01 to 1.5 ns, load 0.0005 to 0.162 pF), and the constraint index is 0.01, 0.5 and 1.5 ns.
+lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib model pipit_mbdff2_1 and pipit_mbdff4_1. They are written by `make liberty` from our own ngspice runs on the netlists of `signoff extract`, with the kit's combined models, and are committed. `make test` writes the same files under build/lib/ and the central set's copies under build/lib/central/, which signoff reads, and signoff's rebuilt check holds the committed files to the rebuilt ones. The units, thresholds (50% for delay, 20 to 80% for slew, no slew derating), operating conditions, table templates and indices are the kit's. The delay index is that of the kit's dfxtp_1 at the same corner (CLK slew 0.01 to 1.5 ns, load 0.0005 to 0.162 pF), and the constraint index is 0.01, 0.5 and 1.5 ns. The figures of this section and of the timing against the kit below come from the `make power` and `make kit-compare` steps of `.ci/run` on a fresh clone of d39e539 under `taskset -c 0,1`, at the corners each table names.
 
 Each cell is written flat: pins D0 to Dn-1 and Q0 to Qn-1 as in the LEF, the Verilog and the schematic, and one ff group a bit, named IQ0 and up, in the order of the Q pins. We read four forms with placeholder tables (flat, a bundle with an ff_bank, a bundle of pin groups, and a bus):
 
@@ -102,12 +102,12 @@ A Q entry that still held the quiet cycle would read about n times the clock too
 
 | cell | Liberty quiet cycle a bit | method's internal energy a bit | Liberty CLK capacitance x VDD² a bit | method's pin energy a bit |
 |---|---|---|---|---|
-| pipit_mbdff2_1 | 27.98 fJ | 27.76 fJ (+0.79%) | 3.484 fJ | 3.492 fJ (-0.23%) |
-| pipit_mbdff4_1 | 22.48 fJ | 22.42 fJ (+0.28%) | 1.742 fJ | 1.752 fJ (-0.60%) |
+| pipit_mbdff2_1 | 27.98 fJ | 27.76 fJ (+0.81%) | 3.484 fJ | 3.492 fJ (-0.23%) |
+| pipit_mbdff4_1 | 22.49 fJ | 22.42 fJ (+0.33%) | 1.742 fJ | 1.752 fJ (-0.60%) |
 
 Each pair must agree within 3%. The clock energy a bit that `make energy` and the clock_energy bench print is internal plus pin; the Liberty's internal power holds no pin term, because a power tool adds C·VDD² from the pin capacitance itself.
 
-**Leakage.** Every reachable state is listed from the function in char/cells.tcl: CLK, each D and each stored bit, 32 states for pipit_mbdff2_1 and 512 for pipit_mbdff4_1 (a reset cell drops the states that its asserted reset forbids, so pipit_dedffrb_1 has 12). Each state is an operating point with `.options gmin=1e-18`, four copies of the cell a deck, each on its own supply source, every state in one ngspice process a cell and corner. Every storage node of every bit is set: master and master_n follow D where CLK is low and Q where it is high, slave and slave_n follow Q. A clamp holds each storage node at its level and a DC sweep releases it in four steps, each point starting from the one before, so the last point is the cell's own operating point with no clamp current. A state fails when a storage node or a Q ends more than 10% of VDD from the rail its state gives it, or the supply draws more than 1 nA a bit. The power is what the supply and every input source at VDD deliver.
+**Leakage.** Every reachable state is listed from the function in char/cells.tcl: CLK, each D and each stored bit, 32 states for pipit_mbdff2_1 and 512 for pipit_mbdff4_1 (a reset cell drops the states that its asserted reset forbids, so pipit_dedffrb_1 has 12). Each state is an operating point with `.options gmin=1e-18` and reltol 1e-5, abstol 1e-15 and vntol 1e-8, one copy of the cell a DC sweep, every state in one ngspice process a cell and corner. Every storage node of every bit is set: master and master_n follow D where CLK is low and Q where it is high, slave and slave_n follow Q. A clamp holds each storage node at its level and a DC sweep releases it in four steps, each point starting from the one before, so the last point is the cell's own operating point with no clamp current. A state fails when a storage node or a Q ends more than 10% of VDD from the rail its state gives it, or the supply draws more than 1 nA a bit. The power is what the supply and every input source at VDD deliver.
 
 The separate DC run (char/leak_check.tcl) reaches each state another way: no clamp, no `.nodeset`, no `.ic`. The cell is clocked once with every D at the stored bit, takes the state's CLK and D, and after a quiet 1 ms (gear integration) the supply current at the end is the state's leakage. Over all 544 states at tt the largest difference is 0.038% (pipit_mbdff4_1, !CLK&!D0&!D1&!D2&!D3&Q0&Q1&Q2&Q3, 48.02 against 48.00 pW), against a limit of 2% (`make power` in the `.ci/run` of b73f1f9). The fault leakage_no_gmin removes the gmin line from the leakage deck, and signoff's faults check expects the comparison to fail: in `signoff run signoff/pipit.toml -D set=central` the patched copy's largest difference on pipit_mbdff2_1 at tt is 438% (96.73 against 17.97 pW). signoff's own arcs check, in the same run, put three leakage states of each cell and corner within 0.5% of the Liberty at its gmin of 1e-15 (for example 33.14 pW against 33.29 pW for pipit_mbdff4_1 at tt).
 
@@ -115,18 +115,18 @@ The separate DC run (char/leak_check.tcl) reaches each state another way: no cla
 
 | corner, figure | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1, kit's Liberty | dfxtp_1, our DC run |
 |---|---|---|---|---|
-| tt, leakage mean a bit | 14.64 pW | 13.93 pW | 8.439 pW | 15.24 pW |
-| tt, leakage worst state a bit | 19.23 pW | 18.50 pW | 9.23 pW | 20.46 pW |
-| tt, clock energy a bit | 27.98 fJ | 22.48 fJ | 40.17 fJ | - |
-| tt, Q energy a transition | 76.55 fJ | 76.82 fJ | 19.45 fJ | - |
+| tt, leakage mean a bit | 14.64 pW | 13.93 pW | 8.439 pW | 15.23 pW |
+| tt, leakage worst state a bit | 19.23 pW | 18.51 pW | 9.23 pW | 20.45 pW |
+| tt, clock energy a bit | 27.98 fJ | 22.49 fJ | 40.17 fJ | - |
+| tt, Q energy a transition | 76.45 fJ | 76.75 fJ | 19.45 fJ | - |
 | ss, leakage mean a bit | 34.61 pW | 32.38 pW | 14650 pW | 28.06 pW |
 | ss, leakage worst state a bit | 39.10 pW | 37.24 pW | 17670 pW | 30.29 pW |
-| ss, clock energy a bit | 22.15 fJ | 17.67 fJ | 31.95 fJ | - |
-| ss, Q energy a transition | 65.35 fJ | 65.51 fJ | 15.75 fJ | - |
+| ss, clock energy a bit | 22.14 fJ | 17.67 fJ | 31.95 fJ | - |
+| ss, Q energy a transition | 65.33 fJ | 65.50 fJ | 15.75 fJ | - |
 
 The last column is the separate DC run on the extracted dfxtp_1 (`make kit-compare`), which needs no storage nodes. Against it our leakage a bit is about equal at tt (0.91 to 0.96 of it) and 1.15 to 1.23 times at ss. Against the kit's Liberty it is 1.65 to 1.73 times at tt and 1/450 to 1/420 at ss, where the kit's figure is about 520 times our DC run on its extracted layout.
 
-The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but a captured transition costs about four times as much, because the single-phase bit's master flips with D and its Q entry holds that flip. At tt, by these Liberty figures, pipit_mbdff4_1 spends less than dfxtp_1 only while a bit changes in fewer than about 31% of cycles, and pipit_mbdff2_1 fewer than about 21% ((40.17 - 22.48) / (76.82 - 19.45) and (40.17 - 27.98) / (76.55 - 19.45)). dfxtp_1's own D entry (up to 6.4 fJ) is left out of that estimate.
+The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but a captured transition costs about four times as much, because the single-phase bit's master flips with D and its Q entry holds that flip. At tt, by these Liberty figures, pipit_mbdff4_1 spends less than dfxtp_1 only while a bit changes in fewer than about 31% of cycles, and pipit_mbdff2_1 fewer than about 21% ((40.17 - 22.49) / (76.75 - 19.45) and (40.17 - 27.98) / (76.45 - 19.45)). dfxtp_1's own D entry (up to 6.4 fJ) is left out of that estimate.
 
 cluster_flops prices our cells by the leakage a bit against dfxtp_1's Liberty, 1.65 to 1.73 times at tt, above the 0.8 where the placeholder runs began to map, and with these Liberty files it maps nothing (Flop clustering, below).
 
