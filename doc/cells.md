@@ -149,7 +149,7 @@ The searches run in one ngspice session a part, which Tcl drives a step at a tim
 
 - The reference step, with D settled long before the edge, runs once for each clock slew and gives each bit's CLK to Q.
 - The first point of a table tries both ends of the bracket and halves it eleven times.
-- Every later point starts from the limit predicted by its neighbours (the point before it in the first row or column, else the neighbour in its row plus the change between the two neighbours of the row before). It tries the prediction, then steps away from it against the verdict by 27.3 ps, doubling each step and clamped to the bracket, until the verdict changes, and halves the last step down to 1.709 ps. A limit within 27.3 ps of its prediction takes 6 steps and one within 82 ps takes 8. A search that has not found a change of verdict after 7 steps, or that reaches the end of the bracket without one, fails the part.
+- Every later point starts from the limit predicted by its neighbours (the point before it in the first row or column, else the neighbour in its row plus the change between the two neighbours of the row before). It tries the prediction, then steps away from it against the verdict by 27.3 ps, doubling each step and clamped to the bracket, until the verdict changes, and halves the last step down to 1.709 ps. A limit within 27.3 ps of its prediction takes 6 steps and one within 82 ps takes 8. A search that has not found a change of verdict after 7 steps, or that reaches the end of the bracket without one, fails the part. In the two-core `.ci/run` of d39e539, of the 144 searches that started from a prediction, 71 took 6 steps, 18 took 8 and 55 took 10 to 14: 45 at the first row or column of a constraint table, where neighbouring entries differ by up to 390 ps, and 10 at a later slew of a pulse width. Every inner point of a constraint table took 6 or 8; the 24 first points took 13 each. The searches past 8 steps stand on signoff/pending as study:char:search_steps.
 
 Every step echoes its offset, its window and the raw measures and verdict of each judged bit. The reader checks each step's margins and verdicts as it goes and, at the end of each point, replays the whole search from the echoes: each offset must be the one the search rule gives after the verdicts before it, and the search must end exactly when the rule says it is done. A missing, garbled or inconsistent echo, an error on ngspice's stderr, an ngspice that ends early and a transient count that differs from the steps run all fail the part.
 
