@@ -585,7 +585,6 @@ proc pipit::char::judge {search record vdd references} {
 # search must be done after the last step.
 proc pipit::char::replay {search reference steps vdd} {
     variable time_tolerance
-    variable tail
     set name [dict get $search name]
     lassign [judge $search $reference $vdd ""] - references
     set verdicts {}
