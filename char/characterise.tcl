@@ -26,7 +26,6 @@ namespace eval pipit::char {
     variable step 10e-12
     variable largest 60e-12
     variable options {reltol=1e-4}
-    variable search_options {klu}   ;# KLU, on the search decks only
     variable time_tolerance 1e-13
     variable volt_tolerance 1e-4
     variable divisions 2048       ;# a bracket's span over its resolution
@@ -111,7 +110,7 @@ proc pipit::char::copy_lines {cell copy vdd clock data stored load} {
 }
 
 # A deck with a control block, or without one ("") for a session.
-proc pipit::char::deck {title header netlists body vdd stop control {extra {}}} {
+proc pipit::char::deck {title header netlists body vdd stop control} {
     variable never
     set late [expr {$stop + 0.1e-9}]
     set lines [list "* $title" $header]
@@ -122,7 +121,7 @@ proc pipit::char::deck {title header netlists body vdd stop control {extra {}}} 
         [format "vlate_up late_up 0 PULSE(0 %g %.9g 0.1n 0.1n %g %g)" $vdd $late $never [expr {2 * $never}]] \
         [format "vlate_down late_down 0 PULSE(%g 0 %.9g 0.1n 0.1n %g %g)" $vdd $late $never [expr {2 * $never}]]
     lappend lines {*}$body
-    lappend lines ".option [concat $::pipit::char::options $extra]"
+    lappend lines ".option $::pipit::char::options"
     if {$control ne ""} {
         lappend lines .control {*}$control .endc
     }
@@ -713,7 +712,7 @@ namespace eval pipit::char {
 
 proc pipit::char::session_run {folder title header netlists body vdd points} {
     variable live
-    set deck [deck $title $header $netlists $body $vdd 10e-9 "" $::pipit::char::search_options]
+    set deck [deck $title $header $netlists $body $vdd 10e-9 ""]
     set live [::pipit::spice::open_session $folder $deck]
     set code [catch {
         set copy [dict get [lindex [dict get [lindex $points 0] searches] 0] copy]

@@ -137,13 +137,13 @@ The characteriser is char/characterise.tcl (the search engine and deck writer), 
 | part | method | transients, pipit_mbdff4_1 at tt |
 |---|---|---|
 | delay | one transient a point of the 7 x 7 grid: every D is 1 at the first rising edge and 0 at the second, 1 ns or the load's settling time apart, every Q carries the point's load, and every bit's rise and fall come from the same run; the largest time step grows with the load from 5 to 20 ps | 49 |
-| constraint, one part for each of setup and hold with D rising and falling | a search on each bit's D offset within -1.5 to 2 ns, every bit of the copy in the same transient with its own offset, the nine points of the 3 x 3 grid in order in one session; KLU | 72 to 80 |
+| constraint, one part for each of setup and hold with D rising and falling | a search on each bit's D offset within -1.5 to 2 ns, every bit of the copy in the same transient with its own offset, the nine points of the 3 x 3 grid in order in one session | 72 to 80 |
 | pulse, one part for each of the CLK high and low phase | the same search on the pulse width, 50% to 50%, within a 3 ns bracket from half the clock ramp, at the three constraint slews, every bit judged together | 32 to 38 |
 | capacitance | charge over swing on CLK and on every D at 0.0231 ns, rise and fall; each D moves at both clock levels and the larger charge is taken | 1 |
 | leakage | one DC sweep a state, one copy a sweep, at reltol 1e-5, abstol 1e-15 and vntol 1e-8 | 512 sweeps |
 | power | whole clock cycles on the 3 x 3 grid, smallest time step 10 ps | 12 |
 
-A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
+A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step. KLU gave byte-identical figures on these one-copy decks and took 2 to 3% longer (three runs each of the setup part with D falling of pipit_mbdff4_1 at tt and the CLK low pulse part at ss, on one core), so the searches keep ngspice's default solver. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
 
 The searches run in one ngspice session a part, which Tcl drives a step at a time through a pipe, so each step can follow the verdicts before it:
 
