@@ -476,11 +476,12 @@ dual-edge Liberty, and their rows come with it.
        listed. The block's step (5 minutes, with the D-swap planted in a
        copy of the routed netlist) is budgeted for the block work.
      - The README's CI time section: ``.ci/run`` on fresh clones of
-       d39e539 took 972 s under ``taskset -c 0,1`` and 599 s on eight
-       cores, and ``make characterise`` took 0.41 of a049a66's in one run
-       on cores 0 and 1 (347 against 845 s). The central set is estimated
-       at about 28 of its 48 minutes with the dual-edge Liberty and the
-       block, and the release at about 65 minutes on two cores, listed as
+       78b0781 took 1048 s under ``taskset -c 0,1`` and 618 s on eight
+       cores, and ``make characterise`` took 0.41, 0.46, 0.54 and 0.49 of
+       a049a66's in four paired runs on two cores, a miss of the 0.45 bound
+       in three of them listed as ``study:char:cost``. The central set is estimated
+       at about 30 of its 48 minutes with the dual-edge Liberty and the
+       block, and the release at about 72 minutes on two cores, listed as
        ``release:test:ci_budget``
 
 Smaller findings

@@ -7,9 +7,9 @@ pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-f
 | command | what it does | 2 cores | 8 cores |
 |---|---|---|---|
 | `make` | draws every central cell with Magic on the kit's sky130A tech file and writes its GDS, LEF and extracted netlist under build/ | 11 s | 3 s (`make -j8`) |
-| `make test` | everything CI runs: builds and characterises the central set, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 16 min | 10 min |
+| `make test` | everything CI runs: builds and characterises the central set, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 17.5 min | 10.3 min |
 
-The `make test` times are `.ci/run` on fresh clones of d39e539 with an empty HOME, once under `taskset -c 0,1` (972 s) and once on all eight cores (599 s), with nothing else running; the `make` times are a fresh clone of the same tree. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
+The `make test` times are `.ci/run` on fresh clones of 78b0781 with an empty HOME, once under `taskset -c 0,1` (1048 s) and once on all eight cores (618 s), with nothing else running; the `make` times are a fresh clone of d39e539, whose layouts are the same. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
 
 ## Cells
 
@@ -123,62 +123,75 @@ The seconds are the faults check's own time with that entry alone, as signoff pr
 
 ## CI time
 
-`.ci/run` must end within 60 minutes on two cores, and the central set is budgeted at 48 of them. `make test` prints each step's wall time and core count. Two runs of `.ci/run` on fresh clones of d39e539 with an empty HOME and nothing else on the machine took:
+`.ci/run` must end within 60 minutes on two cores, and the central set is budgeted at 48 of them. `make test` prints each step's wall time and core count. Two runs of `.ci/run` on fresh clones of 78b0781 with an empty HOME and nothing else on the machine took:
 
 | step | 2 cores (`taskset -c 0,1`) | 8 cores |
 |---|---|---|
-| install and tool check | 4 s | 6 s |
-| `make characterise`: both multi-bit cells at tt and ss, 45 ngspice processes (part times below) | 247 s | 126 s |
-| `make model-check` | 92 s | 87 s |
-| central signoff run: logic 302 / 85 s, arcs 312 / 64 s, spec with the clock_energy and timing benches 256 / 171 s, abutment 144 / 55 s, seven faults 28 / 30 s, the drawn checks 4 to 10 s each, all overlapping | 347 s | 204 s |
-| `make power` | 10 s | 14 s |
-| `make energy` | 63 s | 68 s |
-| `make reset` | 195 s | 79 s |
-| `make taps`, `make check-schematics`, `make kit-compare`, unit tests | 13 s | 15 s |
-| the whole run | 972 s | 599 s |
+| install and tool check | 4 s | 5 s |
+| `make characterise`: both multi-bit cells at tt and ss, 45 ngspice processes (part times below) | 347 s | 140 s |
+| `make model-check` | 84 s | 110 s |
+| central signoff run: logic 293 / 79 s, arcs 312 / 69 s, spec with the clock_energy and timing benches 191 / 178 s, abutment 74 / 58 s, seven faults 42 / 22 s, the drawn checks 1 to 8 s each, all overlapping | 359 s | 204 s |
+| `make power` | 12 s | 9 s |
+| `make energy` | 68 s | 66 s |
+| `make reset` | 161 s | 71 s |
+| `make taps`, `make check-schematics`, `make kit-compare`, unit tests | 13 s | 13 s |
+| the whole run | 1048 s | 618 s |
 
-The last such run before this work, on b73f1f9, took 3143 s on two idle cores. The characterisation is the step that changed most. In one run on cores 0 and 1 with nothing else on the machine, `make characterise` on a fresh clone of a049a66 took 845 s and on a fresh clone of 9c5c3c2 (the same characteriser as d39e539) 347 s, 0.41 of it. The savings come from the reduced model file (6.5 to 14 s of model loading a process at a049a66), the searches started from the neighbouring point (70 to 84 transients of one copy a part, against 126 transients of four copies for all four parts), one copy a deck, windows that close 2 ns after the last transition, a 1 ns delay margin, a 10 ps smallest step in the power decks and one copy a leakage sweep.
+The same runs on d39e539, whose searches differed only by using KLU, took 972 s and 599 s; the machine's own speed moves these times by about 10%, and `make characterise` alone took 247 s there against 347 s here. The last such run before this work, on b73f1f9, took 3143 s on two idle cores.
+
+The characterisation is the step that changed most. Paired runs of `make characterise` on fresh clones on two cores with nothing else on the machine gave:
+
+| run | a049a66 | this work | ratio |
+|---|---|---|---|
+| 1: a049a66, then 9c5c3c2 (its searches still used KLU), on cores 0 and 1 | 845 s | 347 s | 0.41 |
+| 2: a049a66, then 78b0781, on cores 0 and 1 | 707 s | 327 s | 0.46 |
+| 3: 78b0781, then a049a66, on cores 0 and 1 | 591 s | 319 s | 0.54 |
+| 4: a049a66 on cores 0 and 1, 78b0781 on cores 2 and 3 started 5.6 minutes later, overlapping | 698 s | 342 s | 0.49 |
+
+The machine's own speed drifted between the halves of a pair: a049a66 took 591 to 845 s, this work 319 to 347 s. The bound of 0.45 was met in the first run only, and the miss stands on signoff/pending as study:char:cost.
+
+The savings come from the reduced model file (6.5 to 14 s of model loading a process at a049a66), the searches started from the neighbouring point (70 to 84 transients of one copy a part, against 126 transients of four copies for all four parts), one copy a deck, windows that close 2 ns after the last transition, a 1 ns delay margin, a 10 ps smallest step in the power decks and one copy a leakage sweep.
 
 | part, wall time in the two-core run | pipit_mbdff2_1 tt / ss | pipit_mbdff4_1 tt / ss |
 |---|---|---|
-| delay, 49 transients | 18.0 / 23.2 s | 32.4 / 42.6 s |
-| setup, D rising, 72 to 82 transients | 4.9 / 5.3 s | 9.1 / 10.5 s |
-| setup, D falling, 80 to 84 transients | 6.8 / 5.5 s | 9.8 / 10.5 s |
-| hold, D rising, 70 to 80 transients | 5.3 / 5.5 s | 9.7 / 11.3 s |
-| hold, D falling, 78 to 84 transients | 5.9 / 5.8 s | 10.3 / 12.3 s |
-| CLK high pulse width, 32 to 38 transients | 2.4 / 2.2 s | 3.8 / 4.4 s |
-| CLK low pulse width, 38 transients | 3.1 / 2.4 s | 4.5 / 4.8 s |
-| capacitance, 1 transient | 0.9 / 0.8 s | 1.6 / 2.3 s |
-| leakage, one DC sweep a state (32 and 512) | 0.9 / 0.5 s | 16.6 / 19.1 s |
-| power, 12 transients | 11.6 / 14.5 s | 33.2 / 53.0 s |
-| separate DC run at tt, one transient a state | 1.6 s | 11.1 to 12.2 s in each of four parts |
+| delay, 49 transients | 24.2 / 33.4 s | 37.6 / 75.2 s |
+| setup, D rising, 72 to 82 transients | 6.8 / 8.4 s | 11.3 / 16.3 s |
+| setup, D falling, 80 to 84 transients | 6.4 / 8.2 s | 12.2 / 17.4 s |
+| hold, D rising, 70 to 80 transients | 6.0 / 8.1 s | 12.6 / 17.8 s |
+| hold, D falling, 78 to 84 transients | 6.5 / 9.3 s | 12.3 / 19.3 s |
+| CLK high pulse width, 32 to 38 transients | 3.3 / 2.9 s | 4.2 / 7.3 s |
+| CLK low pulse width, 38 transients | 3.8 / 4.0 s | 4.9 / 8.9 s |
+| capacitance, 1 transient | 1.5 / 1.1 s | 1.7 / 2.9 s |
+| leakage, one DC sweep a state (32 and 512) | 1.0 / 0.9 s | 22.3 / 27.4 s |
+| power, 12 transients | 17.2 / 20.1 s | 55.2 / 65.9 s |
+| separate DC run at tt, one transient a state | 2.8 s | 11.9 to 16.1 s in each of four parts |
 
-The release is estimated from these parts and from signoff's checks as they grow with cells. It is an estimate, not a measurement, and it stands under release:test:ci_budget. One bit captured on one clock edge costs, at both corners together, 18.8 s of delay, 20.9 s of setup and hold, 4.4 s of pulse width and 1.0 s of capacitance (pipit_mbdff4_1 divided by its four bits). A reset adds recovery and removal at the cost of setup and hold on each edge, and RESET_B to Q and its pulse at about 21 s a bit. Leakage costs 0.017 s a state and bit, the separate DC run 0.023 s, and power 1.8 s a cycle and bit, with 2n + 4 cycles for n bits. On two cores a part-second costs 0.52 s of wall time (247 s for 476 part-seconds). signoff's arcs check took 26 s a bit, edge and corner (312 s for two cells), and its logic check 75 s a cell, both while running beside signoff's other checks, so the release signoff run is scaled from the central run's 347 s.
+The release is estimated from these parts and from signoff's checks as they grow with cells. It is an estimate, not a measurement, and it stands under release:test:ci_budget. One bit captured on one clock edge costs, at both corners together, 28.2 s of delay, 29.8 s of setup and hold, 6.3 s of pulse width and 1.1 s of capacitance (pipit_mbdff4_1 divided by its four bits). A reset adds recovery and removal at the cost of setup and hold on each edge, and RESET_B to Q and its pulse at about 31 s a bit. Leakage costs 0.024 s a state and bit, the separate DC run 0.028 s, and power 2.5 s a cycle and bit, with 2n + 4 cycles for n bits. On two cores a part-second costs 0.52 s of wall time (347 s for 666 part-seconds). signoff's arcs check took 26 s a bit, edge and corner (312 s for two cells), and its logic check 73 s a cell, both while running beside signoff's other checks, so the release signoff run is scaled from the central run's 359 s.
 
 | cell | bits x edges | part-seconds |
 |---|---|---|
-| pipit_mbdff2_1, pipit_mbdff4_1 | 2, 4 | 127, 349 measured |
-| pipit_dedff_1 | 1 x 2 | about 100 |
-| pipit_dedffrb_1 | 1 x 2, reset | about 165 |
-| pipit_mbdffrb2_1 | 2, reset | about 205 |
-| pipit_mbdffrb4_1 | 4, reset | about 520 |
-| pipit_mbdff4_2 | 4 | about 350 |
-| pipit_dedff_2 | 1 x 2 | about 100 |
-| pipit_mbdedff2_1 | 2 x 2 | about 210 |
+| pipit_mbdff2_1, pipit_mbdff4_1 | 2, 4 | 176, 490 measured |
+| pipit_dedff_1 | 1 x 2 | about 150 |
+| pipit_dedffrb_1 | 1 x 2, reset | about 240 |
+| pipit_mbdffrb2_1 | 2, reset | about 300 |
+| pipit_mbdffrb4_1 | 4, reset | about 740 |
+| pipit_mbdff4_2 | 4 | about 490 |
+| pipit_dedff_2 | 1 x 2 | about 150 |
+| pipit_mbdedff2_1 | 2 x 2 | about 310 |
 
 | step, two cores | minutes |
 |---|---|
-| install, model check, power, energy, reset, taps, kit comparison, unit tests (measured) | 6.3 |
-| central characterisation, four cells | about 6.4 (4.1 measured for the multi-bit cells) |
-| central signoff run with the dual-edge cells in the Liberty | about 10 (5.8 measured without them) |
+| install, model check, power, energy, reset, taps, kit comparison, unit tests (measured) | 5.7 |
+| central characterisation, four cells | about 9 (5.8 measured for the multi-bit cells) |
+| central signoff run with the dual-edge cells in the Liberty | about 10 (6.0 measured without them) |
 | central block pipe64, its own checks and signoff's routed check | 5, the budget of the block work |
-| central set | about 28 |
-| release characterisation, five cells | about 12 |
+| central set | about 30 |
+| release characterisation, five cells | about 17 |
 | release signoff run: arcs and logic of five cells, drawn checks, release faults | about 20 |
 | release block | about 5 |
-| whole release | about 65 |
+| whole release | about 72 |
 
-The central set fits its 48 minutes with room. The whole release passes 60 minutes on two cores by about 5, mostly in signoff's arcs and logic checks of the release cells, which we do not control; on eight cores the measured steps take 0.62 of their two-core time.
+The central set fits its 48 minutes with room. The whole release passes 60 minutes on two cores by about 12, 17 of its 72 minutes in the release characterisation and 20 in the release signoff run, whose arcs and logic checks are signoff's own. On eight cores the measured steps took 0.59 of their two-core time.
 
 ## Tools
 
