@@ -111,15 +111,7 @@ proc pipit::char::copy_lines {cell copy vdd clock data stored load} {
 
 # A deck with a control block, or without one ("") for a session.
 proc pipit::char::deck {title header netlists body vdd stop control} {
-    variable never
-    set late [expr {$stop + 0.1e-9}]
-    set lines [list "* $title" $header]
-    foreach netlist $netlists {
-        lappend lines ".include $netlist"
-    }
-    lappend lines "vsup vdd 0 $vdd" \
-        [format "vlate_up late_up 0 PULSE(0 %g %.9g 0.1n 0.1n %g %g)" $vdd $late $never [expr {2 * $never}]] \
-        [format "vlate_down late_down 0 PULSE(%g 0 %.9g 0.1n 0.1n %g %g)" $vdd $late $never [expr {2 * $never}]]
+    set lines [::pipit::search::deck_head $title $header $netlists $vdd [expr {$stop + 0.1e-9}]]
     lappend lines {*}$body
     lappend lines ".option $::pipit::char::options"
     if {$control ne ""} {

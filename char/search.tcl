@@ -237,13 +237,9 @@ proc pipit::search::stop {batches} {
     return $stop
 }
 
-# The aux nodes up and down follow Q until a ramp after the last window,
-# so every 'when' on them finds its crossing and no measure can fail on a
-# cell that does not switch.
-proc pipit::search::deck {title header netlists slots subckt ports vdd nets drive_reset batches} {
+# Title, models, netlists, supply and the late ramps of the aux nodes.
+proc pipit::search::deck_head {title header netlists vdd late} {
     variable never
-    set stop [stop $batches]
-    set late [expr {$stop + 0.1e-9}]
     set lines [list "* $title" $header]
     foreach netlist $netlists {
         lappend lines ".include $netlist"
@@ -251,6 +247,15 @@ proc pipit::search::deck {title header netlists slots subckt ports vdd nets driv
     lappend lines "vsup vdd 0 $vdd" \
         [format "vlate_up late_up 0 PULSE(0 %g %.9g 0.1n 0.1n %g %g)" $vdd $late $never [expr {2 * $never}]] \
         [format "vlate_down late_down 0 PULSE(%g 0 %.9g 0.1n 0.1n %g %g)" $vdd $late $never [expr {2 * $never}]]
+    return $lines
+}
+
+# The aux nodes up and down follow Q until a ramp after the last window,
+# so every 'when' on them finds its crossing and no measure can fail on a
+# cell that does not switch.
+proc pipit::search::deck {title header netlists slots subckt ports vdd nets drive_reset batches} {
+    set late [expr {[stop $batches] + 0.1e-9}]
+    set lines [deck_head $title $header $netlists $vdd $late]
     set saves {}
     for {set slot 0} {$slot < [llength $slots]} {incr slot} {
         lappend lines {*}[slot_lines $slot $subckt $ports $vdd $nets [lindex $slots $slot] $drive_reset]
