@@ -24,7 +24,7 @@ ENERGY_PARTS := reference anchor crosscheck
 CORNER_PARTS := clock_tt clock_ss
 
 .PHONY: all central release signoff-central signoff-release unit pending test lef clean
-.PHONY: cluster-trial kit-compare verilog characterise characterise-parts liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck crosscheck-dfxtp1
+.PHONY: cluster-trial kit-compare verilog characterise characterise-parts converged-check liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck crosscheck-dfxtp1
 .PHONY: study study-parts rule-fit schematics check-schematics
 .PHONY: reset reset-parts
 .DELETE_ON_ERROR:
@@ -90,7 +90,7 @@ CHAR_CORNERS := tt_025C_1v80 ss_100C_1v60
 # The constraint and pulse families run one part for each kind and phase.
 CHAR_FAMILIES := delay constraint_setup_rise constraint_setup_fall constraint_hold_rise constraint_hold_fall \
 	pulse_high pulse_low capacitance leakage power
-CHAR_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/capture.tcl char/search.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/char.tcl
+CHAR_CODE := char/spice.tcl char/cells.tcl energy/energy.tcl energy/clock_energy.tcl char/capture.tcl char/search.tcl char/characterise.tcl char/libread.tcl char/tables.tcl char/leakage.tcl char/power.tcl char/leak_check.tcl char/pending.tcl char/liberty.tcl char/verilog.tcl char/converged.tcl char/char.tcl
 CHAR_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach family,$(CHAR_FAMILIES),build/char/$(cell)/$(corner)/$(family).txt)))
 
 # Both model sources on one deck of each family at each corner.
@@ -189,6 +189,35 @@ compare-liberty: $(foreach corner,$(CHAR_CORNERS),build/lib/pipit__$(corner).lib
 		echo "$$corner"; \
 		tclsh char/compare.tcl $(OLD)/pipit__$$corner.lib build/lib/pipit__$$corner.lib || status=1; \
 	done; \
+	exit $$status
+
+# CONVERGED CONSTRAINTS
+# Points of the constraint tables searched again, each from its bracket's
+# ends, with a largest step of CONVERGED_STEP ps in the search transients,
+# and held to the committed Liberty within 5% or 2 ps. A row is CELL/CORNER/KIND/SENSE/
+# CLOCK_SLEW/DATA_SLEW, slews in ns; the rows are points where a 60 ps
+# step once gave optimistic entries.
+CONVERGED_STEP := 5
+CONVERGED_POINTS := \
+	pipit_mbdff2_1/tt_025C_1v80/hold/rise/1.5/0.01 \
+	pipit_mbdff2_1/tt_025C_1v80/hold/fall/1.5/1.5 \
+	pipit_mbdff2_1/tt_025C_1v80/setup/rise/1.5/0.01 \
+	pipit_mbdff4_1/tt_025C_1v80/hold/fall/1.5/0.01 \
+	pipit_mbdff4_1/tt_025C_1v80/hold/rise/1.5/0.01 \
+	pipit_mbdff4_1/ss_100C_1v60/hold/fall/1.5/0.01
+CONVERGED_PARTS := $(foreach point,$(CONVERGED_POINTS),build/converged/$(point).txt)
+
+$(foreach cell,$(CHAR_CELLS),$(eval $(filter build/converged/$(cell)/%,$(CONVERGED_PARTS)): build/extracted/$(cell).spice))
+
+$(CONVERGED_PARTS): build/converged/%.txt: $(CHAR_CODE) $(MODELS)
+	@mkdir -p $(@D)
+	@tclsh char/char.tcl point $(subst /, ,$*) $(CONVERGED_STEP) build/converged/$* > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+converged-check: $(CONVERGED_PARTS) $(foreach corner,$(CHAR_CORNERS),lib/pipit__$(corner).lib)
+	@status=0; \
+	$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHAR_CELLS),$(if $(filter build/converged/$(cell)/$(corner)/%,$(CONVERGED_PARTS)), \
+		tclsh char/char.tcl converged lib/pipit__$(corner).lib $(cell) $(filter build/converged/$(cell)/$(corner)/%,$(CONVERGED_PARTS)) || status=1;))) \
 	exit $$status
 
 # REPEATABILITY
@@ -448,6 +477,7 @@ endef
 
 test:
 	$(call timed,characterise)
+	$(call timed,converged-check)
 	$(call timed,model-check)
 	$(call timed,signoff-central)
 	$(call timed,power)

@@ -8,8 +8,11 @@ source [file join $here leak_check.tcl]
 source [file join [file dirname $here] energy clock_energy.tcl]
 source [file join $here pending.tcl]
 source [file join $here model_check.tcl]
+source [file join $here converged.tcl]
 
 set usage "usage: tclsh char/char.tcl family CELL CORNER FAMILY FOLDER ?LARGEST_PS?
+       tclsh char/char.tcl point CELL CORNER KIND SENSE CLOCK_NS DATA_NS LARGEST_PS FOLDER
+       tclsh char/char.tcl converged LIBERTY CELL FIGURES...
        tclsh char/char.tcl spread FIGURES...
        tclsh char/char.tcl liberty NAME CORNER OUTPUT FOLDER CELL...
        tclsh char/char.tcl verilog LIBERTY CELL OUTPUT
@@ -30,6 +33,18 @@ proc netlist {cell} {
     }
     ::pipit::char::check_ports $path $cell
     return $path
+}
+
+# The largest step of a family's search transients, in picoseconds.
+proc set_largest {family text} {
+    if {![string is double -strict $text] || $text <= 0} {
+        error "the largest step is a positive number of picoseconds, not '$text'"
+    }
+    set table [lindex [split $family _] 0]
+    if {![dict exists $pipit::tables::largest $table]} {
+        error "the $family family has no search transients"
+    }
+    dict set pipit::tables::largest $table [expr {$text * 1e-12}]
 }
 
 proc run_family {family folder cell corner netlists} {
@@ -85,12 +100,9 @@ switch -- $command {
             error $usage
         }
         lassign $argv - cell corner family folder largest
-        # the largest step of the search transients, for the repeatability study
+        # another largest step, for the repeatability and step studies
         if {$largest ne ""} {
-            if {![string is double -strict $largest] || $largest <= 0} {
-                error "the largest step is a positive number of picoseconds, not '$largest'"
-            }
-            set pipit::char::largest [expr {$largest * 1e-12}]
+            set_largest $family $largest
         }
         set start [clock milliseconds]
         lassign [run_family $family [file normalize $folder] $cell $corner [list [netlist $cell]]] figures ran
@@ -100,6 +112,48 @@ switch -- $command {
         # the leakage family runs DC sweeps, every other family transients
         puts [pipit::spice::figure [expr {$family eq "leakage" ? "sweeps" : "transients"}] $ran %d]
         puts [pipit::spice::figure wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
+    }
+    point {
+        # one point of a constraint table, searched from the bracket's ends
+        if {[llength $argv] != 9} {
+            error $usage
+        }
+        lassign $argv - cell corner kind sense clock_ns data_ns largest folder
+        pipit::tables::constraint_copy $kind $sense
+        foreach slew [list $clock_ns $data_ns] {
+            if {![string is double -strict $slew] || $slew <= 0} {
+                error "a slew is a positive number of nanoseconds, not '$slew'"
+            }
+        }
+        set_largest constraint $largest
+        set start [clock milliseconds]
+        lassign [pipit::tables::constraint [file normalize $folder] $cell $corner [list [netlist $cell]] \
+            [list [expr {$clock_ns * 1e-9}]] [list [expr {$data_ns * 1e-9}]] [list [list $kind $sense]]] figures ran
+        foreach line [pipit::liberty::figure_lines $figures] {
+            puts $line
+        }
+        puts [pipit::spice::figure transients $ran %d]
+        puts [pipit::spice::figure wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
+    }
+    converged {
+        if {[llength $argv] < 4} {
+            error $usage
+        }
+        lassign $argv - path cell
+        set library [pipit::libread::parse [pipit::spice::slurp $path]]
+        set failed 0
+        set count 0
+        foreach figures_path [lrange $argv 3 end] {
+            set rows [pipit::converged::compare $library $cell [pipit::liberty::read_figures $figures_path]]
+            lassign [pipit::converged::report $cell $rows] lines failures
+            puts [join $lines \n]
+            incr failed $failures
+            incr count [llength $rows]
+        }
+        puts [format "%s against %s: %d of %d entries within 5%% or 2 ps of the finer run" $cell [file tail $path] [expr {$count - $failed}] $count]
+        if {$failed} {
+            exit 1
+        }
     }
     spread {
         if {[llength $argv] < 3} {

@@ -24,7 +24,6 @@ namespace eval pipit::char {
     variable never 1e-6           ;# delay of a source that stays put
     variable load 5e-15           ;# on every Q of a search deck
     variable step 10e-12
-    variable largest 60e-12
     variable options {reltol=1e-4}
     variable time_tolerance 1e-13
     variable volt_tolerance 1e-4
@@ -398,8 +397,7 @@ proc pipit::char::label {step search} {
 # Commands of one step: every source, the late ramps, the transient, and
 # the measures of each search's bits against its references ("" in the
 # reference step).
-proc pipit::char::step_commands {step copy vdd waves end searches offsets references} {
-    variable largest
+proc pipit::char::step_commands {step copy vdd largest waves end searches offsets references} {
     variable never
     set lines [list "* step $step"]
     dict for {source wave} $waves {
@@ -702,7 +700,7 @@ namespace eval pipit::char {
     variable live {}
 }
 
-proc pipit::char::session_run {folder title header netlists body vdd points} {
+proc pipit::char::session_run {folder title header netlists body vdd points largest} {
     variable live
     set deck [deck $title $header $netlists $body $vdd 10e-9 ""]
     set live [::pipit::spice::open_session $folder $deck]
@@ -715,7 +713,7 @@ proc pipit::char::session_run {folder title header netlists body vdd points} {
             }
         }
         ::pipit::spice::command ::pipit::char::live [list "save [join $saves]"]
-        run_points $points $vdd [list ::pipit::char::simulate_step $copy $vdd]
+        run_points $points $vdd [list ::pipit::char::simulate_step $copy $vdd $largest]
     } outcome options]
     set closing [catch {::pipit::spice::close_session $live} message]
     if {$code} {
@@ -732,12 +730,12 @@ proc pipit::char::session_run {folder title header netlists body vdd points} {
     return [list $results $ran]
 }
 
-proc pipit::char::simulate_step {copy vdd step waves end searches offsets references} {
+proc pipit::char::simulate_step {copy vdd largest step waves end searches offsets references} {
     set names {}
     foreach search $searches offset $offsets {
         lappend names {*}[step_names $step $search [expr {$offset eq ""}]]
     }
     set output [::pipit::spice::command ::pipit::char::live \
-        [step_commands $step $copy $vdd $waves $end $searches $offsets $references]]
+        [step_commands $step $copy $vdd $largest $waves $end $searches $offsets $references]]
     return [::pipit::spice::parse $output $names]
 }

@@ -13,6 +13,7 @@ namespace eval pipit::tables {
     variable constraint_half 5e-9
     variable pulse_span 3e-9
     variable pulse_edge 1.5e-9
+    variable largest {constraint 60e-12 pulse 60e-12}   ;# step of a search transient
 }
 
 # The kit's dfxtp_1 delay index at a corner: CLK slews and loads.
@@ -275,11 +276,11 @@ proc pipit::tables::constraint_points {cell vdd kind sense clock_slews data_slew
 }
 
 # Runs the points of one copy in one ngspice session.
-proc pipit::tables::search_run {folder title cell vdd header netlists stored points} {
+proc pipit::tables::search_run {folder title cell vdd header netlists stored points largest} {
     set bits [::pipit::cells::get $cell bits]
     set zero [list 0 0 $::pipit::char::never 1e-11]
     set body [::pipit::char::copy_lines $cell 0 $vdd [list $zero $zero] [lrepeat $bits $zero] $stored $::pipit::char::load]
-    return [::pipit::char::session_run $folder $title $header $netlists $body $vdd $points]
+    return [::pipit::char::session_run $folder $title $header $netlists $body $vdd $points $largest]
 }
 
 # Constraint figures: the least passing offset of each search by name,
@@ -326,7 +327,7 @@ proc pipit::tables::constraint_run {folder cell vdd header netlists clock_slews 
         lassign $pair kind sense
         lassign [constraint_points $cell $vdd $kind $sense $clock_slews $data_slews] points stored
         lassign [search_run [file join $folder ${kind}_$sense] "constraints, $kind $sense, $cell" $cell $vdd $header $netlists \
-            $stored $points] results count
+            $stored $points [dict get $::pipit::tables::largest constraint]] results count
         set figures [dict merge $figures [search_figures $results]]
         incr ran $count
     }
@@ -435,7 +436,7 @@ proc pipit::tables::pulse {folder cell corner netlists {slews ""} {phases {high 
     foreach phase $phases {
         lassign [pulse_points $cell $vdd $phase $slews] points stored
         lassign [search_run [file join $folder $phase] "pulse width, $phase, $cell" $cell $vdd $header $netlists \
-            $stored $points] results count
+            $stored $points [dict get $::pipit::tables::largest pulse]] results count
         set figures [dict merge $figures [search_figures $results]]
         incr ran $count
     }

@@ -358,7 +358,7 @@ test char-step-commands {a step moves the searched D by its offset and closes it
     set search [setup_search -1.5e-9 2e-9]
     set waves [pipit::char::step_waves [dict create clk_a {0 1.8 5e-9 1.667e-11}] [list $search] {4e-10}]
     set end [pipit::char::window_end $waves]
-    set lines [pipit::char::step_commands 3 0 1.8 $waves $end [list $search] {4e-10} {setup_rise_x {0 3e-10 1 3e-10}}]
+    set lines [pipit::char::step_commands 3 0 1.8 6e-11 $waves $end [list $search] {4e-10} {setup_rise_x {0 3e-10 1 3e-10}}]
     list [format %.6g [expr {$end * 1e9}]] [lsearch -inline -glob $lines "alter @vd0_0*"] [lsearch -inline -glob $lines "tran *"] \
         [lsearch -inline -glob $lines "let s0_0_mdelay*"]
 } -result {7.00833 {alter @vd0_0[pulse] = [ 0 1.8 4.591665e-09 1.667e-11 1.667e-11 1e-06 2e-06 ]} {tran 1e-11 7.308335e-09 0 6e-11} {let s0_0_mdelay = s0_0_t50 - 5e-09 - 3.3e-10}}
