@@ -24,7 +24,7 @@ ENERGY_PARTS := reference anchor crosscheck
 CORNER_PARTS := clock_tt clock_ss
 
 .PHONY: all central release signoff-central signoff-release unit pending test lef clean
-.PHONY: cluster-trial kit-compare verilog characterise characterise-parts converged-check liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck crosscheck-dfxtp1
+.PHONY: cluster-trial kit-compare verilog characterise characterise-parts converged-check step-halved liberty liberty-central leakage-compare power-check power taps baseline energy energy-parts energy-corners energy-corners-parts anchor crosscheck crosscheck-dfxtp1
 .PHONY: study study-parts rule-fit schematics check-schematics
 .PHONY: reset reset-parts
 .DELETE_ON_ERROR:
@@ -195,8 +195,8 @@ compare-liberty: $(foreach corner,$(CHAR_CORNERS),build/lib/pipit__$(corner).lib
 # Points of the constraint tables searched again, each from its bracket's
 # ends, with a largest step of CONVERGED_STEP ps in the search transients,
 # and held to the committed Liberty within 5% or 2 ps. A row is CELL/CORNER/KIND/SENSE/
-# CLOCK_SLEW/DATA_SLEW, slews in ns; the rows are points where a 60 ps
-# step once gave optimistic entries.
+# CLOCK_SLEW/DATA_SLEW, slews in ns; the rows are points at the slow clock
+# edge, whose figures move most with the largest step.
 CONVERGED_STEP := 5
 CONVERGED_POINTS := \
 	pipit_mbdff2_1/tt_025C_1v80/hold/rise/1.5/0.01 \
@@ -222,9 +222,9 @@ converged-check: $(CONVERGED_PARTS) $(foreach corner,$(CHAR_CORNERS),lib/pipit__
 
 # REPEATABILITY
 # The constraint parts of both multi-bit cells at tt with the search
-# transients' largest step at 59, 60 and 61 ps, and the spread of each
+# transients' largest step at 19, 20 and 21 ps, and the spread of each
 # kind's figures over the three; a study outside make test.
-REPEAT_STEPS := 59 60 61
+REPEAT_STEPS := 19 20 21
 REPEAT_KINDS := setup_rise setup_fall hold_rise hold_fall
 REPEAT_PARTS := $(foreach ps,$(REPEAT_STEPS),$(foreach cell,$(CHAR_CELLS),$(foreach kind,$(REPEAT_KINDS),build/repeat/$(ps)/$(cell)/$(kind).txt)))
 
@@ -242,6 +242,27 @@ repeatability:
 		echo "$$cell $$kind, largest step $(REPEAT_STEPS) ps:"; \
 		tclsh char/char.tcl spread $(foreach ps,$(REPEAT_STEPS),build/repeat/$(ps)/$$cell/$$kind.txt); \
 	done; done
+
+# HALVED STEP
+# Every constraint part of both cells at both corners with half the
+# constraint searches' largest step of 20 ps, against the committed
+# Liberty within 5% or 2 ps; a study outside make test.
+HALVED_STEP := 10
+HALVED_PARTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(CHAR_CORNERS),$(foreach kind,$(REPEAT_KINDS),build/halved/$(cell)/$(corner)/$(kind).txt)))
+
+$(foreach cell,$(CHAR_CELLS),$(eval $(filter build/halved/$(cell)/%,$(HALVED_PARTS)): build/extracted/$(cell).spice))
+
+$(HALVED_PARTS): build/halved/%.txt: $(CHAR_CODE) $(MODELS)
+	@mkdir -p $(@D)
+	@set -- $(subst /, ,$*); tclsh char/char.tcl family $$1 $$2 constraint_$$3 build/halved/$* $(HALVED_STEP) > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+step-halved:
+	$(MAKE) --no-print-directory -j$(JOBS) $(HALVED_PARTS)
+	@status=0; \
+	$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHAR_CELLS), \
+		tclsh char/char.tcl converged lib/pipit__$(corner).lib $(cell) $(filter build/halved/$(cell)/$(corner)/%,$(HALVED_PARTS)) || status=1;)) \
+	exit $$status
 
 # AGAINST THE KIT
 # The extracted dfxtp_1 through the same code at one point of each family,

@@ -13,7 +13,7 @@ namespace eval pipit::tables {
     variable constraint_half 5e-9
     variable pulse_span 3e-9
     variable pulse_edge 1.5e-9
-    variable largest {constraint 60e-12 pulse 60e-12}   ;# step of a search transient
+    variable largest {constraint 20e-12 pulse 60e-12}   ;# step of a search transient
 }
 
 # The kit's dfxtp_1 delay index at a corner: CLK slews and loads.
@@ -210,7 +210,10 @@ proc pipit::tables::delay {folder cell corner netlists {slews ""} {loads ""}} {
 # to Q at most 1.1 times its value with D settled long before, and the
 # constraint is the least passing offset, to the bracket's resolution. The
 # points run along each row of data slews, one clock slew after another,
-# and the reference depends on the clock slew alone.
+# and the reference depends on the clock slew alone. With a slow clock
+# edge, CLK to Q climbs steeply with the offset near the limit, and a
+# transient that may step 60 ps there reads a late capture as in time, so
+# the constraint transients step 20 ps at most.
 namespace eval pipit::tables {
     variable constraint_copies {
         setup rise 0 1

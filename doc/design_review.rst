@@ -456,12 +456,12 @@ dual-edge Liberty, and their rows come with it.
        files of a049a66, and a search may take up to 8 steps to the old
        resolution when its limit lies near its prediction.
      - ``make compare-liberty OLD=tests/cases/liberty_a049a66`` passes at
-       both corners on the committed Liberty (largest constraint change
-       10.25 ps at tt and 8.55 ps at ss), and ``tests/compare.test``
-       holds the comparator's bounds, its ranking in both orders and its
-       failures on missing tables and garbled files. ``make
-       repeatability`` measures the new search's own spread at 59, 60 and
-       61 ps: 159 of 216 constraints move, by up to 15.4 ps
+       ss and fails at tt on four constraint entries, where a049a66's
+       60 ps time steps were optimistic (Cells, Characterisation), and
+       ``tests/compare.test`` holds the comparator's bounds, its ranking
+       in both orders and its failures on missing tables and garbled
+       files. ``make repeatability`` measures the search's own spread at
+       19, 20 and 21 ps: 77 of 216 constraints move, each by 1.71 ps
    * - V4
      - With the characterisation at 0.4 of its cost, the block at 6 to 7
        minutes and the dual-edge families at about 7 minutes more, the
@@ -483,6 +483,26 @@ dual-edge Liberty, and their rows come with it.
        at about 30 of its 48 minutes with the dual-edge Liberty and the
        block, and the release at about 72 minutes on two cores, listed as
        ``release:test:ci_budget``
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - 60 ps time steps left setup and hold up to 31 ps optimistic at slow
+       clock edges.
+     - high
+     - Constraint transients step 20 ps at most.
+     - ``make converged-check`` at 5 ps in ``make test``; ``make
+       step-halved``: 432 of 432 entries within 5% or 2 ps.
 
 Smaller findings
 ----------------

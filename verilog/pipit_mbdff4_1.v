@@ -31,14 +31,14 @@ module pipit_mbdff4_1 (
         (posedge CLK => (Q1 +: D1)) = (0.2858212, 0.3207970);
         (posedge CLK => (Q2 +: D2)) = (0.2856412, 0.3207470);
         (posedge CLK => (Q3 +: D3)) = (0.2842912, 0.3200970);
-        $setuphold(posedge CLK, posedge D0, 0.3559570, -0.2250977);
-        $setuphold(posedge CLK, negedge D0, 0.1816406, -0.1037598);
-        $setuphold(posedge CLK, posedge D1, 0.3576660, -0.2250977);
-        $setuphold(posedge CLK, negedge D1, 0.1816406, -0.1037598);
-        $setuphold(posedge CLK, posedge D2, 0.3576660, -0.2250977);
-        $setuphold(posedge CLK, negedge D2, 0.1816406, -0.1037598);
-        $setuphold(posedge CLK, posedge D3, 0.3559570, -0.2250977);
-        $setuphold(posedge CLK, negedge D3, 0.1816406, -0.1037598);
+        $setuphold(posedge CLK, posedge D0, 0.3559570, -0.2268066);
+        $setuphold(posedge CLK, negedge D0, 0.1833496, -0.1037598);
+        $setuphold(posedge CLK, posedge D1, 0.3559570, -0.2268066);
+        $setuphold(posedge CLK, negedge D1, 0.1833496, -0.1037598);
+        $setuphold(posedge CLK, posedge D2, 0.3559570, -0.2268066);
+        $setuphold(posedge CLK, negedge D2, 0.1833496, -0.1037598);
+        $setuphold(posedge CLK, posedge D3, 0.3559570, -0.2268066);
+        $setuphold(posedge CLK, negedge D3, 0.1833496, -0.1037598);
         // $width is kept from Yosys, which refuses it under read_verilog -specify.
 `ifndef YOSYS
         $width(posedge CLK, 0.1060130);

@@ -7,7 +7,7 @@ pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-f
 | command | what it does | 2 cores | 8 cores |
 |---|---|---|---|
 | `make` | draws every central cell with Magic on the kit's sky130A tech file and writes its GDS, LEF and extracted netlist under build/ | 11 s | 3 s (`make -j8`) |
-| `make test` | everything CI runs: builds and characterises the central set, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 17.5 min | 10.3 min |
+| `make test` | everything CI runs: builds and characterises the central set, searches six constraint points again with finer time steps, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 17.5 min | 10.3 min |
 
 The `make test` times are `.ci/run` on fresh clones of 78b0781 with an empty HOME, once under `taskset -c 0,1` (1048 s) and once on all eight cores (618 s), with nothing else running; the `make` times are a fresh clone of d39e539, whose layouts are the same. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
 
@@ -80,7 +80,7 @@ The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt
 | tests/ | tcltest unit tests (`make unit`), their inputs in tests/cases/, and planted faults |
 | doc/ | design notes |
 
-`make characterise` runs the characteriser on the extracted multi-bit cells at tt and ss, ten parts a cell and corner (delay, setup and hold with D rising and with D falling, the CLK high and low pulse width, capacitance, leakage and power), and the separate DC run of every leakage state at tt in five parts. It runs one part a core, prints each part's transients or DC sweeps and wall time, and ends with its own wall time and the count of cores. The searches and their settings are described in doc/cells.md. `make liberty` writes lib/ from those runs, and `make verilog` writes the multi-bit models from lib/pipit__tt_025C_1v80.lib. `make test` runs the characterisation first and writes build/lib/ and build/lib/central/, which signoff reads, and signoff's rebuilt check compares lib/ with build/lib/. `make compare-liberty OLD=DIR` compares build/lib/ with the Liberty files in DIR entry by entry at both corners, prints the largest change of each table kind and fails past 1% or 1 ps for delays and slews, 1% for energies, leakage and capacitances, and 5% or 15 ps for constraints and pulse widths; tests/cases/liberty_a049a66/ holds the files of commit a049a66 for it. `make repeatability` runs the constraint parts at tt with the largest step of the search transients at 59, 60 and 61 ps and prints the spread of each part's figures. `make power` compares the leakage of all 544 states at tt with the separate DC run (within 2%), reads the written Liberty back for the power sum check at each corner (within 5%), and at tt sets the Liberty's clock energy and pin energy against the clock energy method (within 3%). `make kit-compare` runs the extracted dfxtp_1 through the same code at one point of each family beside the kit's Liberty, runs the separate DC run on it at both corners, and prints our Liberty beside the kit's at each corner, leakage and energy included. `make cluster-trial` runs OpenROAD's flop clustering with our cells added; it is a trial, not a check.
+`make characterise` runs the characteriser on the extracted multi-bit cells at tt and ss, ten parts a cell and corner (delay, setup and hold with D rising and with D falling, the CLK high and low pulse width, capacitance, leakage and power), and the separate DC run of every leakage state at tt in five parts. It runs one part a core, prints each part's transients or DC sweeps and wall time, and ends with its own wall time and the count of cores. The searches and their settings are described in doc/cells.md. `make liberty` writes lib/ from those runs, and `make verilog` writes the multi-bit models from lib/pipit__tt_025C_1v80.lib. `make test` runs the characterisation first and writes build/lib/ and build/lib/central/, which signoff reads, and signoff's rebuilt check compares lib/ with build/lib/. `make compare-liberty OLD=DIR` compares build/lib/ with the Liberty files in DIR entry by entry at both corners, prints the largest change of each table kind and fails past 1% or 1 ps for delays and slews, 1% for energies, leakage and capacitances, and 5% or 15 ps for constraints and pulse widths; tests/cases/liberty_a049a66/ holds the files of commit a049a66 for it. `make converged-check` searches six points of the constraint tables again with 5 ps time steps and fails where a committed entry lies more than 5% or 2 ps from its figure; `make step-halved` does the same for every constraint entry with 10 ps steps, half the characteriser's 20 ps. `make repeatability` runs the constraint parts at tt with the largest step of the search transients at 19, 20 and 21 ps and prints the spread of each part's figures. `make power` compares the leakage of all 544 states at tt with the separate DC run (within 2%), reads the written Liberty back for the power sum check at each corner (within 5%), and at tt sets the Liberty's clock energy and pin energy against the clock energy method (within 3%). `make kit-compare` runs the extracted dfxtp_1 through the same code at one point of each family beside the kit's Liberty, runs the separate DC run on it at both corners, and prints our Liberty beside the kit's at each corner, leakage and energy included. `make cluster-trial` runs OpenROAD's flop clustering with our cells added; it is a trial, not a check.
 
 `make build/gds/CELL.gds` stops before extraction, so a planted layout fault reaches the checks instead of stopping the build.
 
@@ -88,7 +88,7 @@ The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt
 
 `make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The figures are in doc/cells.md. `make build/reset/reset_check_to_q.txt` checks RESET_B to Q and its transition alone, from the reset search's pulse batch at 0.01 ns.
 
-`make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise` and `make model-check` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps`, `make kit-compare` and the unit tests after it. Each step runs its parts one a core and prints its wall time with the count of cores.
+`make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise`, `make converged-check` and `make model-check` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps`, `make kit-compare` and the unit tests after it. Each step runs its parts one a core and prints its wall time with the count of cores.
 
 ### Device models
 

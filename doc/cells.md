@@ -137,13 +137,15 @@ The characteriser is char/characterise.tcl (the search engine and deck writer), 
 | part | method | transients, pipit_mbdff4_1 at tt |
 |---|---|---|
 | delay | one transient a point of the 7 x 7 grid: every D is 1 at the first rising edge and 0 at the second, 1 ns or the load's settling time apart, every Q carries the point's load, and every bit's rise and fall come from the same run; the largest time step grows with the load from 5 to 20 ps | 49 |
-| constraint, one part for each of setup and hold with D rising and falling | a search on each bit's D offset within -1.5 to 2 ns, every bit of the copy in the same transient with its own offset, the nine points of the 3 x 3 grid in order in one session | 72 to 80 |
-| pulse, one part for each of the CLK high and low phase | the same search on the pulse width, 50% to 50%, within a 3 ns bracket from half the clock ramp, at the three constraint slews, every bit judged together | 32 to 38 |
+| constraint, one part for each of setup and hold with D rising and falling | a search on each bit's D offset within -1.5 to 2 ns, every bit of the copy in the same transient with its own offset, the nine points of the 3 x 3 grid in order in one session, time steps of 20 ps at most | 72 to 80 |
+| pulse, one part for each of the CLK high and low phase | the same search on the pulse width, 50% to 50%, within a 3 ns bracket from half the clock ramp, at the three constraint slews, every bit judged together, time steps of 60 ps at most | 32 to 38 |
 | capacitance | charge over swing on CLK and on every D at 0.0231 ns, rise and fall; each D moves at both clock levels and the larger charge is taken | 1 |
 | leakage | one DC sweep a state, one copy a sweep, at reltol 1e-5, abstol 1e-15 and vntol 1e-8 | 512 sweeps |
 | power | whole clock cycles on the 3 x 3 grid, smallest time step 10 ps | 12 |
 
-A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step. KLU gave byte-identical figures on these one-copy decks and took 2 to 3% longer (three runs each of the setup part with D falling of pipit_mbdff4_1 at tt and the CLK low pulse part at ss, on one core), so the searches keep ngspice's default solver. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
+A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step.
+
+With a slow clock edge, CLK to Q climbs steeply with the offset near a setup or hold limit, and a transient that takes long time steps there reads a late capture as in time. The constraint transients therefore step 20 ps at most. `make step-halved` runs every constraint part of both cells at both corners with 10 ps steps and holds each of the 432 committed entries to its figure within 5% or 2 ps. All 432 hold: 271 are unchanged, 158 move by one resolution step (1.709 ps) and 3 by two, the largest 3.42 ps on setup with D falling of pipit_mbdff4_1 at ss. `make converged-check`, in `make test`, searches six points at the 1.5 ns CLK slew again from the bracket's ends with 5 ps steps and holds the committed entries of every bit to them within 5% or 2 ps (20 entries, each within 1.71 ps except hold with D falling of pipit_mbdff2_1 at tt, 1.5 ns D slew, bit 0, 3.42 ps against its bound of 25.35 ps). A run of every constraint part with 5 ps steps (`tclsh char/char.tcl family CELL CORNER constraint_KIND_SENSE FOLDER 5`) put 250 of the 432 figures on the committed entry, 172 one resolution step from it and 10 two steps. A run of the pulse parts with 10 ps steps, in the same way, moved no pulse width by more than 7.32 ps (1.6%). KLU gave byte-identical figures on these one-copy decks and took 2 to 3% longer (three runs each of the setup part with D falling of pipit_mbdff4_1 at tt and the CLK low pulse part at ss, on one core), so the searches keep ngspice's default solver. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
 
 The searches run in one ngspice session a part, which Tcl drives a step at a time through a pipe, so each step can follow the verdicts before it:
 
@@ -153,28 +155,30 @@ The searches run in one ngspice session a part, which Tcl drives a step at a tim
 
 Every step echoes its offset, its window and the raw measures and verdict of each judged bit. The reader checks each step's margins and verdicts as it goes and, at the end of each point, replays the whole search from the echoes: each offset must be the one the search rule gives after the verdicts before it, and the search must end exactly when the rule says it is done. A missing, garbled or inconsistent echo, an error on ngspice's stderr, an ngspice that ends early and a transient count that differs from the steps run all fail the part.
 
-The searches were made faster without moving their figures beyond the band of their own repeatability. `make compare-liberty OLD=tests/cases/liberty_a049a66` compares the committed Liberty with that of commit a049a66, the last one written by eleven bisections on four copies a deck with the whole model library, entry by entry. It fails past 1% or 1 ps for delays and slews, 1% for energies, leakage and capacitances, and 5% or 15 ps for constraints and pulse widths. The largest changes of the Liberty now committed:
+`make compare-liberty OLD=tests/cases/liberty_a049a66` compares the committed Liberty with that of commit a049a66, the last one written by eleven bisections on four copies a deck with the whole model library and 60 ps steps in every search transient, entry by entry. It fails past 1% or 1 ps for delays and slews, 1% for energies, leakage and capacitances, and 5% or 15 ps for constraints and pulse widths. The largest changes of the Liberty now committed:
 
 | table kind | entries a corner | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
 | delay | 588 | 1.16 ps (0.14%) | 11.4 ps (0.53%) |
 | slew | 588 | 0.08 ps (0.32%) | 0.13 ps (0.29%) |
-| constraint | 216 | 10.25 ps (6.8% of a hold of -151.6 ps) | 8.55 ps (2.0%) |
+| constraint | 216 | 29.05 ps (5.4%), past the bound at 4 entries | 13.67 ps (2.3%) |
 | pulse width | 12 | 5.86 ps (1.2%) | 5.86 ps (0.58%) |
 | energy | 192 | 0.34% | 0.14% |
 | leakage | 546 | 0.011% | 0.002% |
 | capacitance | 24 | 0 | 0 |
 
-The constraint figures are only repeatable to about the search's own noise. `make repeatability` runs the four constraint parts of both cells at tt with the largest time step of the search transients at 59, 60 and 61 ps and prints the spread of each figure over the three runs:
+The comparison passes at ss and fails at tt on four constraint entries of pipit_mbdff2_1, both bits of setup with D rising at 0.5 ns slews (333.7 to 352.5 ps) and of hold with D falling at 1.5 ns slews (-534.4 to -507.1 and -505.4 ps). In each the committed entry is the larger setup or the less negative hold, and the 10 ps run above agrees with it, so a049a66's entry is the one in error.
+
+`make repeatability` runs the four constraint parts of both cells at tt with the largest time step of the search transients at 19, 20 and 21 ps and prints the spread of each figure over the three runs:
 
 | part | pipit_mbdff2_1, moved of 18, largest | pipit_mbdff4_1, moved of 36, largest |
 |---|---|---|
-| setup, D rising | 18, 15.38 ps | 28, 5.13 ps |
-| setup, D falling | 10, 6.84 ps | 24, 10.25 ps |
-| hold, D rising | 17, 10.25 ps | 30, 5.13 ps |
-| hold, D falling | 12, 13.67 ps | 20, 3.42 ps |
+| setup, D rising | 10, 1.71 ps | 13, 1.71 ps |
+| setup, D falling | 2, 1.71 ps | 18, 1.71 ps |
+| hold, D rising | 5, 1.71 ps | 8, 1.71 ps |
+| hold, D falling | 11, 1.71 ps | 10, 1.71 ps |
 
-So 159 of the 216 constraints move when the step limit moves by 1 ps, by up to 15.4 ps. signoff judges a constraint by whether the cell works at the table value and is disturbed 30% short of it, which this spread does not reach.
+So 77 of the 216 constraints move when the step limit moves by 1 ps, each by one resolution step.
 
 In `signoff run signoff/pipit.toml -D set=central` every liberty and arcs item of pipit_mbdff2_1 and pipit_mbdff4_1 passes at both corners. Its delays and slews agree with the tables within 0.5%, for example CLK to Q0 fall of pipit_mbdff4_1 at tt, 10 ps and 162 fF, 844.8 ps in the table against 844.3 ps in signoff's ngspice.
 
@@ -185,22 +189,22 @@ Per bit, slowest bit, against sky130_fd_sc_hd__dfxtp_1 in the kit's own Liberty:
 | tt_025C_1v80 | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1 |
 |---|---|---|---|
 | CLK to Q, rise / fall | 264.3 / 301.4 ps | 285.8 / 320.8 ps | 296.0 / 286.1 ps |
-| setup, D rise / fall | 376.5 / 193.6 ps | 357.7 / 181.6 ps | 50.8 / 103.3 ps |
-| hold, D rise / fall | -237.1 / -110.6 ps | -225.1 / -103.8 ps | -28.5 / -46.8 ps |
+| setup, D rise / fall | 374.8 / 193.6 ps | 356.0 / 183.3 ps | 50.8 / 103.3 ps |
+| hold, D rise / fall | -238.8 / -112.3 ps | -226.8 / -103.8 ps | -28.5 / -46.8 ps |
 | min pulse width, CLK high / low | 103.1 / 574.8 ps | 106.0 / 637.8 ps | 168.7 / 208.2 ps |
-| setup plus CLK to Q, D rise / fall | 640.7 / 495.0 ps | 643.5 / 502.4 ps | 346.8 / 389.4 ps |
+| setup plus CLK to Q, D rise / fall | 639.0 / 495.0 ps | 641.8 / 504.1 ps | 346.8 / 389.4 ps |
 
 | ss_100C_1v60 | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1 |
 |---|---|---|---|
 | CLK to Q, rise / fall | 461.3 / 481.6 ps | 493.1 / 510.5 ps | 623.6 / 568.4 ps |
-| setup, D rise / fall | 685.8 / 332.0 ps | 660.2 / 316.7 ps | 122.8 / 260.2 ps |
-| hold, D rise / fall | -452.4 / -250.7 ps | -437.0 / -230.2 ps | -67.6 / -96.9 ps |
+| setup, D rise / fall | 680.7 / 335.4 ps | 656.7 / 320.1 ps | 122.8 / 260.2 ps |
+| hold, D rise / fall | -452.4 / -250.7 ps | -437.0 / -231.9 ps | -67.6 / -96.9 ps |
 | min pulse width, CLK high / low | 196.8 / 1011.3 ps | 189.5 / 1103.6 ps | 375.2 / 454.3 ps |
-| setup plus CLK to Q, D rise / fall | 1147.1 / 813.6 ps | 1153.2 / 827.1 ps | 746.4 / 828.6 ps |
+| setup plus CLK to Q, D rise / fall | 1141.9 / 817.0 ps | 1149.8 / 830.5 ps | 746.4 / 828.6 ps |
 
 Run: `make kit-compare`, which reads lib/ and the kit's Liberty of each corner.
 
-The single-phase bit writes its master only while CLK is low, through a pfet head in series with the data pfets, so writing a 1 needs about 360 ps at tt where dfxtp_1 needs 51 ps, and the low phase of the clock must last 575 to 638 ps. Its holds are negative by a wide margin. Setup plus CLK to Q is 1.86 times dfxtp_1's with D rising at tt, so the cells lose on delay what they gain on clock energy. The locked row mbdff4_d_to_q measures the same sum on both extracted cells in one bench (signoff's timing bench: setup where CLK to Q grows by 10%, 0.01 ns slews, 5 fF, slowest bit, worse D sense) and reads 1.735 against its bound of 1.25 (`signoff run signoff/pipit.toml -D set=central`, tt): 655.5 ps with D rising against 377.9 ps for dfxtp_1. The Liberty gives the same sum for pipit_mbdff4_1 as 643.5 ps at 0.0231 ns and 3.4 fF, within 2% of the bench at 0.01 ns and 5 fF. The miss stands on signoff/pending as pipit:spec:mbdff4_d_to_q.
+The single-phase bit writes its master only while CLK is low, through a pfet head in series with the data pfets, so writing a 1 needs about 360 ps at tt where dfxtp_1 needs 51 ps, and the low phase of the clock must last 575 to 638 ps. Its holds are negative by a wide margin. Setup plus CLK to Q is 1.85 times dfxtp_1's with D rising at tt, so the cells lose on delay what they gain on clock energy. The locked row mbdff4_d_to_q measures the same sum on both extracted cells in one bench (signoff's timing bench: setup where CLK to Q grows by 10%, 0.01 ns slews, 5 fF, slowest bit, worse D sense) and reads 1.735 against its bound of 1.25 (`signoff run signoff/pipit.toml -D set=central`, tt): 655.5 ps with D rising against 377.9 ps for dfxtp_1. The Liberty gives the same sum for pipit_mbdff4_1 as 643.5 ps at 0.0231 ns and 3.4 fF, within 2% of the bench at 0.01 ns and 5 fF. The miss stands on signoff/pending as pipit:spec:mbdff4_d_to_q.
 
 ### Second simulation
 
@@ -210,13 +214,13 @@ The extracted dfxtp_1 goes through the same code at one point of each family (`m
 |---|---|---|---|
 | CLK to Q rise / fall, 0.0231 ns, 0.0034 pF | 301.3 / 308.0 ps | 296.0 / 286.1 ps | 1.018 / 1.077 |
 | Q transition rise / fall | 53.92 / 30.97 ps | 47.48 / 30.44 ps | 1.136 / 1.018 |
-| setup D rise / fall, 0.01 ns | 68.85 / 109.9 ps | 50.83 / 103.3 ps | 1.355 / 1.063 |
+| setup D rise / fall, 0.01 ns | 67.14 / 108.2 ps | 50.83 / 103.3 ps | 1.321 / 1.047 |
 | hold D rise / fall, 0.01 ns | -30.27 / -35.4 ps | -28.52 / -46.83 ps | 1.062 / 0.756 |
 | min pulse width high / low, 0.01 ns | 166.1 / 192.4 ps | 168.7 / 208.2 ps | 0.985 / 0.924 |
 | CLK capacitance rise / fall | 2.033 / 2.036 fF | 1.877 / 1.712 fF | 1.083 / 1.189 |
 | D capacitance rise / fall | 1.822 / 1.829 fF | 1.674 / 1.681 fF | 1.088 / 1.088 |
 
-Every figure has the kit's sign and lies within 0.75 to 1.33 of it, so a factor of 2 or a swapped edge would show. The largest differences are the setup with D rising, 18.0 ps more than the kit's, and the hold with D falling, 11.4 ps less negative.
+Every figure has the kit's sign and lies within 0.75 to 1.33 of it, so a factor of 2 or a swapped edge would show. The largest differences are the setup with D rising, 16.3 ps more than the kit's, and the hold with D falling, 11.4 ps less negative.
 
 ### Verilog models
 
