@@ -503,6 +503,12 @@ Later findings
      - Constraint transients step 20 ps at most.
      - ``make converged-check`` at 5 ps in ``make test``; ``make
        step-halved``: 432 of 432 entries within 5% or 2 ps.
+   * - L2
+     - A break-even activity of 31% and 21% set our Q entry, which holds
+       the master's flip, against the kit's, which does not.
+     - medium
+     - The claim is withdrawn.
+     - README, Cells; Cells, Power and leakage.
 
 Smaller findings
 ----------------

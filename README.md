@@ -35,7 +35,7 @@ pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multipl
 
 pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-phase flip-flop that the topology study chose, with three clocked transistors a bit and no clock inverter, on one shared clock driver. Their clock energy per bit is 0.642 and 0.496 of dfxtp_1's at tt with 50 ps edges, and pipit_mbdff4_1 meets the locked bounds of 0.75 on energy and 1.10 on CLK to Q (1.047). The energy and CLK to Q figures of all four cells come from the same clock_energy bench at tt_025C_1v80, worse data value. The multi-bit cells, their layout generator and their comparison with the kit are in doc/cells.md, and the study in doc/power.md.
 
-The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib, with timing, setup, hold, pulse width, pin capacitance, internal power and leakage in every reachable state from our own ngspice runs on the extracted netlists, and Verilog models whose specify blocks come from the tt Liberty. The dual-edge cells have no Liberty yet. The clock costs 0.55 to 0.70 of dfxtp_1's a bit in the Liberty, but a captured transition about four times dfxtp_1's, so at tt pipit_mbdff4_1 spends less energy only while a bit changes in fewer than about 31% of cycles (`make kit-compare`). The single-phase bit needs a long setup: setup plus CLK to Q of pipit_mbdff4_1 is 1.735 times dfxtp_1's at tt (signoff's timing bench), against a locked bound of 1.25, so the cells trade delay for clock energy. The figures are in doc/cells.md.
+The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib, with timing, setup, hold, pulse width, pin capacitance, internal power and leakage in every reachable state from our own ngspice runs on the extracted netlists, and Verilog models whose specify blocks come from the tt Liberty. The dual-edge cells have no Liberty yet. The clock costs 0.55 to 0.70 of dfxtp_1's a bit in the Liberty, and our Q entry is about four times the kit's, but the two Liberty files count different things in their Q entries (ours holds the master's flip, the kit's does not hold dfxtp_1's), so they give no break-even activity. The single-phase bit needs a long setup: setup plus CLK to Q of pipit_mbdff4_1 is 1.735 times dfxtp_1's at tt (signoff's timing bench), against a locked bound of 1.25, so the cells trade delay for clock energy. The figures are in doc/cells.md.
 
 | pin | direction | |
 |---|---|---|

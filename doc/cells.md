@@ -126,7 +126,7 @@ The separate DC run (char/leak_check.tcl) reaches each state another way: no cla
 
 The last column is the separate DC run on the extracted dfxtp_1 (`make kit-compare`), which needs no storage nodes. Against it our leakage a bit is about equal at tt (0.91 to 0.96 of it) and 1.15 to 1.23 times at ss. Against the kit's Liberty it is 1.65 to 1.73 times at tt and 1/450 to 1/420 at ss, where the kit's figure is about 520 times our DC run on its extracted layout.
 
-The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but a captured transition costs about four times as much, because the single-phase bit's master flips with D and its Q entry holds that flip. At tt, by these Liberty figures, pipit_mbdff4_1 spends less than dfxtp_1 only while a bit changes in fewer than about 31% of cycles, and pipit_mbdff2_1 fewer than about 21% ((40.17 - 22.49) / (76.75 - 19.45) and (40.17 - 27.98) / (76.45 - 19.45)). dfxtp_1's own D entry (up to 6.4 fJ) is left out of that estimate.
+The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but our Q entry is about four times the kit's, because the single-phase bit's master flips with D and its Q entry holds that flip. These figures give no break-even activity, because the kit's Q entry does not hold dfxtp_1's master flip and comes from another extraction and simulator.
 
 cluster_flops prices our cells by the leakage a bit against dfxtp_1's Liberty, 1.65 to 1.73 times at tt, above the 0.8 where the placeholder runs began to map, and with these Liberty files it maps nothing (Flop clustering, below).
 
