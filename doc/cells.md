@@ -145,7 +145,7 @@ The characteriser is char/characterise.tcl (the search engine and deck writer), 
 
 A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step.
 
-With a slow clock edge, CLK to Q climbs steeply with the offset near a setup or hold limit, and a transient that takes long time steps there reads a late capture as in time. The constraint transients therefore step 20 ps at most. `make step-halved` runs every constraint part of both cells at both corners with 10 ps steps and holds each of the 432 committed entries to its figure within 5% or 2 ps. All 432 hold: 271 are unchanged, 158 move by one resolution step (1.709 ps) and 3 by two, the largest 3.42 ps on setup with D falling of pipit_mbdff4_1 at ss. `make converged-check`, in `make test`, searches six points at the 1.5 ns CLK slew again from the bracket's ends with 5 ps steps and holds the committed entries of every bit to them within 5% or 2 ps (20 entries, each within 1.71 ps except hold with D falling of pipit_mbdff2_1 at tt, 1.5 ns D slew, bit 0, 3.42 ps against its bound of 25.35 ps). A run of every constraint part with 5 ps steps (`tclsh char/char.tcl family CELL CORNER constraint_KIND_SENSE FOLDER 5`) put 250 of the 432 figures on the committed entry, 172 one resolution step from it and 10 two steps. A run of the pulse parts with 10 ps steps, in the same way, moved no pulse width by more than 7.32 ps (1.6%). KLU gave byte-identical figures on these one-copy decks and took 2 to 3% longer (three runs each of the setup part with D falling of pipit_mbdff4_1 at tt and the CLK low pulse part at ss, on one core), so the searches keep ngspice's default solver. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
+With a slow clock edge, CLK to Q climbs steeply with the offset near a setup or hold limit, and a transient that takes long time steps there reads a late capture as in time. The constraint transients therefore step 20 ps at most. `make step-halved` runs every constraint part of both cells at both corners with 10 ps steps and holds each of the 432 committed entries to its figure within 5% or 2 ps. All 432 hold: 271 are unchanged, 158 move by one resolution step (1.709 ps) and 3 by two, the largest 3.42 ps on setup with D falling of pipit_mbdff4_1 at ss. `make converged-check`, in `make test`, searches six points at the 1.5 ns CLK slew again from the bracket's ends with 5 ps steps and holds the committed entries of every bit to them within 5% or 2 ps (18 entries, each within 1.71 ps except hold with D falling of pipit_mbdff2_1 at tt, 1.5 ns D slew, bit 0, 3.42 ps against its bound of 25.35 ps). A run of every constraint part with 5 ps steps (`tclsh char/char.tcl family CELL CORNER constraint_KIND_SENSE FOLDER 5`) put 250 of the 432 figures on the committed entry, 172 one resolution step from it and 10 two steps. A run of the pulse parts with 10 ps steps, in the same way, moved no pulse width by more than 7.32 ps (1.6%). KLU gave byte-identical figures on these one-copy decks and took 2 to 3% longer (three runs each of the setup part with D falling of pipit_mbdff4_1 at tt and the CLK low pulse part at ss, on one core), so the searches keep ngspice's default solver. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
 
 The searches run in one ngspice session a part, which Tcl drives a step at a time through a pipe, so each step can follow the verdicts before it:
 
