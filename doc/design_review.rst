@@ -411,7 +411,7 @@ U5. The figures in the failing cases are the review's own.
      - A locked row bounds setup plus CLK to Q of pipit_mbdff4_1 at 1.25
        times dfxtp_1's, measured by one bench on both extracted cells, and
        every cell's comparison with the kit carries setup and the sum.
-     - signoff's timing bench reads 1.735 at tt, a miss listed as
+     - signoff's timing bench reads 1.734 at tt, a miss listed as
        ``pipit:spec:mbdff4_d_to_q``. The cell notes carry setup, hold and
        the sum for the multi-bit cells. The dual-edge cells' setup waits
        under ``release:study:kit_comparison``
@@ -476,13 +476,13 @@ dual-edge Liberty, and their rows come with it.
        listed. The block's step (5 minutes, with the D-swap planted in a
        copy of the routed netlist) is budgeted for the block work.
      - The README's CI time section: ``.ci/run`` on fresh clones of
-       78b0781 took 1048 s under ``taskset -c 0,1`` and 618 s on eight
-       cores, and ``make characterise`` took 0.41, 0.46, 0.54 and 0.49 of
-       a049a66's in four paired runs on two cores, a miss of the 0.45 bound
-       in three of them listed as ``study:char:cost``. The central set is estimated
-       at about 30 of its 48 minutes with the dual-edge Liberty and the
-       block, and the release at about 72 minutes on two cores, listed as
-       ``release:test:ci_budget``
+       7d95fce took 1420 s under ``taskset -c 0,1`` and 709 s on eight
+       cores, and ``make characterise`` with 20 ps constraint steps took
+       0.53 of a049a66's in a paired run on two cores each, a miss of the
+       0.45 bound listed as ``study:char:cost``. The central set is
+       estimated at about 39 of its 48 minutes with the dual-edge Liberty
+       and the block, and the release at about 93 minutes on two cores,
+       listed as ``release:test:ci_budget``
 
 Later findings
 --------------

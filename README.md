@@ -7,9 +7,9 @@ pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-f
 | command | what it does | 2 cores | 8 cores |
 |---|---|---|---|
 | `make` | draws every central cell with Magic on the kit's sky130A tech file and writes its GDS, LEF and extracted netlist under build/ | 11 s | 3 s (`make -j8`) |
-| `make test` | everything CI runs: builds and characterises the central set, searches six constraint points again with finer time steps, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 17.5 min | 10.3 min |
+| `make test` | everything CI runs: builds and characterises the central set, searches six constraint points again with finer time steps, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 23.7 min | 11.8 min |
 
-The `make test` times are `.ci/run` on fresh clones of 78b0781 with an empty HOME, once under `taskset -c 0,1` (1048 s) and once on all eight cores (618 s), with nothing else running; the `make` times are a fresh clone of d39e539, whose layouts are the same. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
+The `make test` times are `.ci/run` on fresh clones of 7d95fce with an empty HOME, once under `taskset -c 0,1` (1420 s) and once on all eight cores (709 s), with nothing else running; the `make` times are a fresh clone of d39e539, whose layouts are the same. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
 
 ## Cells
 
@@ -35,7 +35,7 @@ pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multipl
 
 pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-phase flip-flop that the topology study chose, with three clocked transistors a bit and no clock inverter, on one shared clock driver. Their clock energy per bit is 0.642 and 0.496 of dfxtp_1's at tt with 50 ps edges, and pipit_mbdff4_1 meets the locked bounds of 0.75 on energy and 1.10 on CLK to Q (1.047). The energy and CLK to Q figures of all four cells come from the same clock_energy bench at tt_025C_1v80, worse data value. The multi-bit cells, their layout generator and their comparison with the kit are in doc/cells.md, and the study in doc/power.md.
 
-The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib, with timing, setup, hold, pulse width, pin capacitance, internal power and leakage in every reachable state from our own ngspice runs on the extracted netlists, and Verilog models whose specify blocks come from the tt Liberty. The dual-edge cells have no Liberty yet. The clock costs 0.55 to 0.70 of dfxtp_1's a bit in the Liberty, and our Q entry is about four times the kit's, but the two Liberty files count different things in their Q entries (ours holds the master's flip, the kit's does not hold dfxtp_1's), so they give no break-even activity. The single-phase bit needs a long setup: setup plus CLK to Q of pipit_mbdff4_1 is 1.735 times dfxtp_1's at tt (signoff's timing bench), against a locked bound of 1.25, so the cells trade delay for clock energy. The figures are in doc/cells.md.
+The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib, with timing, setup, hold, pulse width, pin capacitance, internal power and leakage in every reachable state from our own ngspice runs on the extracted netlists, and Verilog models whose specify blocks come from the tt Liberty. The dual-edge cells have no Liberty yet. The clock costs 0.55 to 0.70 of dfxtp_1's a bit in the Liberty, and our Q entry is about four times the kit's, but the two Liberty files count different things in their Q entries (ours holds the master's flip, the kit's does not hold dfxtp_1's), so they give no break-even activity. The single-phase bit needs a long setup: setup plus CLK to Q of pipit_mbdff4_1 is 1.734 times dfxtp_1's at tt (signoff's timing bench), against a locked bound of 1.25, so the cells trade delay for clock energy. The figures are in doc/cells.md.
 
 | pin | direction | |
 |---|---|---|
@@ -123,75 +123,77 @@ The seconds are the faults check's own time with that entry alone, as signoff pr
 
 ## CI time
 
-`.ci/run` must end within 60 minutes on two cores, and the central set is budgeted at 48 of them. `make test` prints each step's wall time and core count. Two runs of `.ci/run` on fresh clones of 78b0781 with an empty HOME and nothing else on the machine took:
+`.ci/run` must end within 60 minutes on two cores, and the central set is budgeted at 48 of them. `make test` prints each step's wall time and core count. Two runs of `.ci/run` on fresh clones of 7d95fce with an empty HOME and nothing else on the machine took:
 
 | step | 2 cores (`taskset -c 0,1`) | 8 cores |
 |---|---|---|
 | install and tool check | 4 s | 5 s |
-| `make characterise`: both multi-bit cells at tt and ss, 45 ngspice processes (part times below) | 347 s | 140 s |
-| `make model-check` | 84 s | 110 s |
-| central signoff run: logic 293 / 79 s, arcs 312 / 69 s, spec with the clock_energy and timing benches 191 / 178 s, abutment 74 / 58 s, seven faults 42 / 22 s, the drawn checks 1 to 8 s each, all overlapping | 359 s | 204 s |
-| `make power` | 12 s | 9 s |
-| `make energy` | 68 s | 66 s |
-| `make reset` | 161 s | 71 s |
-| `make taps`, `make check-schematics`, `make kit-compare`, unit tests | 13 s | 13 s |
-| the whole run | 1048 s | 618 s |
+| `make characterise`: both multi-bit cells at tt and ss, 45 ngspice processes (part times below) | 483 s | 149 s |
+| `make converged-check` | 60 s | 18 s |
+| `make model-check` | 131 s | 105 s |
+| central signoff run: logic 313 / 92 s, arcs 389 / 79 s, spec with the clock_energy and timing benches 292 / 208 s, abutment 222 / 68 s, seven faults 34 / 24 s, the drawn checks 2 to 14 s each, all overlapping | 431 s | 237 s |
+| `make power` | 14 s | 14 s |
+| `make energy` | 85 s | 78 s |
+| `make reset` | 196 s | 84 s |
+| `make taps`, `make check-schematics`, `make kit-compare`, unit tests | 16 s | 19 s |
+| the whole run | 1420 s | 709 s |
 
-The same runs on d39e539, whose searches differed only by using KLU, took 972 s and 599 s; the machine's own speed moves these times by about 10%, and `make characterise` alone took 247 s there against 347 s here. The last such run before this work, on b73f1f9, took 3143 s on two idle cores.
+The machine's own speed moves these times by 10 to 40% between runs; the same steps on 78b0781, before the constraint transients took 20 ps steps, took 1048 s with `make characterise` at 347 s. The last such run before the characteriser's rework, on b73f1f9, took 3143 s on two idle cores.
 
-The characterisation is the step that changed most. Paired runs of `make characterise` on fresh clones on two cores with nothing else on the machine gave:
+Paired runs of `make characterise` on fresh clones on two cores each, against a049a66, gave:
 
-| run | a049a66 | this work | ratio |
+| run | a049a66 | this tree | ratio |
 |---|---|---|---|
-| 1: a049a66, then 9c5c3c2 (its searches still used KLU), on cores 0 and 1 | 845 s | 347 s | 0.41 |
-| 2: a049a66, then 78b0781, on cores 0 and 1 | 707 s | 327 s | 0.46 |
+| 1: a049a66, then 9c5c3c2 (constraint steps of 60 ps, KLU), on cores 0 and 1 | 845 s | 347 s | 0.41 |
+| 2: a049a66, then 78b0781 (constraint steps of 60 ps), on cores 0 and 1 | 707 s | 327 s | 0.46 |
 | 3: 78b0781, then a049a66, on cores 0 and 1 | 591 s | 319 s | 0.54 |
 | 4: a049a66 on cores 0 and 1, 78b0781 on cores 2 and 3 started 5.6 minutes later, overlapping | 698 s | 342 s | 0.49 |
+| 5: db2cafe (constraint steps of 20 ps) on cores 0 and 1, a049a66 on cores 2 and 3, started together | 948 s | 500 s | 0.53 |
 
-The machine's own speed drifted between the halves of a pair: a049a66 took 591 to 845 s, this work 319 to 347 s. The bound of 0.45 was met in the first run only, and the miss stands on signoff/pending as study:char:cost.
+The machine's own speed drifted between and within the pairs: a049a66 took 591 to 948 s. The bound of 0.45 was met in the first run only, and the miss stands on signoff/pending as study:char:cost. The constraint transients' 20 ps steps cost about 2.1 times the part time of 60 ps steps.
 
-The savings come from the reduced model file (6.5 to 14 s of model loading a process at a049a66), the searches started from the neighbouring point (70 to 84 transients of one copy a part, against 126 transients of four copies for all four parts), one copy a deck, windows that close 2 ns after the last transition, a 1 ns delay margin, a 10 ps smallest step in the power decks and one copy a leakage sweep.
+The savings against a049a66 come from the reduced model file (6.5 to 14 s of model loading a process at a049a66), the searches started from the neighbouring point (70 to 84 transients of one copy a part, against 126 transients of four copies for all four parts), one copy a deck, windows that close 2 ns after the last transition, a 1 ns delay margin, a 10 ps smallest step in the power decks and one copy a leakage sweep.
 
 | part, wall time in the two-core run | pipit_mbdff2_1 tt / ss | pipit_mbdff4_1 tt / ss |
 |---|---|---|
-| delay, 49 transients | 24.2 / 33.4 s | 37.6 / 75.2 s |
-| setup, D rising, 72 to 82 transients | 6.8 / 8.4 s | 11.3 / 16.3 s |
-| setup, D falling, 80 to 84 transients | 6.4 / 8.2 s | 12.2 / 17.4 s |
-| hold, D rising, 70 to 80 transients | 6.0 / 8.1 s | 12.6 / 17.8 s |
-| hold, D falling, 78 to 84 transients | 6.5 / 9.3 s | 12.3 / 19.3 s |
-| CLK high pulse width, 32 to 38 transients | 3.3 / 2.9 s | 4.2 / 7.3 s |
-| CLK low pulse width, 38 transients | 3.8 / 4.0 s | 4.9 / 8.9 s |
-| capacitance, 1 transient | 1.5 / 1.1 s | 1.7 / 2.9 s |
-| leakage, one DC sweep a state (32 and 512) | 1.0 / 0.9 s | 22.3 / 27.4 s |
-| power, 12 transients | 17.2 / 20.1 s | 55.2 / 65.9 s |
-| separate DC run at tt, one transient a state | 2.8 s | 11.9 to 16.1 s in each of four parts |
+| delay, 49 transients | 26.3 / 31.9 s | 56.2 / 87.1 s |
+| setup, D rising, 72 to 80 transients | 11.2 / 13.0 s | 28.2 / 42.8 s |
+| setup, D falling, 80 to 84 transients | 13.2 / 13.6 s | 27.5 / 35.2 s |
+| hold, D rising, 70 to 80 transients | 13.0 / 13.9 s | 26.2 / 37.7 s |
+| hold, D falling, 78 to 84 transients | 14.2 / 15.1 s | 31.6 / 31.9 s |
+| CLK high pulse width, 32 to 38 transients | 2.8 / 3.3 s | 5.8 / 7.4 s |
+| CLK low pulse width, 38 transients | 3.3 / 3.6 s | 7.1 / 7.8 s |
+| capacitance, 1 transient | 1.1 / 1.1 s | 2.4 / 3.5 s |
+| leakage, one DC sweep a state (32 and 512) | 0.8 / 0.7 s | 28.1 / 28.2 s |
+| power, 12 transients | 16.2 / 21.0 s | 62.2 / 80.2 s |
+| separate DC run at tt, one transient a state | 3.9 s | 17.6 to 21.0 s in each of four parts |
 
-The release is estimated from these parts and from signoff's checks as they grow with cells. It is an estimate, not a measurement, and it stands under release:test:ci_budget. One bit captured on one clock edge costs, at both corners together, 28.2 s of delay, 29.8 s of setup and hold, 6.3 s of pulse width and 1.1 s of capacitance (pipit_mbdff4_1 divided by its four bits). A reset adds recovery and removal at the cost of setup and hold on each edge, and RESET_B to Q and its pulse at about 31 s a bit. Leakage costs 0.024 s a state and bit, the separate DC run 0.028 s, and power 2.5 s a cycle and bit, with 2n + 4 cycles for n bits. On two cores a part-second costs 0.52 s of wall time (347 s for 666 part-seconds). signoff's arcs check took 26 s a bit, edge and corner (312 s for two cells), and its logic check 73 s a cell, both while running beside signoff's other checks, so the release signoff run is scaled from the central run's 359 s.
+The release is estimated from these parts and from signoff's checks as they grow with cells. It is an estimate, not a measurement, and it stands under release:test:ci_budget. One bit captured on one clock edge costs, at both corners together, 35.8 s of delay, 65.3 s of setup and hold, 7.0 s of pulse width and 1.5 s of capacitance (pipit_mbdff4_1 divided by its four bits). A reset adds recovery and removal at the cost of setup and hold on each edge, and RESET_B to Q and its pulse at about 31 s a bit. Leakage costs 0.027 s a state and bit, the separate DC run 0.037 s, and power 3.0 s a cycle and bit, with 2n + 4 cycles for n bits. On two cores a part-second costs 0.52 s of wall time (483 s for 937 part-seconds). signoff's arcs check took 32 s a bit, edge and corner (389 s for two cells), and its logic check 78 s a cell, both while running beside signoff's other checks, so the release signoff run is scaled from the central run's 431 s.
 
 | cell | bits x edges | part-seconds |
 |---|---|---|
-| pipit_mbdff2_1, pipit_mbdff4_1 | 2, 4 | 176, 490 measured |
-| pipit_dedff_1 | 1 x 2 | about 150 |
-| pipit_dedffrb_1 | 1 x 2, reset | about 240 |
-| pipit_mbdffrb2_1 | 2, reset | about 300 |
-| pipit_mbdffrb4_1 | 4, reset | about 740 |
-| pipit_mbdff4_2 | 4 | about 490 |
-| pipit_dedff_2 | 1 x 2 | about 150 |
-| pipit_mbdedff2_1 | 2 x 2 | about 310 |
+| pipit_mbdff2_1, pipit_mbdff4_1 | 2, 4 | 223, 714 measured |
+| pipit_dedff_1 | 1 x 2 | about 240 |
+| pipit_dedffrb_1 | 1 x 2, reset | about 400 |
+| pipit_mbdffrb2_1 | 2, reset | about 420 |
+| pipit_mbdffrb4_1 | 4, reset | about 1110 |
+| pipit_mbdff4_2 | 4 | about 710 |
+| pipit_dedff_2 | 1 x 2 | about 240 |
+| pipit_mbdedff2_1 | 2 x 2 | about 490 |
 
 | step, two cores | minutes |
 |---|---|
-| install, model check, power, energy, reset, taps, kit comparison, unit tests (measured) | 5.7 |
-| central characterisation, four cells | about 9 (5.8 measured for the multi-bit cells) |
-| central signoff run with the dual-edge cells in the Liberty | about 10 (6.0 measured without them) |
+| install, converged check, model check, power, energy, reset, taps, kit comparison, unit tests (measured) | 8.4 |
+| central characterisation, four cells | about 14 (8.1 measured for the multi-bit cells) |
+| central signoff run with the dual-edge cells in the Liberty | about 12 (7.2 measured without them) |
 | central block pipe64, its own checks and signoff's routed check | 5, the budget of the block work |
-| central set | about 30 |
-| release characterisation, five cells | about 17 |
-| release signoff run: arcs and logic of five cells, drawn checks, release faults | about 20 |
+| central set | about 39 |
+| release characterisation, five cells | about 26 |
+| release signoff run: arcs and logic of five cells, drawn checks, release faults | about 23 |
 | release block | about 5 |
-| whole release | about 72 |
+| whole release | about 93 |
 
-The central set fits its 48 minutes with room. The whole release passes 60 minutes on two cores by about 12, 17 of its 72 minutes in the release characterisation and 20 in the release signoff run, whose arcs and logic checks are signoff's own. On eight cores the measured steps took 0.59 of their two-core time.
+The central set fits its 48 minutes. The whole release passes 60 minutes on two cores by about 33, 26 of its 93 minutes in the release characterisation and 23 in the release signoff run, whose arcs and logic checks are signoff's own. On eight cores the measured steps took 0.50 of their two-core time.
 
 ## Tools
 

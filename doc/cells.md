@@ -143,15 +143,24 @@ The characteriser is char/characterise.tcl (the search engine and deck writer), 
 | leakage | one DC sweep a state, one copy a sweep, at reltol 1e-5, abstol 1e-15 and vntol 1e-8 | 512 sweeps |
 | power | whole clock cycles on the 3 x 3 grid, smallest time step 10 ps | 12 |
 
-A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step.
+A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step. KLU gave byte-identical figures on these one-copy decks and took 2 to 3% longer (three runs each of the setup part with D falling of pipit_mbdff4_1 at tt and the CLK low pulse part at ss, on one core), so the searches keep ngspice's default solver. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
 
-With a slow clock edge, CLK to Q climbs steeply with the offset near a setup or hold limit, and a transient that takes long time steps there reads a late capture as in time. The constraint transients therefore step 20 ps at most. `make step-halved` runs every constraint part of both cells at both corners with 10 ps steps and holds each of the 432 committed entries to its figure within 5% or 2 ps. All 432 hold: 271 are unchanged, 158 move by one resolution step (1.709 ps) and 3 by two, the largest 3.42 ps on setup with D falling of pipit_mbdff4_1 at ss. `make converged-check`, in `make test`, searches six points at the 1.5 ns CLK slew again from the bracket's ends with 5 ps steps and holds the committed entries of every bit to them within 5% or 2 ps (18 entries, each within 1.71 ps except hold with D falling of pipit_mbdff2_1 at tt, 1.5 ns D slew, bit 0, 3.42 ps against its bound of 25.35 ps). A run of every constraint part with 5 ps steps (`tclsh char/char.tcl family CELL CORNER constraint_KIND_SENSE FOLDER 5`) put 250 of the 432 figures on the committed entry, 172 one resolution step from it and 10 two steps. A run of the pulse parts with 10 ps steps, in the same way, moved no pulse width by more than 7.32 ps (1.6%). KLU gave byte-identical figures on these one-copy decks and took 2 to 3% longer (three runs each of the setup part with D falling of pipit_mbdff4_1 at tt and the CLK low pulse part at ss, on one core), so the searches keep ngspice's default solver. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
+With a slow clock edge, CLK to Q climbs steeply with the offset near a setup or hold limit, and a transient that takes long time steps there reads a late capture as in time. The constraint transients therefore step 20 ps at most, and the pulse transients 60 ps. Runs with finer steps set against the committed entries of both cells at both corners, each held within 5% or 2 ps:
+
+| run | largest step | entries | unchanged | one resolution step | two or more | largest move |
+|---|---|---|---|---|---|---|
+| `make step-halved`, every constraint part | 10 ps | 432 | 271 | 158 | 3 | 3.42 ps |
+| `make converged-check`, six points at the 1.5 ns CLK slew, each searched from the bracket's ends | 5 ps | 18 | 8 | 9 | 1 | 3.42 ps |
+| every constraint part, `tclsh char/char.tcl family CELL CORNER constraint_KIND_SENSE FOLDER 5` | 5 ps | 432 | 250 | 172 | 10 | 3.42 ps |
+| every pulse part, `tclsh char/char.tcl family CELL CORNER pulse_PHASE FOLDER 10` | 10 ps | 24 | 6 | 3 | 15 | 7.32 ps (1.6%) |
+
+Every entry holds its bound. A resolution step is 1.709 ps for constraints and 1.465 ps for pulse widths.
 
 The searches run in one ngspice session a part, which Tcl drives a step at a time through a pipe, so each step can follow the verdicts before it:
 
 - The reference step, with D settled long before the edge, runs once for each clock slew and gives each bit's CLK to Q.
 - The first point of a table tries both ends of the bracket and halves it eleven times.
-- Every later point starts from the limit predicted by its neighbours (the point before it in the first row or column, else the neighbour in its row plus the change between the two neighbours of the row before). It tries the prediction, then steps away from it against the verdict by 27.3 ps, doubling each step and clamped to the bracket, until the verdict changes, and halves the last step down to 1.709 ps. A limit within 27.3 ps of its prediction takes 6 steps and one within 82 ps takes 8. A search that has not found a change of verdict after 7 steps, or that reaches the end of the bracket without one, fails the part. In the two-core `.ci/run` of d39e539, of the 144 searches that started from a prediction, 71 took 6 steps, 18 took 8 and 55 took 10 to 14: 45 at the first row or column of a constraint table, where neighbouring entries differ by up to 390 ps, and 10 at a later slew of a pulse width. Every inner point of a constraint table took 6 or 8; the 24 first points took 13 each. The searches past 8 steps stand on signoff/pending as study:char:search_steps.
+- Every later point starts from the limit predicted by its neighbours (the point before it in the first row or column, else the neighbour in its row plus the change between the two neighbours of the row before). It tries the prediction, then steps away from it against the verdict by 27.3 ps, doubling each step and clamped to the bracket, until the verdict changes, and halves the last step down to 1.709 ps. A limit within 27.3 ps of its prediction takes 6 steps and one within 82 ps takes 8. A search that has not found a change of verdict after 7 steps, or that reaches the end of the bracket without one, fails the part. In `make characterise` of db2cafe, of the 144 searches that started from a prediction, 71 took 6 steps, 18 took 8 and 55 took 10 to 14: 45 at the first row or column of a constraint table, where neighbouring entries differ by up to 390 ps, and 10 at a later slew of a pulse width. Every inner point of a constraint table took 6 or 8; the 24 first points took 13 each. The searches past 8 steps stand on signoff/pending as study:char:search_steps.
 
 Every step echoes its offset, its window and the raw measures and verdict of each judged bit. The reader checks each step's margins and verdicts as it goes and, at the end of each point, replays the whole search from the echoes: each offset must be the one the search rule gives after the verdicts before it, and the search must end exactly when the rule says it is done. A missing, garbled or inconsistent echo, an error on ngspice's stderr, an ngspice that ends early and a transient count that differs from the steps run all fail the part.
 
@@ -204,7 +213,7 @@ Per bit, slowest bit, against sky130_fd_sc_hd__dfxtp_1 in the kit's own Liberty:
 
 Run: `make kit-compare`, which reads lib/ and the kit's Liberty of each corner.
 
-The single-phase bit writes its master only while CLK is low, through a pfet head in series with the data pfets, so writing a 1 needs about 360 ps at tt where dfxtp_1 needs 51 ps, and the low phase of the clock must last 575 to 638 ps. Its holds are negative by a wide margin. Setup plus CLK to Q is 1.85 times dfxtp_1's with D rising at tt, so the cells lose on delay what they gain on clock energy. The locked row mbdff4_d_to_q measures the same sum on both extracted cells in one bench (signoff's timing bench: setup where CLK to Q grows by 10%, 0.01 ns slews, 5 fF, slowest bit, worse D sense) and reads 1.735 against its bound of 1.25 (`signoff run signoff/pipit.toml -D set=central`, tt): 655.5 ps with D rising against 377.9 ps for dfxtp_1. The Liberty gives the same sum for pipit_mbdff4_1 as 643.5 ps at 0.0231 ns and 3.4 fF, within 2% of the bench at 0.01 ns and 5 fF. The miss stands on signoff/pending as pipit:spec:mbdff4_d_to_q.
+The single-phase bit writes its master only while CLK is low, through a pfet head in series with the data pfets, so writing a 1 needs about 360 ps at tt where dfxtp_1 needs 51 ps, and the low phase of the clock must last 575 to 638 ps. Its holds are negative by a wide margin. Setup plus CLK to Q is 1.85 times dfxtp_1's with D rising at tt, so the cells lose on delay what they gain on clock energy. The locked row mbdff4_d_to_q measures the same sum on both extracted cells in one bench (signoff's timing bench: setup where CLK to Q grows by 10%, 0.01 ns slews, 5 fF, slowest bit, worse D sense) and reads 1.734 against its bound of 1.25 (`signoff run signoff/pipit.toml -D set=central`, tt): 653.0 ps with D rising against 376.6 ps for dfxtp_1. The Liberty gives the same sum for pipit_mbdff4_1 as 641.8 ps at 0.0231 ns and 3.4 fF, within 2% of the bench at 0.01 ns and 5 fF. The miss stands on signoff/pending as pipit:spec:mbdff4_d_to_q.
 
 ### Second simulation
 
