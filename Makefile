@@ -214,11 +214,17 @@ $(CONVERGED_PARTS): build/converged/%.txt: $(CHAR_CODE) $(MODELS)
 	@tclsh char/char.tcl point $(subst /, ,$*) $(CONVERGED_STEP) build/converged/$* > $@.part || { cat $@.part; exit 1; }
 	@mv $@.part $@
 
+# The parts $(2) under build/$(1)/CELL/CORNER/ against lib/, one cell and
+# corner at a time; fails where any entry is past its bound.
+define compare_converged
+@status=0; \
+$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHAR_CELLS),$(if $(filter build/$(1)/$(cell)/$(corner)/%,$(2)), \
+	tclsh char/char.tcl converged lib/pipit__$(corner).lib $(cell) $(filter build/$(1)/$(cell)/$(corner)/%,$(2)) || status=1;))) \
+exit $$status
+endef
+
 converged-check: $(CONVERGED_PARTS) $(foreach corner,$(CHAR_CORNERS),lib/pipit__$(corner).lib)
-	@status=0; \
-	$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHAR_CELLS),$(if $(filter build/converged/$(cell)/$(corner)/%,$(CONVERGED_PARTS)), \
-		tclsh char/char.tcl converged lib/pipit__$(corner).lib $(cell) $(filter build/converged/$(cell)/$(corner)/%,$(CONVERGED_PARTS)) || status=1;))) \
-	exit $$status
+	$(call compare_converged,converged,$(CONVERGED_PARTS))
 
 # REPEATABILITY
 # The constraint parts of both multi-bit cells at tt with the search
@@ -259,10 +265,7 @@ $(HALVED_PARTS): build/halved/%.txt: $(CHAR_CODE) $(MODELS)
 
 step-halved:
 	$(MAKE) --no-print-directory -j$(JOBS) $(HALVED_PARTS)
-	@status=0; \
-	$(foreach corner,$(CHAR_CORNERS),$(foreach cell,$(CHAR_CELLS), \
-		tclsh char/char.tcl converged lib/pipit__$(corner).lib $(cell) $(filter build/halved/$(cell)/$(corner)/%,$(HALVED_PARTS)) || status=1;)) \
-	exit $$status
+	$(call compare_converged,halved,$(HALVED_PARTS))
 
 # AGAINST THE KIT
 # The extracted dfxtp_1 through the same code at one point of each family,

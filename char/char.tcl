@@ -47,6 +47,15 @@ proc set_largest {family text} {
     dict set pipit::tables::largest $table [expr {$text * 1e-12}]
 }
 
+# A run's figures, its count of transients or sweeps and its wall time.
+proc print_run {figures count_name ran start} {
+    foreach line [pipit::liberty::figure_lines $figures] {
+        puts $line
+    }
+    puts [pipit::spice::figure $count_name $ran %d]
+    puts [pipit::spice::figure wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
+}
+
 proc run_family {family folder cell corner netlists} {
     switch -- $family {
         delay { return [pipit::tables::delay $folder $cell $corner $netlists] }
@@ -106,12 +115,8 @@ switch -- $command {
         }
         set start [clock milliseconds]
         lassign [run_family $family [file normalize $folder] $cell $corner [list [netlist $cell]]] figures ran
-        foreach line [pipit::liberty::figure_lines $figures] {
-            puts $line
-        }
         # the leakage family runs DC sweeps, every other family transients
-        puts [pipit::spice::figure [expr {$family eq "leakage" ? "sweeps" : "transients"}] $ran %d]
-        puts [pipit::spice::figure wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
+        print_run $figures [expr {$family eq "leakage" ? "sweeps" : "transients"}] $ran $start
     }
     point {
         # one point of a constraint table, searched from the bracket's ends
@@ -129,11 +134,7 @@ switch -- $command {
         set start [clock milliseconds]
         lassign [pipit::tables::constraint [file normalize $folder] $cell $corner [list [netlist $cell]] \
             [list [expr {$clock_ns * 1e-9}]] [list [expr {$data_ns * 1e-9}]] [list [list $kind $sense]]] figures ran
-        foreach line [pipit::liberty::figure_lines $figures] {
-            puts $line
-        }
-        puts [pipit::spice::figure transients $ran %d]
-        puts [pipit::spice::figure wall_s [expr {([clock milliseconds] - $start) / 1000.0}] %.1f]
+        print_run $figures transients $ran $start
     }
     converged {
         if {[llength $argv] < 4} {
@@ -150,7 +151,7 @@ switch -- $command {
             incr failed $failures
             incr count [llength $rows]
         }
-        puts [format "%s against %s: %d of %d entries within 5%% or 2 ps of the finer run" $cell [file tail $path] [expr {$count - $failed}] $count]
+        puts [pipit::converged::summary $cell [file tail $path] $count $failed]
         if {$failed} {
             exit 1
         }

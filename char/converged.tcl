@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] characterise.tcl]
+source [file join [file dirname [info script]] liberty.tcl]
 source [file join [file dirname [info script]] libread.tcl]
 
 # Constraint figures of a run with a finer largest step against the
@@ -122,4 +122,11 @@ proc pipit::converged::report {cell rows} {
         }
     }
     return [list $lines $failed]
+}
+
+proc pipit::converged::summary {cell library count failed} {
+    variable share
+    variable floor
+    return [format "%s against %s: %d of %d entries within %g%% or %g ps of the finer run" \
+        $cell $library [expr {$count - $failed}] $count [expr {100 * $share}] [expr {$floor * 1e12}]]
 }
