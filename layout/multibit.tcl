@@ -146,7 +146,7 @@ proc pipit::multibit::gate {x {y1 0.105} {y2 2.60}} {
 namespace eval pipit::multibit {
     variable single_phase [dict create \
         draw pipit::multibit::single_phase_bit \
-        rows {n {0.145 8.125} p {0.565 8.125}}]
+        rows {n {0.145 8.145} p {0.565 8.145}}]
 }
 
 proc pipit::multibit::single_phase_bit {bit ports} {
@@ -164,46 +164,53 @@ proc pipit::multibit::single_phase_bit {bit ports} {
     set hold_n_gate 2.80
     set d_gate 3.16
     set ground_b 3.37
-    set head_gate 3.58
-    set supply 3.79
+    set head_gate 3.635
+    set supply 3.87
     set in_gate 4.00
+    set in_gate_p 4.11
     set data_n 4.21
+    set data_n_p 4.32
     # slave part
     set tail_end 4.77
     set reset_gate 4.98
     set slave 5.19
     set slave_n_gate 5.53
     set ground_c 5.74
-    set slave_gate 6.00
-    set slave_n 6.34
-    set set_gate 6.68
-    set tail 6.89
-    set tail_gate 7.16
-    set ground_d 7.37
-    set out_gate 7.64
-    set q 7.98
+    set slave_gate 6.02
+    set slave_n 6.36
+    set set_gate 6.70
+    set tail 6.91
+    set tail_gate 7.18
+    set ground_d 7.39
+    set out_gate 7.66
+    set q 8.00
 
     # DIFFUSION
+    # Diffusion reaches 0.25 um beyond every gate over its whole width
+    # (poly.7) and stays 0.075 um from the poly of a narrower gate (poly.4),
+    # so a 0.64 um p device and a 0.42 um one with a contact between them
+    # stand 0.325 um apart. in_gate's p device sits 0.11 um right of its n
+    # device for that, with data_n's p contact.
     pipit::diff n 0.145 4.355 0.36
     pipit::diff n 3.675 4.355 0.42
-    pipit::diff p 0.565 4.355 0.42
-    pipit::diff p 0.565 1.07 0.64
-    pipit::diff p 3.01 3.31 0.64
-    pipit::diff p 3.85 4.355 0.64
+    pipit::diff p 0.565 4.465 0.42
+    pipit::diff p 0.565 1.245 0.64
+    pipit::diff p 2.835 3.485 0.64
+    pipit::diff p 3.785 4.465 0.64
     foreach x [list $foot_gate $data_gate $hold_gate $master_n_gate $master_gate $hold_n_gate $d_gate] {
         pipit::fet n $x 0.36
     }
     pipit::fet n $in_gate 0.42
-    foreach {x w} [list $data_gate 0.64 $master_n_gate 0.42 $master_gate 0.42 $d_gate 0.64 $head_gate 0.42 $in_gate 0.64] {
+    foreach {x w} [list $data_gate 0.64 $master_n_gate 0.42 $master_gate 0.42 $d_gate 0.64 $head_gate 0.42 $in_gate_p 0.64] {
         pipit::fet p $x $w
     }
 
-    pipit::diff n 4.625 8.125 0.42
+    pipit::diff n 4.625 8.145 0.42
     pipit::diff n 4.625 5.305 0.65
-    pipit::diff n 6.15 8.125 0.65
-    pipit::diff p 5.045 6.485 0.42
-    pipit::diff p 5.85 6.485 0.64
-    pipit::diff p 7.225 8.125 1.0 2.485
+    pipit::diff n 6.17 8.145 0.65
+    pipit::diff p 5.045 6.505 0.42
+    pipit::diff p 5.695 6.505 0.64
+    pipit::diff p 7.245 8.145 1.0 2.485
     foreach {x w} [list $reset_gate 0.65 $slave_n_gate 0.42 $slave_gate 0.42 $set_gate 0.65 $tail_gate 0.65 $out_gate 0.65] {
         pipit::fet n $x $w
     }
@@ -213,9 +220,14 @@ proc pipit::multibit::single_phase_bit {bit ports} {
     pipit::fet p $out_gate 1.0 2.485
 
     # CONTACTS
-    foreach x [list $master $master_n $data_n $slave $slave_n] {
+    foreach x [list $master $master_n $slave $slave_n] {
         through $x
     }
+    pipit::dcont n $data_n $pipit::multibit::n_cont
+    pipit::dcont p $data_n_p $pipit::multibit::p_cont
+    pipit::li_v $data_n 0.255 1.60
+    pipit::rect locali [expr {$data_n - 0.085}] 1.43 [expr {$data_n_p + 0.085}] 1.60
+    pipit::li_v $data_n_p 1.43 2.425
     foreach x [list $ground_a $ground_b $ground_c $ground_d] {
         ground $x
     }
@@ -257,9 +269,11 @@ proc pipit::multibit::single_phase_bit {bit ports} {
     pipit::li_h 1.50 $master $master_gate
 
     # D enters on a contact beside its gate, clear of the stack next to it.
+    # in_gate steps right on the D strip, below head_gate's contact.
     gate $d_gate
-    gate $in_gate
-    pipit::poly_h 0.92 $d_gate [expr {$in_gate + 0.075}]
+    gate $in_gate 0.105 0.995
+    pipit::poly_h 0.92 $d_gate [expr {$in_gate_p + 0.075}]
+    gate $in_gate_p 0.845 2.60
     pipit::pcont 3.25 0.92 wide wide
     pipit::pin D$bit [dict get $ports D$bit] input 2.905 0.765 3.415 1.005
 
@@ -271,13 +285,16 @@ proc pipit::multibit::single_phase_bit {bit ports} {
     pipit::pcont [expr {$reset_gate - 0.13}] 1.70
     pipit::li_v [expr {$reset_gate - 0.13}] 1.535 1.955
 
+    # The contact sits low enough for slave_gate's 0.64 um diffusion, 0.25 um
+    # left of that gate (licon.9 with psdm.5a). Its li runs above slave_gate's
+    # contact, and slave's li to slave_gate runs below.
     gate $slave_n_gate
-    pipit::pcont $slave_n_gate 1.70
-    pipit::li_h 1.70 $slave_n_gate $slave_n
+    pipit::pcont $slave_n_gate 1.52
+    pipit::li_h 1.60 $slave_n_gate $slave_n
 
     gate $slave_gate
     pipit::pcont $slave_gate 1.16
-    pipit::li_h 1.16 $slave $slave_gate
+    pipit::li_h 1.08 $slave $slave_gate
 
     gate $set_gate 0.105 1.355
     pipit::pcont $set_gate 1.19
@@ -354,8 +371,10 @@ proc pipit::multibit::driver_slice {fingers taps index ports} {
     set tap [expr {$fingers == 3 ? 2.99 : 2.53}]
 
     pipit::diff n 0.205 1.525 0.65
+    # The 1 um fingers' diffusion reaches 0.25 um left of clkb_gate (poly.7)
+    # and 0.08 um right of clk_gate's poly (poly.4).
     pipit::diff p 0.205 $p_end 0.64
-    pipit::diff p 1.02 $p_end 1.0 2.485
+    pipit::diff p 0.845 $p_end 1.0 2.485
     foreach x [list $clk_gate $clkb_gate] {
         pipit::fet n $x 0.65
     }
@@ -375,7 +394,7 @@ proc pipit::multibit::driver_slice {fingers taps index ports} {
     power $supply
 
     gate $clk_gate
-    pipit::pcont $clk_gate 1.20
+    pipit::pcont $clk_gate 1.17
     pipit::pin CLK [dict get $ports CLK] input 0.605 0.765 0.775 1.365
 
     gate $clkb_gate 0.105 2.615

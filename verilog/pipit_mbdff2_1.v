@@ -23,16 +23,16 @@ module pipit_mbdff2_1 (
     end
 
     specify
-        (posedge CLK => (Q0 +: D0)) = (0.2642712, 0.3013570);
-        (posedge CLK => (Q1 +: D1)) = (0.2626812, 0.3006370);
-        $setuphold(posedge CLK, posedge D0, 0.3747559, -0.2387695);
-        $setuphold(posedge CLK, negedge D0, 0.1936035, -0.1140137);
-        $setuphold(posedge CLK, posedge D1, 0.3747559, -0.2387695);
-        $setuphold(posedge CLK, negedge D1, 0.1936035, -0.1123047);
+        (posedge CLK => (Q0 +: D0)) = (0.2641612, 0.3013470);
+        (posedge CLK => (Q1 +: D1)) = (0.2625412, 0.3006170);
+        $setuphold(posedge CLK, posedge D0, 0.3764648, -0.2387695);
+        $setuphold(posedge CLK, negedge D0, 0.1953125, -0.1140137);
+        $setuphold(posedge CLK, posedge D1, 0.3764648, -0.2387695);
+        $setuphold(posedge CLK, negedge D1, 0.1953125, -0.1140137);
         // $width is kept from Yosys, which refuses it under read_verilog -specify.
 `ifndef YOSYS
         $width(posedge CLK, 0.1030833);
-        $width(negedge CLK, 0.5747630);
+        $width(negedge CLK, 0.5791576);
 `endif
     endspecify
 

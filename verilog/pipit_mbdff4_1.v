@@ -27,22 +27,22 @@ module pipit_mbdff4_1 (
     end
 
     specify
-        (posedge CLK => (Q0 +: D0)) = (0.2856712, 0.3207470);
-        (posedge CLK => (Q1 +: D1)) = (0.2858212, 0.3207970);
-        (posedge CLK => (Q2 +: D2)) = (0.2856412, 0.3207470);
-        (posedge CLK => (Q3 +: D3)) = (0.2842912, 0.3200970);
-        $setuphold(posedge CLK, posedge D0, 0.3559570, -0.2268066);
-        $setuphold(posedge CLK, negedge D0, 0.1833496, -0.1037598);
-        $setuphold(posedge CLK, posedge D1, 0.3559570, -0.2268066);
-        $setuphold(posedge CLK, negedge D1, 0.1833496, -0.1037598);
-        $setuphold(posedge CLK, posedge D2, 0.3559570, -0.2268066);
-        $setuphold(posedge CLK, negedge D2, 0.1833496, -0.1037598);
-        $setuphold(posedge CLK, posedge D3, 0.3559570, -0.2268066);
-        $setuphold(posedge CLK, negedge D3, 0.1833496, -0.1037598);
+        (posedge CLK => (Q0 +: D0)) = (0.2854612, 0.3206570);
+        (posedge CLK => (Q1 +: D1)) = (0.2856312, 0.3207070);
+        (posedge CLK => (Q2 +: D2)) = (0.2854212, 0.3206570);
+        (posedge CLK => (Q3 +: D3)) = (0.2840712, 0.3200070);
+        $setuphold(posedge CLK, posedge D0, 0.3576660, -0.2285156);
+        $setuphold(posedge CLK, negedge D0, 0.1850586, -0.1037598);
+        $setuphold(posedge CLK, posedge D1, 0.3576660, -0.2285156);
+        $setuphold(posedge CLK, negedge D1, 0.1850586, -0.1037598);
+        $setuphold(posedge CLK, posedge D2, 0.3576660, -0.2285156);
+        $setuphold(posedge CLK, negedge D2, 0.1850586, -0.1037598);
+        $setuphold(posedge CLK, posedge D3, 0.3576660, -0.2285156);
+        $setuphold(posedge CLK, negedge D3, 0.1850586, -0.1037598);
         // $width is kept from Yosys, which refuses it under read_verilog -specify.
 `ifndef YOSYS
         $width(posedge CLK, 0.1060130);
-        $width(negedge CLK, 0.6377513);
+        $width(negedge CLK, 0.6406810);
 `endif
     endspecify
 
