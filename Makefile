@@ -56,6 +56,22 @@ baseline: $(KIT_CELLS)
 $(KIT_CELLS): build/extracted/%.spice:
 	signoff extract $(CONFIG) $*
 
+# The kit's KLayout deck sky130A.lydrc with its front-end rules switched on,
+# on each cell alone. It holds poly.7 (diffusion 0.25 um beyond a gate),
+# which the deck of signoff's drc check does not.
+FEOL_DECK := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
+FEOL_REPORTS := $(foreach cell,$(CENTRAL_CELLS) $(RELEASE_CELLS),build/feol/$(cell).txt)
+
+.PHONY: feol-check
+
+$(FEOL_REPORTS): build/feol/%.txt: build/gds/%.gds layout/feol_check.tcl $(FEOL_DECK)
+	@mkdir -p $(@D)
+	@tclsh layout/feol_check.tcl $(FEOL_DECK) $(@D) $< > $@.part || { cat $@.part; exit 1; }
+	@mv $@.part $@
+
+feol-check: $(FEOL_REPORTS)
+	@cat $^
+
 # Committed abstracts, refreshed from the layouts.
 lef: $(central_views) $(release_views)
 	cp $(foreach cell,$(CENTRAL_CELLS) $(RELEASE_CELLS),build/lef/$(cell).lef) lef/
@@ -500,6 +516,7 @@ define timed
 endef
 
 test:
+	$(call timed,feol-check)
 	$(call timed,characterise)
 	$(call timed,converged-check)
 	$(call timed,model-check)
