@@ -45,7 +45,10 @@ At this issue the tree contains:
 - internal power and leakage in that Liberty (``char/power.tcl``,
   ``char/leakage.tcl``), with the separate DC run of every leakage state
   (``char/leak_check.tcl``), the power sum check and the two-deck comparison
-  (``make power``) and the fault ``leakage_no_gmin``.
+  (``make power``) and the fault ``leakage_no_gmin``
+- the kit's KLayout deck with its front-end rules on every cell
+  (``make feol-check``, ``layout/feol_check.tcl``) and the fault
+  ``mbdff_short_diffusion``.
 
 The Liberty of the dual-edge cells, the
 routed block pipe64 and the other cells are not built. Rows on
@@ -79,7 +82,7 @@ run of this project.
        before any layout.
      - ``make study`` (the single-phase bit was chosen at 0.35 of dfxtp_1),
        then the locked mbdff4_clock_energy rows on the extracted
-       pipit_mbdff4_1, met at 0.496 to 0.503 with CLK to Q at 1.047
+       pipit_mbdff4_1, met at 0.495 to 0.501 with CLK to Q at 1.047
    * - R2
      - The review counted about 11,300 search transients for nine cells, about
        79 minutes on 2 cores against 20 planned.
@@ -389,8 +392,9 @@ U5. The figures in the failing cases are the review's own.
      - medium
      - The Liberty's quiet-cycle energy is compared with the internal
        figure, and its CLK capacitance times VDD² with the pin figure.
-     - ``make power`` at tt: 22.48 fJ against 22.42 fJ internal and
-       1.742 fJ against 1.752 fJ pin for pipit_mbdff4_1, within 3%
+     - ``make power`` at tt on the tree of 5d432ac: 22.43 fJ against
+       22.36 fJ internal and 1.742 fJ against 1.752 fJ pin for
+       pipit_mbdff4_1, within 3%
    * - U4
      - 2^10 states for the 4-bit reset cell include 480 with RESET_B low and
        some Q high, which the cell forces low, so a leakage run that fails
@@ -411,7 +415,7 @@ U5. The figures in the failing cases are the review's own.
      - A locked row bounds setup plus CLK to Q of pipit_mbdff4_1 at 1.25
        times dfxtp_1's, measured by one bench on both extracted cells, and
        every cell's comparison with the kit carries setup and the sum.
-     - signoff's timing bench reads 1.734 at tt, a miss listed as
+     - signoff's timing bench reads 1.738 at tt, a miss listed as
        ``pipit:spec:mbdff4_d_to_q``. The cell notes carry setup, hold and
        the sum for the multi-bit cells. The dual-edge cells' setup waits
        under ``release:study:kit_comparison``
@@ -455,13 +459,15 @@ dual-edge Liberty, and their rows come with it.
        capacitances within 1%. The comparison runs once, against the
        files of a049a66, and a search may take up to 8 steps to the old
        resolution when its limit lies near its prediction.
-     - ``make compare-liberty OLD=tests/cases/liberty_a049a66`` passes at
-       ss and fails at tt on four constraint entries, where a049a66's
-       60 ps time steps were optimistic (Cells, Characterisation), and
+     - ``make compare-liberty OLD=tests/cases/liberty_a049a66`` fails at
+       tt on ten constraint entries, where a049a66's 60 ps time steps were
+       optimistic, and at both corners on 18 entries of D's internal power,
+       which the layout of 5d432ac moved (Cells, Characterisation), and
        ``tests/compare.test`` holds the comparator's bounds, its ranking
        in both orders and its failures on missing tables and garbled
        files. ``make repeatability`` measures the search's own spread at
-       19, 20 and 21 ps: 77 of 216 constraints move, each by 1.71 ps
+       19, 20 and 21 ps: 73 of 216 constraints move, 72 by 1.71 ps and
+       one by 3.42 ps
    * - V4
      - With the characterisation at 0.4 of its cost, the block at 6 to 7
        minutes and the dual-edge families at about 7 minutes more, the
@@ -509,6 +515,21 @@ Later findings
      - medium
      - The claim is withdrawn.
      - README, Cells; Cells, Power and leakage.
+   * - L3
+     - The kit's KLayout deck sky130A.lydrc with its front-end rules on
+       found poly.7 (diffusion 0.25 um beyond a gate) 12 times in
+       pipit_mbdff2_1, 22 times in pipit_mbdff4_1 and 1146 times in
+       signoff's abutment array: 0.64 um and 1 um p devices whose diffusion
+       narrowed 0.075 um past the gate. signoff's drc deck has no poly.7,
+       and Magic's DRC passed them.
+     - high
+     - Diffusion reaches 0.25 um beyond every gate over its width; in_gate's
+       p device steps 0.11 um right, head_gate and its supply contact move
+       right, and the slave part takes 0.02 um of the slice's margin, so
+       the bit stays 18 sites.
+     - ``make feol-check`` in ``make test``, on each cell alone, with the
+       fault ``mbdff_short_diffusion`` and ``tests/feol.test``; the abutment
+       array was checked once by hand (Cells, Layout).
 
 Smaller findings
 ----------------

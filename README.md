@@ -7,7 +7,7 @@ pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-f
 | command | what it does | 2 cores | 8 cores |
 |---|---|---|---|
 | `make` | draws every central cell with Magic on the kit's sky130A tech file and writes its GDS, LEF and extracted netlist under build/ | 11 s | 3 s (`make -j8`) |
-| `make test` | everything CI runs: builds and characterises the central set, searches six constraint points again with finer time steps, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 23.7 min | 11.8 min |
+| `make test` | everything CI runs: runs the kit's KLayout deck with its front-end rules on every cell, builds and characterises the central set, searches six constraint points again with finer time steps, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 23.7 min | 11.8 min |
 
 The `make test` times are `.ci/run` on fresh clones of 7d95fce with an empty HOME, once under `taskset -c 0,1` (1420 s) and once on all eight cores (709 s), with nothing else running; the `make` times are a fresh clone of d39e539, whose layouts are the same. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
 
@@ -24,8 +24,8 @@ The `make test` times are `.ci/run` on fresh clones of 7d95fce with an empty HOM
 |---|---|---|---|
 | pipit_dedff_1 | 26.90 fJ | 0.553 of dfxtp_1 at twice the clock rate | 468 ps (dfxtp_1: 317 ps) |
 | pipit_dedffrb_1 | 27.93 fJ | 0.560 of dfrtp_1 at twice the clock rate | 482 ps (dfrtp_1: 388 ps) |
-| pipit_mbdff2_1 | 31.24 fJ | 0.642 of dfxtp_1 | 313 ps |
-| pipit_mbdff4_1 | 24.17 fJ | 0.496 of dfxtp_1 | 333 ps |
+| pipit_mbdff2_1 | 31.19 fJ | 0.641 of dfxtp_1 | 313 ps |
+| pipit_mbdff4_1 | 24.11 fJ | 0.495 of dfxtp_1 | 333 ps |
 
 The areas are signoff's figures CELL.area_um2 from `signoff run signoff/pipit.toml -D set=central`. The kit's LEF gives sky130_fd_sc_hd__dfxtp_1 as 7.36 by 2.72 um (20.02 um2) and sky130_fd_sc_hd__dfrtp_1 as 9.20 by 2.72 um (25.02 um2). The cell's area bound is 1.25 times dfxtp_1 (25.025 um2), a [[goal]] in signoff/pipit.toml, and it is met with 0.001 um2 to spare, so the cell cannot grow by a site.
 
@@ -33,9 +33,9 @@ The energy and delay figures come from the clock_energy bench of `signoff run si
 
 pipit_dedff_1 holds two latches of opposite phase on D and a clocked 2:1 multiplexer on their outputs. Latch A is transparent while CLK is low and latch B while CLK is high, and the multiplexer passes the latch that is holding, so Q takes D at both clock edges. Every storage node is static, so the clock may stop high or low. pipit_dedffrb_1 makes each latch's forward inverter a NAND with RESET_B, so RESET_B low forces Q low at either clock level and clears the holding latch. The dual-edge cells, their layouts and their comparison with the kit are in doc/cells.md.
 
-pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-phase flip-flop that the topology study chose, with three clocked transistors a bit and no clock inverter, on one shared clock driver. Their clock energy per bit is 0.642 and 0.496 of dfxtp_1's at tt with 50 ps edges, and pipit_mbdff4_1 meets the locked bounds of 0.75 on energy and 1.10 on CLK to Q (1.047). The energy and CLK to Q figures of all four cells come from the same clock_energy bench at tt_025C_1v80, worse data value. The multi-bit cells, their layout generator and their comparison with the kit are in doc/cells.md, and the study in doc/power.md.
+pipit_mbdff2_1 and pipit_mbdff4_1 hold two and four bits of the static single-phase flip-flop that the topology study chose, with three clocked transistors a bit and no clock inverter, on one shared clock driver. Their clock energy per bit is 0.641 and 0.495 of dfxtp_1's at tt with 50 ps edges, and pipit_mbdff4_1 meets the locked bounds of 0.75 on energy and 1.10 on CLK to Q (1.047). The energy and CLK to Q figures of all four cells come from the same clock_energy bench at tt_025C_1v80, worse data value. The multi-bit cells, their layout generator and their comparison with the kit are in doc/cells.md, and the study in doc/power.md.
 
-The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib, with timing, setup, hold, pulse width, pin capacitance, internal power and leakage in every reachable state from our own ngspice runs on the extracted netlists, and Verilog models whose specify blocks come from the tt Liberty. The dual-edge cells have no Liberty yet. The clock costs 0.55 to 0.70 of dfxtp_1's a bit in the Liberty, and our Q entry is about four times the kit's, but the two Liberty files count different things in their Q entries (ours holds the master's flip, the kit's does not hold dfxtp_1's), so they give no break-even activity. The single-phase bit needs a long setup: setup plus CLK to Q of pipit_mbdff4_1 is 1.734 times dfxtp_1's at tt (signoff's timing bench), against a locked bound of 1.25, so the cells trade delay for clock energy. The figures are in doc/cells.md.
+The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib, with timing, setup, hold, pulse width, pin capacitance, internal power and leakage in every reachable state from our own ngspice runs on the extracted netlists, and Verilog models whose specify blocks come from the tt Liberty. The dual-edge cells have no Liberty yet. The clock costs 0.55 to 0.70 of dfxtp_1's a bit in the Liberty, and our Q entry is about four times the kit's, but the two Liberty files count different things in their Q entries (ours holds the master's flip, the kit's does not hold dfxtp_1's), so they give no break-even activity. The single-phase bit needs a long setup: setup plus CLK to Q of pipit_mbdff4_1 is 1.738 times dfxtp_1's at tt (signoff's timing bench), against a locked bound of 1.25, so the cells trade delay for clock energy. The figures are in doc/cells.md.
 
 | pin | direction | |
 |---|---|---|
@@ -48,7 +48,7 @@ The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt
 
 ## Building
 
-`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` characterises the multi-bit cells and writes build/lib/ and build/lib/central/, checks the reduced model file against the whole library, runs `signoff run signoff/pipit.toml -D set=central` in full (its clock_energy bench gives the clock energy at tt), then `make power` (the leakage comparison, the power sum check and the two-deck comparison), then the release set once a release cell exists. It then checks the committed multi-bit schematics against the topology study's report, runs the checks of the clock energy method, the reset and hold benches, the tap fit, the kit comparison and the unit tests, and prints signoff/pending. Every step runs its parts one a core (`nproc`, one ngspice thread a part) and prints its wall time with the count of cores. The topology study, the clock energy at ss, the repeatability study and the Liberty comparison run outside `make test`. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`.
+`make` draws every cell with Magic in batch on the kit's sky130A tech file, then writes its GDS, LEF and extracted netlist under build/. `make test` runs the kit's KLayout deck with its front-end rules on every cell's GDS, characterises the multi-bit cells and writes build/lib/ and build/lib/central/, checks the reduced model file against the whole library, runs `signoff run signoff/pipit.toml -D set=central` in full (its clock_energy bench gives the clock energy at tt), then `make power` (the leakage comparison, the power sum check and the two-deck comparison), then the release set once a release cell exists. It then checks the committed multi-bit schematics against the topology study's report, runs the checks of the clock energy method, the reset and hold benches, the tap fit, the kit comparison and the unit tests, and prints signoff/pending. Every step runs its parts one a core (`nproc`, one ngspice thread a part) and prints its wall time with the count of cores. The topology study, the clock energy at ss, the repeatability study and the Liberty comparison run outside `make test`. `.ci/run` installs the Debian packages it uses, checks that every tool answers and calls `make test`.
 
 | path | contents |
 |---|---|
@@ -56,6 +56,7 @@ The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt
 | layout/dual_edge.tcl | the rows, clock columns and shared procs of the dual-edge cells |
 | layout/multibit.tcl | the multi-bit generator: the bit and driver slices, and the cell drawn from them |
 | layout/CELL.tcl | the cell's layout script |
+| layout/feol_check.tcl | the kit's KLayout deck with its front-end rules on one cell's GDS, and the reading of its report (`make feol-check`) |
 | layout/taps.tcl | the platform's tap script on an empty floorplan in OpenROAD, and which cells fit between its taps (`make taps`) |
 | cells/CELL.spice | the schematic, written as source for the dual-edge cells and by `make schematics` for the multi-bit cells |
 | lef/CELL.lef | the abstract written by Magic's `lef write`, committed and compared with the rebuilt one |
@@ -84,11 +85,13 @@ The multi-bit cells have Liberty at tt_025C_1v80 and ss_100C_1v60, lib/pipit__tt
 
 `make build/gds/CELL.gds` stops before extraction, so a planted layout fault reaches the checks instead of stopping the build.
 
+`make feol-check` runs the kit's KLayout deck $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc on every cell's GDS, from a copy in a temporary folder outside the project with its front-end rules (FEOL) switched on, and fails on any item. That deck holds poly.7, diffusion 0.25 um beyond every gate, which the deck of signoff's drc check, sky130A_mr.drc, does not hold. It runs on each cell alone, not on rows of cells.
+
 `make energy` runs the checks of the clock energy method: the reference inverter beside its lesson, the anchor and the cross-check. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The clock energy of dfxtp_1, dfrtp_1 and the four cells at tt is measured by signoff's clock_energy bench in every central run. `make energy-corners` measures it on the netlists under build/extracted at tt_025C_1v80 and ss_100C_1v60, prints in the same way and is not part of `make test`. `make anchor` and `make crosscheck` run those checks alone and fail outside their limits, and `make crosscheck-dfxtp1` runs the cross-check on dfxtp_1 alone. `make baseline` extracts the kit's dfxtp_1 and dfrtp_1 from their own layouts.
 
 `make reset` runs the reset and hold benches on the extracted dual-edge cells at tt and ss: RESET_B to Q and its transition at both clock levels, the minimum RESET_B pulse, recovery and removal at both clock edges, and the hold of both cells at both edges on the switching and the standing race, over the grid of clock and data transitions. A separate static deck then checks one point of each figure kind at tt, and the target fails when it disagrees or when a search finds no boundary that signoff/pending does not list. It prints one `name = value` a line, with the count of ngspice processes and the wall time last. The figures are in doc/cells.md. `make build/reset/reset_check_to_q.txt` checks RESET_B to Q and its transition alone, from the reset search's pulse batch at 0.01 ns.
 
-`make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make characterise`, `make converged-check` and `make model-check` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps`, `make kit-compare` and the unit tests after it. Each step runs its parts one a core and prints its wall time with the count of cores.
+`make study` runs the topology study of the multi-bit bit: the wiring rule against the extracted dfxtp_1 and pipit_dedff_1, its two controls, both candidate bits as 4-bit composites at tt and ss, their capture over the grid of clock and data slews, and the choice. It writes the chosen bit and the figures that chose it to study/choice.txt, which is committed, and fails on a miss that has no row on signoff/pending and on committed schematics made from another bit than the chosen one. `make check-schematics` repeats that last check from study/choice.txt and the title lines of cells/pipit_mbdff2_1.spice and cells/pipit_mbdff4_1.spice, without a simulation. `make rule-fit` refits the wiring rule into study/wiring_rule.tcl, and `make schematics` writes the multi-bit schematics from the bit named by MBDFF_BIT in the Makefile, with the count of p fingers on ck that each cell's layout carries. `make taps` runs the sky130hd platform's tap script in OpenROAD on an empty floorplan and prints the tap pitch of the inner and the first and last rows, and for each cell in lef/ whether it fits between two taps. `make test` runs `make feol-check`, `make characterise`, `make converged-check` and `make model-check` before the central signoff, and `make power`, `make check-schematics`, `make energy`, `make reset`, `make taps`, `make kit-compare` and the unit tests after it. Each step runs its parts one a core and prints its wall time with the count of cores.
 
 ### Device models
 
@@ -118,8 +121,9 @@ signoff's faults check applies each patch in tests/faults/ to a copy of the tree
 | energy_pin_falling_edge | takes the charge into CLK over the falling edge | `make anchor` | pin anchor | 1 |
 | leakage_no_gmin | drops `.options gmin=1e-18` from the leakage deck | `make build/dc/compare_mbdff2.txt` | leakage comparison, pipit_mbdff2_1 at tt | 2 |
 | reset_transition_coarse | runs the reference transient that gives RESET_B to Q on the 60 ps grid of the search steps | `make build/reset/reset_check_to_q.txt` | reset cross-check, Q fall transition at CLK high | 9 |
+| mbdff_short_diffusion | ends the 0.64 um p diffusion right of data_gate 0.075 um past the gate, in every single-phase bit | `make build/feol/pipit_mbdff2_1.txt` | front-end check, poly.7 in pipit_mbdff2_1 | 11 |
 
-The seconds are the faults check's own time with that entry alone, as signoff prints it: `taskset -c 2,3 signoff run COPY -D set=central --only faults` at commit f42f13c, where COPY is signoff/pipit.toml holding that one [[fault]], with logic or lvs added to `--only` for the two layout faults, as in the central run, where those checks have already run on the clean tree. The tree was built as `make test` leaves it before the central run, characterised and with no build/energy or build/reset. The two energy faults share one clean run in the central run. On the tree of a049a66, with the whole model library, the same entries took 76 s together in `--only logic,lvs,faults` on cores 2 and 3, against 439 s with the entries of a049a66, which ran signoff's logic on all four cells, `make crosscheck` on three cells and the reset and hold search benches over their whole grids.
+The seconds are the faults check's own time with that entry alone, as signoff prints it: `taskset -c 2,3 signoff run COPY -D set=central --only faults` at commit f42f13c, where COPY is signoff/pipit.toml holding that one [[fault]] (mbdff_short_diffusion: at commit 4b9998c, with the tree built as signoff-central leaves it), with logic or lvs added to `--only` for the two layout faults, as in the central run, where those checks have already run on the clean tree. The tree was built as `make test` leaves it before the central run, characterised and with no build/energy or build/reset. The two energy faults share one clean run in the central run. On the tree of a049a66, with the whole model library, the same entries took 76 s together in `--only logic,lvs,faults` on cores 2 and 3, against 439 s with the entries of a049a66, which ran signoff's logic on all four cells, `make crosscheck` on three cells and the reset and hold search benches over their whole grids.
 
 ## CI time
 

@@ -31,7 +31,7 @@ Run: `make taps`, which runs the platform's tap script in OpenROAD on an empty 1
 
 ### Layout
 
-layout/multibit.tcl draws a cell from slices that abut inside it, on the template of layout/lib.tcl. The bit slices lie in order from the left with the driver after the first half, so pipit_mbdff4_1 reads bit 0, bit 1, driver, bit 2, bit 3. A slice description gives its draw proc and the x extent of its n and p diffusion, and its width is the wider row with 0.135 um on each side, rounded up to whole sites. The cell script names the bit count and the two slices, and the generator refuses fewer than 2 or more than 4 bits. The driver slice comes with or without a tap column at its right edge, and the cell takes its body pins from that choice. The layers are diffusion and tap, poly, li1 and met1.
+layout/multibit.tcl draws a cell from slices that abut inside it, on the template of layout/lib.tcl. The bit slices lie in order from the left with the driver after the first half, so pipit_mbdff4_1 reads bit 0, bit 1, driver, bit 2, bit 3. A slice description gives its draw proc and the x extent of its n and p diffusion, and its width is the wider row with 0.135 um on each side, rounded up to whole sites. The cell script names the bit count and the two slices, and the generator refuses fewer than 2 or more than 4 bits. The driver slice comes with or without a tap column at its right edge, and the cell takes its body pins from that choice. The layers are diffusion and tap, poly, li1 and met1. Every diffusion reaches 0.25 um beyond each gate over the gate's whole width (poly.7 of the kit's rules) and stays 0.075 um from poly that is not a gate (poly.4), so where a 0.64 um p device and a 0.42 um one share a contact, their gates stand 0.325 um apart. That is why in_gate's p device and data_n's p contact sit 0.11 um right of their n parts, on a poly and an li step. `make feol-check` runs the kit's KLayout deck sky130A.lydrc with its front-end rules switched on (layout/feol_check.tcl) on every cell alone and fails on any item; signoff's drc runs the kit's sky130A_mr.drc, which has no poly.7, and Magic's DRC does not flag these cases. On the tree of 4b9998c the deck finds nothing in any of the four cells. Run by hand on signoff's abutment array of the same tree (build/signoff/pipit-central/abutment/placed.gds) it also found nothing, where on 9b0dbb0 it had found 1146 poly.7 items; `make test` runs the deck on the cells alone, not on rows.
 
 | slice | width | devices |
 |---|---|---|
@@ -49,25 +49,25 @@ Four or two sky130_fd_sc_hd__dfxtp_1 beside one multi-bit cell. The areas are th
 |---|---|---|---|
 | area | 98.85 um2 (24.71 um2 a bit) | 80.08 um2 (20.02 um2 a bit) | 1.234 |
 | CLK to Q, slower of rise and fall | 332.5 ps | 317.5 ps | 1.047 |
-| clock energy per bit | 24.17 fJ | 48.71 fJ | 0.496 |
+| clock energy per bit | 24.11 fJ | 48.71 fJ | 0.495 |
 
 | pipit_mbdff2_1 | cell | 2 × dfxtp_1 | ratio |
 |---|---|---|---|
 | area | 51.30 um2 (25.65 um2 a bit) | 40.04 um2 (20.02 um2 a bit) | 1.281 |
 | CLK to Q, slower of rise and fall | 313.1 ps | 317.5 ps | 0.986 |
-| clock energy per bit | 31.24 fJ | 48.71 fJ | 0.642 |
+| clock energy per bit | 31.19 fJ | 48.71 fJ | 0.641 |
 
-Both cells beat the kit on clock energy and lose on area. At ss_100C_1v60 (`make energy-corners`) the energy ratios are 0.493 and 0.643 and the CLK to Q ratios 0.980 and 0.925. pipit_mbdff4_1 meets the locked rows mbdff4_clock_energy_50ps, _1ns and _2ns (0.496, 0.503 and 0.500 against 0.75) and mbdff4_clk_to_q (1.047 against 1.10).
+Both cells beat the kit on clock energy and lose on area. At ss_100C_1v60 (`make energy-corners`) the energy ratios are 0.4917 and 0.6415 and the CLK to Q ratios 0.9798 and 0.9255. pipit_mbdff4_1 meets the locked rows mbdff4_clock_energy_50ps, _1ns and _2ns (0.4951, 0.5013 and 0.4987 against 0.75) and mbdff4_clk_to_q (1.047 against 1.10).
 
 ### Where the energy goes
 
-The study estimated pipit_mbdff4_1 at 0.345 on its schematic with the wiring rule, and the extracted cell reads 0.496. Most of the difference is the ck wire. The extraction gives ck 10.3 fF of wiring over the 36 um track, its stubs and its gates' poly, where the rule gives about 4 fF. About 5 fF of the 10.3 fF couples to the master, master_n and slave_n tracks that run beside ck at 0.2 um spacing. The third ck finger raised the energy from 22.46 to 24.17 fJ a bit (clock_energy bench, tt_025C_1v80, 50 ps edges). The rule was fitted on dfxtp_1, whose largest net has 8 terminals, and ck has 16, so the study listed this extrapolation as a weak point.
+The study estimated pipit_mbdff4_1 at 0.345 on its schematic with the wiring rule, and the extracted cell reads 0.495. Most of the difference is the ck wire. The extraction gives ck 10.2 fF of wiring over the 36 um track, its stubs and its gates' poly, where the rule gives about 4 fF. About 5 fF of the 10.2 fF couples to the master, master_n and slave_n tracks that run beside ck at 0.2 um spacing. When the third ck finger was added (commit 3360fac), it raised the energy from 22.46 to 24.17 fJ a bit (clock_energy bench, tt_025C_1v80, 50 ps edges); the cell now reads 24.11 fJ. The rule was fitted on dfxtp_1, whose largest net has 8 terminals, and ck has 16, so the study listed this extrapolation as a weak point.
 
-The stretch rows are missed: mbdff4_clock_energy_goal (0.30) at 0.496, mbdff4_area_goal (64.06 um2) and mbdff2_area_goal (36.03 um2). signoff judges the area rows on the GDS bounding box, which takes in the nwell and rail overhangs (117.5 and 61.57 um2 in `signoff run signoff/pipit.toml -D set=central`), so they read higher than the LEF sizes in the tables.
+The stretch rows are missed: mbdff4_clock_energy_goal (0.30) at 0.4951, mbdff4_area_goal (64.06 um2) and mbdff2_area_goal (36.03 um2). signoff judges the area rows on the GDS bounding box, which takes in the nwell and rail overhangs (117.5 and 61.57 um2 in `signoff run signoff/pipit.toml -D set=central`), so they read higher than the LEF sizes in the tables.
 
 ### Liberty
 
-lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib model pipit_mbdff2_1 and pipit_mbdff4_1. They are written by `make liberty` from our own ngspice runs on the netlists of `signoff extract`, with the kit's combined models, and are committed. `make test` writes the same files under build/lib/ and the central set's copies under build/lib/central/, which signoff reads, and signoff's rebuilt check holds the committed files to the rebuilt ones. The units, thresholds (50% for delay, 20 to 80% for slew, no slew derating), operating conditions, table templates and indices are the kit's. The delay index is that of the kit's dfxtp_1 at the same corner (CLK slew 0.01 to 1.5 ns, load 0.0005 to 0.162 pF), and the constraint index is 0.01, 0.5 and 1.5 ns. The figures of this section and of the timing against the kit below come from the `make power` and `make kit-compare` steps of `.ci/run` on a fresh clone of d39e539 under `taskset -c 0,1`, at the corners each table names.
+lib/pipit__tt_025C_1v80.lib and lib/pipit__ss_100C_1v60.lib model pipit_mbdff2_1 and pipit_mbdff4_1. They are written by `make liberty` from our own ngspice runs on the netlists of `signoff extract`, with the kit's combined models, and are committed. `make test` writes the same files under build/lib/ and the central set's copies under build/lib/central/, which signoff reads, and signoff's rebuilt check holds the committed files to the rebuilt ones. The units, thresholds (50% for delay, 20 to 80% for slew, no slew derating), operating conditions, table templates and indices are the kit's. The delay index is that of the kit's dfxtp_1 at the same corner (CLK slew 0.01 to 1.5 ns, load 0.0005 to 0.162 pF), and the constraint index is 0.01, 0.5 and 1.5 ns. The figures of this section and of the timing against the kit below come from `make power` and `make kit-compare` on the tree of 5d432ac, at the corners each table names.
 
 Each cell is written flat: pins D0 to Dn-1 and Q0 to Qn-1 as in the LEF, the Verilog and the schematic, and one ff group a bit, named IQ0 and up, in the order of the Q pins. We read four forms with placeholder tables (flat, a bundle with an ff_bank, a bundle of pin groups, and a bus):
 
@@ -87,14 +87,14 @@ The Liberty carries internal power on CLK, every D and every Q, leakage_power in
 
 - CLK: the quiet cycle (every D held, every Q steady at 0), its rising half as rise_power and its falling half as fall_power, the mean over the three loads. The quiet cycle goes to CLK alone.
 - Q: the cycle in which that bit alone switches, less the quiet cycle, less the load's C·VDD² where Q rises. D moves while CLK is low in that cycle, so the entry holds the master's flip.
-- D: one D toggle with CLK held, in a window of its ramp and 1.5 ns. The two clock levels differ 3 to 21 times, so the writer gives two groups rather than the worse of them, `when : "!CLK"` (the master is open and flips, 37 to 40 fJ a move at tt on pipit_mbdff2_1) and `when : "CLK"` (1.7 to 13.8 fJ). A single group at the worse level would read that much too high for the states with CLK high, and signoff's arcs check compares a group without a `when` with every state it samples.
+- D: one D toggle with CLK held, in a window of its ramp and 1.5 ns. The two clock levels differ 3 to 20 times, so the writer gives two groups rather than the worse of them, `when : "!CLK"` (the master is open and flips, 37 to 40 fJ a move at tt on pipit_mbdff2_1) and `when : "CLK"` (1.8 to 13.8 fJ). A single group at the worse level would read that much too high for the states with CLK high, and signoff's arcs check compares a group without a `when` with every state it samples.
 
 **Counted once.** The power sum check reads the written Liberty back and compares CLK plus every Q's entry with the simulated cycles in which every bit rises and every bit falls, at the middle grid point of each corner, within 5% (`make power`):
 
 | cell | tt, every Q rising / falling | ss, every Q rising / falling |
 |---|---|---|
-| pipit_mbdff2_1 | -0.02% / +0.06% | -0.10% / +0.03% |
-| pipit_mbdff4_1 | -0.26% / -0.08% | -0.17% / -0.01% |
+| pipit_mbdff2_1 | -0.02% / +0.05% | -0.10% / +0.03% |
+| pipit_mbdff4_1 | -0.26% / -0.08% | -0.16% / -0.01% |
 
 A Q entry that still held the quiet cycle would read about n times the clock too high; the unit test power-sum-check-quiet-again holds that case. The clock is counted once for the outputs, but not for D: a power tool that adds D's `!CLK` entry for a D that moved while CLK was low, and Q's entry for the capture, counts the master's flip twice. `make power` prints that sum for one bit against its simulated cycle and holds it as a listed miss under study:power:data_counted_twice: 22 to 32% high at tt and ss. signoff's arcs check measures Q's energy with the master's flip in it, as our entry does.
 
@@ -102,29 +102,29 @@ A Q entry that still held the quiet cycle would read about n times the clock too
 
 | cell | Liberty quiet cycle a bit | method's internal energy a bit | Liberty CLK capacitance x VDD² a bit | method's pin energy a bit |
 |---|---|---|---|---|
-| pipit_mbdff2_1 | 27.98 fJ | 27.76 fJ (+0.81%) | 3.484 fJ | 3.492 fJ (-0.23%) |
-| pipit_mbdff4_1 | 22.49 fJ | 22.42 fJ (+0.33%) | 1.742 fJ | 1.752 fJ (-0.60%) |
+| pipit_mbdff2_1 | 27.92 fJ | 27.70 fJ (+0.81%) | 3.485 fJ | 3.492 fJ (-0.23%) |
+| pipit_mbdff4_1 | 22.43 fJ | 22.36 fJ (+0.33%) | 1.742 fJ | 1.752 fJ (-0.60%) |
 
 Each pair must agree within 3%. The clock energy a bit that `make energy` and the clock_energy bench print is internal plus pin; the Liberty's internal power holds no pin term, because a power tool adds C·VDD² from the pin capacitance itself.
 
 **Leakage.** Every reachable state is listed from the function in char/cells.tcl: CLK, each D and each stored bit, 32 states for pipit_mbdff2_1 and 512 for pipit_mbdff4_1 (a reset cell drops the states that its asserted reset forbids, so pipit_dedffrb_1 has 12). Each state is an operating point with `.options gmin=1e-18` and reltol 1e-5, abstol 1e-15 and vntol 1e-8, one copy of the cell a DC sweep, every state in one ngspice process a cell and corner. Every storage node of every bit is set: master and master_n follow D where CLK is low and Q where it is high, slave and slave_n follow Q. A clamp holds each storage node at its level and a DC sweep releases it in four steps, each point starting from the one before, so the last point is the cell's own operating point with no clamp current. A state fails when a storage node or a Q ends more than 10% of VDD from the rail its state gives it, or the supply draws more than 1 nA a bit. The power is what the supply and every input source at VDD deliver.
 
-The separate DC run (char/leak_check.tcl) reaches each state another way: no clamp, no `.nodeset`, no `.ic`. The cell is clocked once with every D at the stored bit, takes the state's CLK and D, and after a quiet 1 ms (gear integration) the supply current at the end is the state's leakage. Over all 544 states at tt the largest difference is 0.038% (pipit_mbdff4_1, !CLK&!D0&!D1&!D2&!D3&Q0&Q1&Q2&Q3, 48.02 against 48.00 pW), against a limit of 2% (`make power` in the `.ci/run` of b73f1f9). The fault leakage_no_gmin removes the gmin line from the leakage deck, and signoff's faults check expects the comparison to fail: in `signoff run signoff/pipit.toml -D set=central` the patched copy's largest difference on pipit_mbdff2_1 at tt is 438% (96.73 against 17.97 pW). signoff's own arcs check, in the same run, put three leakage states of each cell and corner within 0.5% of the Liberty at its gmin of 1e-15 (for example 33.14 pW against 33.29 pW for pipit_mbdff4_1 at tt).
+The separate DC run (char/leak_check.tcl) reaches each state another way: no clamp, no `.nodeset`, no `.ic`. The cell is clocked once with every D at the stored bit, takes the state's CLK and D, and after a quiet 1 ms (gear integration) the supply current at the end is the state's leakage. Over all 544 states at tt the largest difference is 0.032% (pipit_mbdff4_1, !CLK&D0&!D1&D2&D3&!Q0&Q1&!Q2&!Q3, 67.52 against 67.50 pW), against a limit of 2% (`make power` on the tree of 5d432ac). The fault leakage_no_gmin removes the gmin line from the leakage deck, and signoff's faults check expects the comparison to fail: on a copy of 5d432ac with the patch applied, `make build/dc/compare_mbdff2.txt` gives a largest difference on pipit_mbdff2_1 at tt of 438% (96.73 against 17.96 pW). signoff's own arcs check, in `signoff run signoff/pipit.toml -D set=central` on the same tree, put three leakage states of each cell and corner within 0.5% of the Liberty at its gmin of 1e-15 (for example 33.14 pW against 33.29 pW for pipit_mbdff4_1 at tt).
 
 **Against the kit.** From the Liberty files, leakage a bit, the mean and the worst state, and internal energy at 30 ps and 5 fF, a bit for the clock and a transition for Q (`make kit-compare`):
 
 | corner, figure | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1, kit's Liberty | dfxtp_1, our DC run |
 |---|---|---|---|---|
 | tt, leakage mean a bit | 14.64 pW | 13.93 pW | 8.439 pW | 15.23 pW |
-| tt, leakage worst state a bit | 19.23 pW | 18.51 pW | 9.23 pW | 20.45 pW |
-| tt, clock energy a bit | 27.98 fJ | 22.49 fJ | 40.17 fJ | - |
-| tt, Q energy a transition | 76.45 fJ | 76.75 fJ | 19.45 fJ | - |
-| ss, leakage mean a bit | 34.61 pW | 32.38 pW | 14650 pW | 28.06 pW |
+| tt, leakage worst state a bit | 19.23 pW | 18.50 pW | 9.23 pW | 20.45 pW |
+| tt, clock energy a bit | 27.92 fJ | 22.43 fJ | 40.17 fJ | - |
+| tt, Q energy a transition | 76.69 fJ | 76.98 fJ | 19.45 fJ | - |
+| ss, leakage mean a bit | 34.66 pW | 32.43 pW | 14650 pW | 28.06 pW |
 | ss, leakage worst state a bit | 39.10 pW | 37.24 pW | 17670 pW | 30.29 pW |
-| ss, clock energy a bit | 22.14 fJ | 17.67 fJ | 31.95 fJ | - |
-| ss, Q energy a transition | 65.33 fJ | 65.50 fJ | 15.75 fJ | - |
+| ss, clock energy a bit | 22.09 fJ | 17.62 fJ | 31.95 fJ | - |
+| ss, Q energy a transition | 65.54 fJ | 65.71 fJ | 15.75 fJ | - |
 
-The last column is the separate DC run on the extracted dfxtp_1 (`make kit-compare`), which needs no storage nodes. Against it our leakage a bit is about equal at tt (0.91 to 0.96 of it) and 1.15 to 1.23 times at ss. Against the kit's Liberty it is 1.65 to 1.73 times at tt and 1/450 to 1/420 at ss, where the kit's figure is about 520 times our DC run on its extracted layout.
+The last column is the separate DC run on the extracted dfxtp_1 (`make kit-compare`), which needs no storage nodes. Against it our mean leakage a bit is about equal at tt (0.91 to 0.96 of it) and 1.16 to 1.24 times at ss. Against the kit's Liberty it is 1.65 to 1.73 times at tt and 1/450 to 1/420 at ss, where the kit's figure is about 520 times our DC run on its extracted layout.
 
 The clock costs 0.55 to 0.70 of dfxtp_1's a bit, but our Q entry is about four times the kit's, because the single-phase bit's master flips with D and its Q entry holds that flip. These figures give no break-even activity, because the kit's Q entry does not hold dfxtp_1's master flip and comes from another extraction and simulator.
 
@@ -145,14 +145,14 @@ The characteriser is char/characterise.tcl (the search engine and deck writer), 
 
 A search passes where every judged Q takes its new value, stays within 10% of the swing of it to the end of the window, and crosses 50% no later than 1.1 times its CLK to Q with D settled long before. The constraint is the least passing offset, to 1/2048 of the bracket (1.709 ps for constraints, 1.465 ps for pulse widths). The window closes 2 ns after the last transition of each step. KLU gave byte-identical figures on these one-copy decks and took 2 to 3% longer (three runs each of the setup part with D falling of pipit_mbdff4_1 at tt and the CLK low pulse part at ss, on one core), so the searches keep ngspice's default solver. Q carries 5 fF in the searches. The stored nodes (master, master_n, slave and slave_n of every bit) are held by `.ic` through the operating point, because a `.nodeset` that disagreed with D left the slave latch of pipit_mbdff2_1 at its metastable point (Q at 1.07 V).
 
-With a slow clock edge, CLK to Q climbs steeply with the offset near a setup or hold limit, and a transient that takes long time steps there reads a late capture as in time. The constraint transients therefore step 20 ps at most, and the pulse transients 60 ps. Runs with finer steps set against the committed entries of both cells at both corners, each held within 5% or 2 ps:
+With a slow clock edge, CLK to Q climbs steeply with the offset near a setup or hold limit, and a transient that takes long time steps there reads a late capture as in time. The constraint transients therefore step 20 ps at most, and the pulse transients 60 ps. Runs with finer steps on the tree of 5d432ac, set against its committed entries of both cells at both corners, each held within 5% or 2 ps:
 
 | run | largest step | entries | unchanged | one resolution step | two or more | largest move |
 |---|---|---|---|---|---|---|
-| `make step-halved`, every constraint part | 10 ps | 432 | 271 | 158 | 3 | 3.42 ps |
-| `make converged-check`, six points at the 1.5 ns CLK slew, each searched from the bracket's ends | 5 ps | 18 | 8 | 9 | 1 | 3.42 ps |
-| every constraint part, `tclsh char/char.tcl family CELL CORNER constraint_KIND_SENSE FOLDER 5` | 5 ps | 432 | 250 | 172 | 10 | 3.42 ps |
-| every pulse part, `tclsh char/char.tcl family CELL CORNER pulse_PHASE FOLDER 10` | 10 ps | 24 | 6 | 3 | 15 | 7.32 ps (1.6%) |
+| `make step-halved`, every constraint part | 10 ps | 432 | 271 | 159 | 2 | 3.42 ps |
+| `make converged-check`, six points at the 1.5 ns CLK slew, each searched from the bracket's ends | 5 ps | 18 | 9 | 8 | 1 | 3.42 ps |
+| every constraint part, `tclsh char/char.tcl family CELL CORNER constraint_KIND_SENSE FOLDER 5` | 5 ps | 432 | 255 | 167 | 10 | 3.42 ps |
+| every pulse part, `tclsh char/char.tcl family CELL CORNER pulse_PHASE FOLDER 10` | 10 ps | 24 | 6 | 4 | 14 | 8.79 ps (0.83%) |
 
 Every entry holds its bound. A resolution step is 1.709 ps for constraints and 1.465 ps for pulse widths.
 
@@ -160,7 +160,7 @@ The searches run in one ngspice session a part, which Tcl drives a step at a tim
 
 - The reference step, with D settled long before the edge, runs once for each clock slew and gives each bit's CLK to Q.
 - The first point of a table tries both ends of the bracket and halves it eleven times.
-- Every later point starts from the limit predicted by its neighbours (the point before it in the first row or column, else the neighbour in its row plus the change between the two neighbours of the row before). It tries the prediction, then steps away from it against the verdict by 27.3 ps, doubling each step and clamped to the bracket, until the verdict changes, and halves the last step down to 1.709 ps. A limit within 27.3 ps of its prediction takes 6 steps and one within 82 ps takes 8. A search that has not found a change of verdict after 7 steps, or that reaches the end of the bracket without one, fails the part. In `make characterise` of db2cafe, of the 144 searches that started from a prediction, 71 took 6 steps, 18 took 8 and 55 took 10 to 14: 45 at the first row or column of a constraint table, where neighbouring entries differ by up to 390 ps, and 10 at a later slew of a pulse width. Every inner point of a constraint table took 6 or 8; the 24 first points took 13 each. The searches past 8 steps stand on signoff/pending as study:char:search_steps.
+- Every later point starts from the limit predicted by its neighbours (the point before it in the first row or column, else the neighbour in its row plus the change between the two neighbours of the row before). It tries the prediction, then steps away from it against the verdict by 27.3 ps, doubling each step and clamped to the bracket, until the verdict changes, and halves the last step down to 1.709 ps. A limit within 27.3 ps of its prediction takes 6 steps and one within 82 ps takes 8. A search that has not found a change of verdict after 7 steps, or that reaches the end of the bracket without one, fails the part. In `make characterise` of 5d432ac, as in that of db2cafe, of the 144 searches that started from a prediction, 71 took 6 steps, 18 took 8 and 55 took 10 to 14: 45 at the first row or column of a constraint table, where neighbouring entries differ by up to 390 ps, and 10 at a later slew of a pulse width. Every inner point of a constraint table took 6 or 8; the 24 first points took 13 each. The searches past 8 steps stand on signoff/pending as study:char:search_steps.
 
 Every step echoes its offset, its window and the raw measures and verdict of each judged bit. The reader checks each step's margins and verdicts as it goes and, at the end of each point, replays the whole search from the echoes: each offset must be the one the search rule gives after the verdicts before it, and the search must end exactly when the rule says it is done. A missing, garbled or inconsistent echo, an error on ngspice's stderr, an ngspice that ends early and a transient count that differs from the steps run all fail the part.
 
@@ -168,28 +168,28 @@ Every step echoes its offset, its window and the raw measures and verdict of eac
 
 | table kind | entries a corner | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|
-| delay | 588 | 1.16 ps (0.14%) | 11.4 ps (0.53%) |
-| slew | 588 | 0.08 ps (0.32%) | 0.13 ps (0.29%) |
-| constraint | 216 | 29.05 ps (5.4%), past the bound at 4 entries | 13.67 ps (2.3%) |
-| pulse width | 12 | 5.86 ps (1.2%) | 5.86 ps (0.58%) |
-| energy | 192 | 0.34% | 0.14% |
-| leakage | 546 | 0.011% | 0.002% |
-| capacitance | 24 | 0 | 0 |
+| delay | 588 | 0.47 ps (0.16%) | 11.4 ps (0.53%) |
+| slew | 588 | 0.10 ps (0.13%) | 0.16 ps (0.16%) |
+| constraint | 216 | 27.34 ps (5.1%), up to 7.7%, past the bound at 10 entries | 18.8 ps (3.1%) |
+| pulse width | 12 | 10.25 ps (1.6%) | 9.15 ps (0.87%) |
+| energy | 192 | 0.135 fJ (7.9%), past the bound at 18 entries | 0.117 fJ (9.3%), past the bound at 18 entries |
+| leakage | 546 | 0.011% | 0.61% |
+| capacitance | 24 | 0.011 fF (0.33%) | 0.011 fF (0.34%) |
 
-The comparison passes at ss and fails at tt on four constraint entries of pipit_mbdff2_1, both bits of setup with D rising at 0.5 ns slews (333.7 to 352.5 ps) and of hold with D falling at 1.5 ns slews (-534.4 to -507.1 and -505.4 ps). In each the committed entry is the larger setup or the less negative hold, and the 10 ps run above agrees with it, so a049a66's entry is the one in error.
+The comparison fails at both corners (`make compare-liberty OLD=tests/cases/liberty_a049a66` on the tree of 5d432ac; the constraint row at tt reads the whole list of entries past the bound, of which the command prints the first 20 problems). The energies past the bound are the rising internal power of every D while CLK is high, 0.11 to 0.14 fJ (3.9 to 9.3%) higher: 5d432ac drew the master's 0.64 um p devices with 0.25 um of diffusion beyond each gate (Layout, above), which adds junction capacitance on the master's nodes. The ten constraint entries past the bound are at tt: both bits of pipit_mbdff2_1 in setup with D rising at the 0.5 ns clock slew and data slews of 0.5 and 1.5 ns (333.7 to 354.2 and 371.3 to 391.8 ps) and in hold with D falling at 1.5 ns slews (-534.4 to -507.1 ps), and the four bits of pipit_mbdff4_1 in setup with D rising at the 1.5 ns clock slew and the 0.01 ns data slew (200.4 to 215.8 ps). In each the committed entry is the larger setup or the less negative hold, and the 10 ps run above holds it within its bound, so a049a66's 60 ps steps account for the constraints, and the layout for the rest.
 
 `make repeatability` runs the four constraint parts of both cells at tt with the largest time step of the search transients at 19, 20 and 21 ps and prints the spread of each figure over the three runs:
 
 | part | pipit_mbdff2_1, moved of 18, largest | pipit_mbdff4_1, moved of 36, largest |
 |---|---|---|
-| setup, D rising | 10, 1.71 ps | 13, 1.71 ps |
-| setup, D falling | 2, 1.71 ps | 18, 1.71 ps |
-| hold, D rising | 5, 1.71 ps | 8, 1.71 ps |
-| hold, D falling | 11, 1.71 ps | 10, 1.71 ps |
+| setup, D rising | 5, 3.42 ps | 12, 1.71 ps |
+| setup, D falling | 6, 1.71 ps | 12, 1.71 ps |
+| hold, D rising | 6, 1.71 ps | 10, 1.71 ps |
+| hold, D falling | 5, 1.71 ps | 17, 1.71 ps |
 
-So 77 of the 216 constraints move when the step limit moves by 1 ps, each by one resolution step.
+So on the tree of 5d432ac, 73 of the 216 constraints move when the step limit moves by 1 ps, each by one resolution step but one of pipit_mbdff2_1 (setup with D rising at 0.01 ns CLK and 1.5 ns D slews), which moves by two.
 
-In `signoff run signoff/pipit.toml -D set=central` every liberty and arcs item of pipit_mbdff2_1 and pipit_mbdff4_1 passes at both corners. Its delays and slews agree with the tables within 0.5%, for example CLK to Q0 fall of pipit_mbdff4_1 at tt, 10 ps and 162 fF, 844.8 ps in the table against 844.3 ps in signoff's ngspice.
+In `signoff run signoff/pipit.toml -D set=central` on the tree of 5d432ac every liberty and arcs item of pipit_mbdff2_1 and pipit_mbdff4_1 passes at both corners. Its delays and slews agree with the tables within 0.5%, for example CLK to Q0 fall of pipit_mbdff4_1 at tt, 10 ps and 162 fF, 843.6 ps in the table against 844.1 to 844.3 ps in signoff's ngspice.
 
 ### Timing against the kit
 
@@ -197,23 +197,23 @@ Per bit, slowest bit, against sky130_fd_sc_hd__dfxtp_1 in the kit's own Liberty:
 
 | tt_025C_1v80 | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1 |
 |---|---|---|---|
-| CLK to Q, rise / fall | 264.3 / 301.4 ps | 285.8 / 320.8 ps | 296.0 / 286.1 ps |
-| setup, D rise / fall | 374.8 / 193.6 ps | 356.0 / 183.3 ps | 50.8 / 103.3 ps |
-| hold, D rise / fall | -238.8 / -112.3 ps | -226.8 / -103.8 ps | -28.5 / -46.8 ps |
-| min pulse width, CLK high / low | 103.1 / 574.8 ps | 106.0 / 637.8 ps | 168.7 / 208.2 ps |
-| setup plus CLK to Q, D rise / fall | 639.0 / 495.0 ps | 641.8 / 504.1 ps | 346.8 / 389.4 ps |
+| CLK to Q, rise / fall | 264.2 / 301.3 ps | 285.6 / 320.7 ps | 296.0 / 286.1 ps |
+| setup, D rise / fall | 376.5 / 195.3 ps | 357.7 / 185.1 ps | 50.8 / 103.3 ps |
+| hold, D rise / fall | -238.8 / -114.0 ps | -228.5 / -103.8 ps | -28.5 / -46.8 ps |
+| min pulse width, CLK high / low | 103.1 / 579.2 ps | 106.0 / 640.7 ps | 168.7 / 208.2 ps |
+| setup plus CLK to Q, D rise / fall | 640.6 / 496.7 ps | 643.3 / 505.8 ps | 346.8 / 389.4 ps |
 
 | ss_100C_1v60 | pipit_mbdff2_1 | pipit_mbdff4_1 | dfxtp_1 |
 |---|---|---|---|
-| CLK to Q, rise / fall | 461.3 / 481.6 ps | 493.1 / 510.5 ps | 623.6 / 568.4 ps |
-| setup, D rise / fall | 680.7 / 335.4 ps | 656.7 / 320.1 ps | 122.8 / 260.2 ps |
-| hold, D rise / fall | -452.4 / -250.7 ps | -437.0 / -231.9 ps | -67.6 / -96.9 ps |
-| min pulse width, CLK high / low | 196.8 / 1011.3 ps | 189.5 / 1103.6 ps | 375.2 / 454.3 ps |
-| setup plus CLK to Q, D rise / fall | 1141.9 / 817.0 ps | 1149.8 / 830.5 ps | 746.4 / 828.6 ps |
+| CLK to Q, rise / fall | 461.2 / 481.6 ps | 492.9 / 510.4 ps | 623.6 / 568.4 ps |
+| setup, D rise / fall | 684.1 / 337.2 ps | 658.4 / 321.8 ps | 122.8 / 260.2 ps |
+| hold, D rise / fall | -455.8 / -252.4 ps | -440.4 / -233.6 ps | -67.6 / -96.9 ps |
+| min pulse width, CLK high / low | 196.8 / 1015.7 ps | 189.5 / 1109.4 ps | 375.2 / 454.3 ps |
+| setup plus CLK to Q, D rise / fall | 1145.3 / 818.8 ps | 1151.3 / 832.2 ps | 746.4 / 828.6 ps |
 
 Run: `make kit-compare`, which reads lib/ and the kit's Liberty of each corner.
 
-The single-phase bit writes its master only while CLK is low, through a pfet head in series with the data pfets, so writing a 1 needs about 360 ps at tt where dfxtp_1 needs 51 ps, and the low phase of the clock must last 575 to 638 ps. Its holds are negative by a wide margin. Setup plus CLK to Q is 1.85 times dfxtp_1's with D rising at tt, so the cells lose on delay what they gain on clock energy. The locked row mbdff4_d_to_q measures the same sum on both extracted cells in one bench (signoff's timing bench: setup where CLK to Q grows by 10%, 0.01 ns slews, 5 fF, slowest bit, worse D sense) and reads 1.734 against its bound of 1.25 (`signoff run signoff/pipit.toml -D set=central`, tt): 653.0 ps with D rising against 376.6 ps for dfxtp_1. The Liberty gives the same sum for pipit_mbdff4_1 as 641.8 ps at 0.0231 ns and 3.4 fF, within 2% of the bench at 0.01 ns and 5 fF. The miss stands on signoff/pending as pipit:spec:mbdff4_d_to_q.
+The single-phase bit writes its master only while CLK is low, through a pfet head in series with the data pfets, so writing a 1 needs about 360 ps at tt where dfxtp_1 needs 51 ps, and the low phase of the clock must last 579 to 641 ps. Its holds are negative by a wide margin. Setup plus CLK to Q is 1.85 times dfxtp_1's with D rising at tt, so the cells lose on delay what they gain on clock energy. The locked row mbdff4_d_to_q measures the same sum on both extracted cells in one bench (signoff's timing bench: setup where CLK to Q grows by 10%, 0.01 ns slews, 5 fF, slowest bit, worse D sense) and reads 1.738 against its bound of 1.25 (`signoff run signoff/pipit.toml -D set=central` on the tree of 5d432ac, tt): 654.6 ps with D rising against 376.6 ps for dfxtp_1. The Liberty gives the same sum for pipit_mbdff4_1 as 643.3 ps at 0.0231 ns and 3.4 fF, within 2% of the bench at 0.01 ns and 5 fF. The miss stands on signoff/pending as pipit:spec:mbdff4_d_to_q.
 
 ### Second simulation
 

@@ -67,11 +67,11 @@ energy/crosscheck.sp is a separate static deck with its own sources and measures
 | pipit_dedff_1 CLK to Q, rise / fall | +0.00% / -0.01% |
 | dfxtp_1 internal clock slew | +0.00% |
 | pipit_mbdff4_1 internal energy, D=0 / D=1 | -0.03% / -0.03% |
-| pipit_mbdff4_1 CLK to Q, rise / fall | -0.00% / -0.01% |
+| pipit_mbdff4_1 CLK to Q, rise / fall | -0.01% / +0.01% |
 | pipit_mbdff4_1 clkb_driver slew, rise / fall | +0.01% / +0.01% |
-| pipit_mbdff4_1 ck slew, rise / fall | 0.00% / 0.00% |
+| pipit_mbdff4_1 ck slew, rise / fall | -0.00% / 0.00% |
 
-Run: `make energy`, tt_025C_1v80, with the three-finger driver in pipit_mbdff4_1.
+Run: `make energy` on the tree of 5d432ac, tt_025C_1v80, with the three-finger driver in pipit_mbdff4_1.
 
 The planted faults tests/faults/energy_half_cycle_rising.patch and energy_half_cycle_falling.patch integrate over the rising or the falling half of one cycle. Applied to a copy of the tree, the rising half read 45% (D=0) and 42% (D=1) of dfxtp_1's energy and the falling half 55% and 58%, and `make crosscheck` failed both. signoff's faults check applies them on every run and runs `make crosscheck-dfxtp1`, which fails on the same dfxtp_1 pairs (-54.76% and -57.86% for the rising half, -45.44% and -42.31% for the falling half).
 
@@ -149,14 +149,14 @@ pipit_mbdff2_1 and pipit_mbdff4_1 against dfxtp_1 at the same 100 MHz, clock ene
 
 | corner | edges | pipit_mbdff2_1, D=0 / D=1 | ratio | pipit_mbdff4_1, D=0 / D=1 | ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 50 ps | 31.24 / 31.24 fJ | 0.6417 | 24.17 / 24.17 fJ | 0.4963 |
-| tt_025C_1v80 | 1 ns | 30.45 / 30.45 fJ | 0.6472 | 23.65 / 23.65 fJ | 0.5026 |
-| tt_025C_1v80 | 2 ns | 31.03 / 31.03 fJ | 0.6496 | 23.89 / 23.89 fJ | 0.4999 |
-| ss_100C_1v60 | 50 ps | 24.75 / 24.75 fJ | 0.6427 | 18.98 / 18.98 fJ | 0.4929 |
-| ss_100C_1v60 | 1 ns | 23.88 / 23.88 fJ | 0.6461 | 18.53 / 18.53 fJ | 0.5015 |
-| ss_100C_1v60 | 2 ns | 23.91 / 23.91 fJ | 0.6500 | 18.50 / 18.50 fJ | 0.5031 |
+| tt_025C_1v80 | 50 ps | 31.19 / 31.19 fJ | 0.6405 | 24.11 / 24.11 fJ | 0.4951 |
+| tt_025C_1v80 | 1 ns | 30.40 / 30.39 fJ | 0.6460 | 23.59 / 23.59 fJ | 0.5013 |
+| tt_025C_1v80 | 2 ns | 30.98 / 30.98 fJ | 0.6484 | 23.83 / 23.83 fJ | 0.4987 |
+| ss_100C_1v60 | 50 ps | 24.71 / 24.70 fJ | 0.6415 | 18.94 / 18.94 fJ | 0.4917 |
+| ss_100C_1v60 | 1 ns | 23.84 / 23.84 fJ | 0.6449 | 18.49 / 18.49 fJ | 0.5002 |
+| ss_100C_1v60 | 2 ns | 23.86 / 23.86 fJ | 0.6488 | 18.46 / 18.46 fJ | 0.5019 |
 
-Run: the clock_energy bench of `signoff run signoff/pipit.toml -D set=central` at tt_025C_1v80, where the locked rows judge them, and `make energy-corners` at ss_100C_1v60. The ratio column is the worse data value, by at most 0.0003.
+Run: the clock_energy bench of `signoff run signoff/pipit.toml -D set=central` at tt_025C_1v80, where the locked rows judge them, and `make energy-corners` at ss_100C_1v60, both on the tree of 5d432ac. The ratio column is the worse data value, by at most 0.0004.
 
 CLK to Q, slower of rise and fall, with 5 fF:
 
@@ -174,13 +174,13 @@ Internal clock slews at 50 ps edges, 20 to 80%, rise / fall:
 | corner | net | pipit_mbdff2_1 | pipit_mbdff4_1 |
 |---|---|---|---|
 | tt_025C_1v80 | clkb_driver | 86 / 22 ps | 102 / 26 ps |
-| tt_025C_1v80 | ck | 56 / 58 ps | 70 / 95 ps |
+| tt_025C_1v80 | ck | 56 / 57 ps | 70 / 95 ps |
 | ss_100C_1v60 | clkb_driver | 122 / 32 ps | 145 / 39 ps |
-| ss_100C_1v60 | ck | 76 / 86 ps | 96 / 143 ps |
+| ss_100C_1v60 | ck | 76 / 85 ps | 95 / 142 ps |
 
 Both tables come from the same runs as the energy above.
 
-The extracted cells cost more than the study's estimate of 0.345 for four bits. Most of it is the ck wire of 10.3 fF, against about 4 fF from the wiring rule, and the layout is described with this breakdown in the cell notes. Removing the met1 tracks beside ck in a scratch copy of the layout (which then fails LVS) took its wire to 8.5 fF, so spacing alone would save about 2 fJ a bit.
+The extracted cells cost more than the study's estimate of 0.345 for four bits. Most of it is the ck wire of 10.2 fF, against about 4 fF from the wiring rule, and the layout is described with this breakdown in the cell notes. Removing the met1 tracks beside ck in a scratch copy of the layout before 5d432ac (which then fails LVS) took its wire from 10.3 to 8.5 fF, so spacing alone would save about 2 fJ a bit.
 
 ## Multi-bit bit
 
