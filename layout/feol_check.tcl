@@ -1,21 +1,11 @@
-# The kit's KLayout deck sky130A.lydrc with its front-end rules switched on,
-# run on one cell's GDS. That deck holds poly.7 (diffusion 0.25 um beyond
-# every gate), which the deck of signoff's drc check, sky130A_mr.drc, does
-# not. The kit's file sets FEOL to false; a copy with it set to true is
-# written to a temporary folder outside the project and removed after the run.
-#
-#   tclsh layout/feol_check.tcl DECK REPORT_DIR CELL.gds
-#
-# Prints each category that holds items, then a verdict line, and exits 1
-# when the deck finds anything or cannot be run or read.
-
 namespace eval pipit::feol {
-    # Categories that the report must declare, so that a run whose front-end
-    # section never ran cannot pass.
-    variable required {poly.4 poly.7 poly.8}
+    variable required {poly.4 poly.7 poly.8}   ;# declared only when the front-end section runs
 }
 
-# The deck's text with its one FEOL switch set to true.
+# DECK
+# The kit's sky130A.lydrc sets FEOL to false. Its front-end section holds
+# poly.7, which signoff's sky130A_mr.drc lacks, so a copy with the switch on
+# is run from a temporary folder outside the project and removed after.
 proc pipit::feol::switched_on {text} {
     set count [regsub -all -line {^FEOL(\s*)=(\s*)false\M} $text {FEOL\1=\2true} text]
     if {$count != 1} {
@@ -24,6 +14,7 @@ proc pipit::feol::switched_on {text} {
     return $text
 }
 
+# REPORT
 # Top cell, declared categories, and the category and first value of each
 # item of a KLayout report database.
 proc pipit::feol::read_report {text} {
@@ -112,7 +103,7 @@ proc pipit::feol::read_file {path} {
     return $text
 }
 
-# Runs the switched deck on one GDS and returns the verdict and its lines.
+# RUN
 proc pipit::feol::check {deck report_dir gds} {
     foreach path [list $deck $gds] {
         if {![file isfile $path]} {
@@ -151,6 +142,7 @@ proc pipit::feol::temp_dir {} {
     return /tmp
 }
 
+# tclsh layout/feol_check.tcl DECK REPORT_DIR CELL.gds
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
         puts stderr "usage: tclsh layout/feol_check.tcl DECK REPORT_DIR CELL.gds"

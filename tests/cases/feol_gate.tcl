@@ -1,6 +1,4 @@
-# One nfet of 0.42 by 0.15 um, for the tests of layout/feol_check.tcl: its
-# diffusion reaches PIPIT_FEOL_LEFT um left of the gate and 0.25 um right of
-# it. Magic writes the GDS to PIPIT_FEOL_GDS; its top cell is the file's name.
+# One 0.42 um nfet, its diffusion PIPIT_FEOL_LEFT um left of the gate
 set left $env(PIPIT_FEOL_LEFT)
 set gds $env(PIPIT_FEOL_GDS)
 cellname rename (UNNAMED) [file rootname [file tail $gds]]
