@@ -482,8 +482,8 @@ dual-edge Liberty, and their rows come with it.
        listed. The block's step (5 minutes, with the D-swap planted in a
        copy of the routed netlist) is budgeted for the block work.
      - The README's CI time section: ``.ci/run`` on fresh clones of
-       7d95fce took 1420 s under ``taskset -c 0,1`` and 709 s on eight
-       cores, and ``make characterise`` with 20 ps constraint steps took
+       a0dadea took 931 s under ``taskset -c 0,1`` and of afce9d6 483 s
+       on eight cores (7d95fce: 1420 and 709 s on a slower day), and ``make characterise`` with 20 ps constraint steps took
        0.53 of a049a66's in a paired run on two cores each, a miss of the
        0.45 bound listed as ``study:char:cost``. The central set is
        estimated at about 39 of its 48 minutes with the dual-edge Liberty

@@ -6,10 +6,10 @@ pipit-flops is an open add-on to sky130_fd_sc_hd: multi-bit and dual-edge flip-f
 
 | command | what it does | 2 cores | 8 cores |
 |---|---|---|---|
-| `make` | draws every central cell with Magic on the kit's sky130A tech file and writes its GDS, LEF and extracted netlist under build/ | 11 s | 3 s (`make -j8`) |
-| `make test` | everything CI runs: runs the kit's KLayout deck with its front-end rules on every cell, builds and characterises the central set, searches six constraint points again with finer time steps, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 23.7 min | 11.8 min |
+| `make` | draws every central cell with Magic on the kit's sky130A tech file and writes its GDS, LEF and extracted netlist under build/ | 8 s | 2 s (`make -j8`) |
+| `make test` | everything CI runs: runs the kit's KLayout deck with its front-end rules on every cell, builds and characterises the central set, searches six constraint points again with finer time steps, checks the reduced model file, runs `signoff run signoff/pipit.toml -D set=central`, then our own power, energy, reset, tap and kit checks and the unit tests, and prints signoff/pending | 15.5 min | 8.1 min |
 
-The `make test` times are `.ci/run` on fresh clones of 7d95fce with an empty HOME, once under `taskset -c 0,1` (1420 s) and once on all eight cores (709 s), with nothing else running; the `make` times are a fresh clone of d39e539, whose layouts are the same. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
+The `make test` times are `.ci/run` on fresh clones with an empty HOME and nothing else running, of a0dadea under `taskset -c 0,1` (931 s) and of afce9d6 on all eight cores (483 s); afce9d6 changes only comments of layout/feol_check.tcl and tests/cases/feol_gate.tcl. The `make` times are fresh clones of afce9d6. Only a signoff run whose last line is SIGNOFF PASS is signed off, and CI passes on SIGNOFF OPEN while every open item stands on signoff/pending. The CI time of each step is at the end of this file.
 
 ## Cells
 
@@ -127,22 +127,23 @@ The seconds are the faults check's own time with that entry alone, as signoff pr
 
 ## CI time
 
-`.ci/run` must end within 60 minutes on two cores, and the central set is budgeted at 48 of them. `make test` prints each step's wall time and core count. Two runs of `.ci/run` on fresh clones of 7d95fce with an empty HOME and nothing else on the machine took:
+`.ci/run` must end within 60 minutes on two cores, and the central set is budgeted at 48 of them. `make test` prints each step's wall time and core count. Two runs of `.ci/run` on fresh clones with an empty HOME and nothing else on the machine, a0dadea under `taskset -c 0,1` and afce9d6 on all eight cores, took:
 
 | step | 2 cores (`taskset -c 0,1`) | 8 cores |
 |---|---|---|
-| install and tool check | 4 s | 5 s |
-| `make characterise`: both multi-bit cells at tt and ss, 45 ngspice processes (part times below) | 483 s | 149 s |
-| `make converged-check` | 60 s | 18 s |
-| `make model-check` | 131 s | 105 s |
-| central signoff run: logic 313 / 92 s, arcs 389 / 79 s, spec with the clock_energy and timing benches 292 / 208 s, abutment 222 / 68 s, seven faults 34 / 24 s, the drawn checks 2 to 14 s each, all overlapping | 431 s | 237 s |
-| `make power` | 14 s | 14 s |
-| `make energy` | 85 s | 78 s |
-| `make reset` | 196 s | 84 s |
-| `make taps`, `make check-schematics`, `make kit-compare`, unit tests | 16 s | 19 s |
-| the whole run | 1420 s | 709 s |
+| install and tool check | 4 s | 4 s |
+| `make feol-check`: the kit's deck with front-end rules on four cells | 11 s | 6 s |
+| `make characterise`: both multi-bit cells at tt and ss, 45 ngspice processes | 327 s | 106 s |
+| `make converged-check` | 32 s | 11 s |
+| `make model-check` | 65 s | 74 s |
+| central signoff run: logic 187 / 66 s, arcs 220 / 53 s, spec with the clock_energy and timing benches 134 / 110 s, abutment 42 / 46 s, eight faults 31 / 16 s, the drawn checks 1 to 6 s each, all overlapping | 253 s | 128 s |
+| `make power` | 10 s | 9 s |
+| `make energy` | 58 s | 53 s |
+| `make reset` | 141 s | 57 s |
+| `make taps`, `make check-schematics`, `make kit-compare`, unit tests | 30 s | 35 s |
+| the whole run | 931 s | 483 s |
 
-The machine's own speed moves these times by 10 to 40% between runs; the same steps on 78b0781, before the constraint transients took 20 ps steps, took 1048 s with `make characterise` at 347 s. The last such run before the characteriser's rework, on b73f1f9, took 3143 s on two idle cores.
+The machine's own speed moves these times by 10 to 40% between runs. The same steps but the front-end check took 1420 s and 709 s on 7d95fce, with `make characterise` at 483 s on two cores for the same 45 processes and the same transient counts, so most of the difference is the machine's. The same steps on 78b0781, before the constraint transients took 20 ps steps, took 1048 s with `make characterise` at 347 s. The last such run before the characteriser's rework, on b73f1f9, took 3143 s on two idle cores.
 
 Paired runs of `make characterise` on fresh clones on two cores each, against a049a66, gave:
 
@@ -158,7 +159,7 @@ The machine's own speed drifted between and within the pairs: a049a66 took 591 t
 
 The savings against a049a66 come from the reduced model file (6.5 to 14 s of model loading a process at a049a66), the searches started from the neighbouring point (70 to 84 transients of one copy a part, against 126 transients of four copies for all four parts), one copy a deck, windows that close 2 ns after the last transition, a 1 ns delay margin, a 10 ps smallest step in the power decks and one copy a leakage sweep.
 
-| part, wall time in the two-core run | pipit_mbdff2_1 tt / ss | pipit_mbdff4_1 tt / ss |
+| part, wall time in the two-core run of 7d95fce | pipit_mbdff2_1 tt / ss | pipit_mbdff4_1 tt / ss |
 |---|---|---|
 | delay, 49 transients | 26.3 / 31.9 s | 56.2 / 87.1 s |
 | setup, D rising, 72 to 80 transients | 11.2 / 13.0 s | 28.2 / 42.8 s |
@@ -172,7 +173,7 @@ The savings against a049a66 come from the reduced model file (6.5 to 14 s of mod
 | power, 12 transients | 16.2 / 21.0 s | 62.2 / 80.2 s |
 | separate DC run at tt, one transient a state | 3.9 s | 17.6 to 21.0 s in each of four parts |
 
-The release is estimated from these parts and from signoff's checks as they grow with cells. It is an estimate, not a measurement, and it stands under release:test:ci_budget. One bit captured on one clock edge costs, at both corners together, 35.8 s of delay, 65.3 s of setup and hold, 7.0 s of pulse width and 1.5 s of capacitance (pipit_mbdff4_1 divided by its four bits). A reset adds recovery and removal at the cost of setup and hold on each edge, and RESET_B to Q and its pulse at about 31 s a bit. Leakage costs 0.027 s a state and bit, the separate DC run 0.037 s, and power 3.0 s a cycle and bit, with 2n + 4 cycles for n bits. On two cores a part-second costs 0.52 s of wall time (483 s for 937 part-seconds). signoff's arcs check took 32 s a bit, edge and corner (389 s for two cells), and its logic check 78 s a cell, both while running beside signoff's other checks, so the release signoff run is scaled from the central run's 431 s.
+The release is estimated from these parts and from signoff's checks as they grow with cells, all from the two-core run of 7d95fce, whose tree had the same searches and checks but the front-end check. It is an estimate, not a measurement, and it stands under release:test:ci_budget. One bit captured on one clock edge costs, at both corners together, 35.8 s of delay, 65.3 s of setup and hold, 7.0 s of pulse width and 1.5 s of capacitance (pipit_mbdff4_1 divided by its four bits). A reset adds recovery and removal at the cost of setup and hold on each edge, and RESET_B to Q and its pulse at about 31 s a bit. Leakage costs 0.027 s a state and bit, the separate DC run 0.037 s, and power 3.0 s a cycle and bit, with 2n + 4 cycles for n bits. On two cores a part-second costs 0.52 s of wall time (483 s for 937 part-seconds). signoff's arcs check took 32 s a bit, edge and corner (389 s for two cells), and its logic check 78 s a cell, both while running beside signoff's other checks, so the release signoff run is scaled from the central run's 431 s.
 
 | cell | bits x edges | part-seconds |
 |---|---|---|
@@ -197,7 +198,7 @@ The release is estimated from these parts and from signoff's checks as they grow
 | release block | about 5 |
 | whole release | about 93 |
 
-The central set fits its 48 minutes. The whole release passes 60 minutes on two cores by about 33, 26 of its 93 minutes in the release characterisation and 23 in the release signoff run, whose arcs and logic checks are signoff's own. On eight cores the measured steps took 0.50 of their two-core time.
+The front-end check, 11 s for four cells in the two-core run of a0dadea, adds about 15 s for the five release cells, which leaves the estimate at about 93 minutes. The central set fits its 48 minutes. The whole release passes 60 minutes on two cores by about 33, 26 of its 93 minutes in the release characterisation and 23 in the release signoff run, whose arcs and logic checks are signoff's own. On eight cores the whole run took 0.50 of its two-core time on 7d95fce and 0.52 on a0dadea and afce9d6.
 
 ## Tools
 
