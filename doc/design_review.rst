@@ -528,8 +528,9 @@ Later findings
        right, and the slave part takes 0.02 um of the slice's margin, so
        the bit stays 18 sites.
      - ``make feol-check`` in ``make test``, on each cell alone, with the
-       fault ``mbdff_short_diffusion`` and ``tests/feol.test``; the abutment
-       array was checked once by hand (Cells, Layout).
+       fault ``mbdff_short_diffusion`` and ``tests/feol.test``; the deck ran
+       once on signoff's abutment array, outside ``make test`` (Cells,
+       Layout).
 
 Smaller findings
 ----------------

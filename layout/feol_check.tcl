@@ -32,11 +32,10 @@ proc pipit::feol::read_report {text} {
     foreach {- name} $categories {
         lappend declared $name
     }
-    if {![regexp {<items>(.*)</items>} $body -> items_text] && ![regexp {<items/>} $body]} {
-        error "the report has no items section"
-    }
-    if {![info exists items_text]} {
+    if {[regexp {<items/>} $body]} {
         set items_text ""
+    } elseif {![regexp {<items>(.*)</items>} $body -> items_text]} {
+        error "the report has no items section"
     }
     set opened [regexp -all {<item>} $items_text]
     set closed [regexp -all {</item>} $items_text]

@@ -116,12 +116,23 @@ proc pipit::multibit::cell {name bits bit driver build} {
 }
 
 # SHARED DRAWING
-proc pipit::multibit::through {x} {
+# A p contact at another x than the n one joins it by an li step at 1.43 to
+# 1.60 um, in the channel below the p row.
+proc pipit::multibit::through {x {x_p ""}} {
     variable n_cont
     variable p_cont
+    if {$x_p eq ""} {
+        set x_p $x
+    }
     pipit::dcont n $x $n_cont
-    pipit::dcont p $x $p_cont
-    pipit::li_v $x [expr {$n_cont - 0.165}] [expr {$p_cont + 0.165}]
+    pipit::dcont p $x_p $p_cont
+    if {$x_p == $x} {
+        pipit::li_v $x [expr {$n_cont - 0.165}] [expr {$p_cont + 0.165}]
+        return
+    }
+    pipit::li_v $x [expr {$n_cont - 0.165}] 1.60
+    pipit::rect locali [expr {min($x, $x_p) - 0.085}] 1.43 [expr {max($x, $x_p) + 0.085}] 1.60
+    pipit::li_v $x_p 1.43 [expr {$p_cont + 0.165}]
 }
 
 proc pipit::multibit::ground {x} {
@@ -223,11 +234,7 @@ proc pipit::multibit::single_phase_bit {bit ports} {
     foreach x [list $master $master_n $slave $slave_n] {
         through $x
     }
-    pipit::dcont n $data_n $pipit::multibit::n_cont
-    pipit::dcont p $data_n_p $pipit::multibit::p_cont
-    pipit::li_v $data_n 0.255 1.60
-    pipit::rect locali [expr {$data_n - 0.085}] 1.43 [expr {$data_n_p + 0.085}] 1.60
-    pipit::li_v $data_n_p 1.43 2.425
+    through $data_n $data_n_p
     foreach x [list $ground_a $ground_b $ground_c $ground_d] {
         ground $x
     }

@@ -31,7 +31,7 @@ Run: `make taps`, which runs the platform's tap script in OpenROAD on an empty 1
 
 ### Layout
 
-layout/multibit.tcl draws a cell from slices that abut inside it, on the template of layout/lib.tcl. The bit slices lie in order from the left with the driver after the first half, so pipit_mbdff4_1 reads bit 0, bit 1, driver, bit 2, bit 3. A slice description gives its draw proc and the x extent of its n and p diffusion, and its width is the wider row with 0.135 um on each side, rounded up to whole sites. The cell script names the bit count and the two slices, and the generator refuses fewer than 2 or more than 4 bits. The driver slice comes with or without a tap column at its right edge, and the cell takes its body pins from that choice. The layers are diffusion and tap, poly, li1 and met1. Every diffusion reaches 0.25 um beyond each gate over the gate's whole width (poly.7 of the kit's rules) and stays 0.075 um from poly that is not a gate (poly.4), so where a 0.64 um p device and a 0.42 um one share a contact, their gates stand 0.325 um apart. That is why in_gate's p device and data_n's p contact sit 0.11 um right of their n parts, on a poly and an li step. `make feol-check` runs the kit's KLayout deck sky130A.lydrc with its front-end rules switched on (layout/feol_check.tcl) on every cell alone and fails on any item; signoff's drc runs the kit's sky130A_mr.drc, which has no poly.7, and Magic's DRC does not flag these cases. On the tree of 4b9998c the deck finds nothing in any of the four cells. Run by hand on signoff's abutment array of the same tree (build/signoff/pipit-central/abutment/placed.gds) it also found nothing, where on 9b0dbb0 it had found 1146 poly.7 items; `make test` runs the deck on the cells alone, not on rows.
+layout/multibit.tcl draws a cell from slices that abut inside it, on the template of layout/lib.tcl. The bit slices lie in order from the left with the driver after the first half, so pipit_mbdff4_1 reads bit 0, bit 1, driver, bit 2, bit 3. A slice description gives its draw proc and the x extent of its n and p diffusion, and its width is the wider row with 0.135 um on each side, rounded up to whole sites. The cell script names the bit count and the two slices, and the generator refuses fewer than 2 or more than 4 bits. The driver slice comes with or without a tap column at its right edge, and the cell takes its body pins from that choice. The layers are diffusion and tap, poly, li1 and met1. Every diffusion reaches 0.25 um beyond each gate over the gate's whole width (poly.7 of the kit's rules) and stays 0.075 um from poly that is not a gate (poly.4), so where a 0.64 um p device and a 0.42 um one share a contact, their gates stand 0.325 um apart. That is why in_gate's p device and data_n's p contact sit 0.11 um right of their n parts, on a poly and an li step. `make feol-check` runs the kit's KLayout deck sky130A.lydrc with its front-end rules switched on (layout/feol_check.tcl) on every cell alone and fails on any item; signoff's drc runs the kit's sky130A_mr.drc, which has no poly.7, and Magic's DRC does not flag these cases. On the tree of 4b9998c the deck finds nothing in any of the four cells. Run once on signoff's abutment array of the same tree (`klayout -b -rd input=build/signoff/pipit-central/abutment/placed.gds` with the switched copy, outside `make test`), it also found nothing, where on 9b0dbb0 it had found 1146 poly.7 items; `make test` runs the deck on the cells alone, not on rows.
 
 | slice | width | devices |
 |---|---|---|
